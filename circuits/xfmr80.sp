@@ -1,0 +1,10 @@
+* xfmr80: dbl80 collectors to PA bases, 68 to 90 GHz
+.include balun.sp
+
+.subckt xfmr80 p pg s1 s2 sct
+.param fl=68g fh=90g
+.param k={(fh*fh-fl*fl)/(fh*fh+fl*fl)}
+
+* about 90 ohm at the collectors, PA bases about 110 ohm a side
+X1 p pg s1 s2 sct balun f0={fl*sqrt(1+k)} k={k} q=15 l1=50p l2=150p cp=20f cs=15f
+.ends xfmr80

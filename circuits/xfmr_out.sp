@@ -1,0 +1,10 @@
+* xfmr_out: PA collectors to the 100 ohm differential load, 68 to 90 GHz
+.include pair.sp
+
+.subckt xfmr_out p1 p2 pct s1 s2 sct
+.param fl=68g fh=90g
+.param k={(fh*fh-fl*fl)/(fh*fh+fl*fl)}
+
+* 65 ohm a side at the collectors
+X1 p1 p2 pct s1 s2 sct tuned_pair f0={fl*sqrt(1+k)} k={k} q=15 l1=60p l2=100p cp=7.5f cs=0
+.ends xfmr_out
