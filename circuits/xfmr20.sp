@@ -6,7 +6,7 @@
 .param k={(fh*fh-fl*fl)/(fh*fh+fl*fl)}
 
 * 80 ohm a side at the collectors, step-up to the follower bases
-X1 p1 p2 pct s1 s2 sct tuned_pair f0={fl*sqrt(1+k)} k={k} q=15 l1=400p l2=1000p cp=10f cs=6f
+X1 p1 p2 pct s1 s2 sct tuned_pair f0={fl*sqrt(1+k)} k={k} q=15 l1=400p l2=600p cp=10f cs=6f
 
 * damping, substrate on ground
 * The follower bases alone would leave the secondary at a Q near 15.

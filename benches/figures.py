@@ -1,0 +1,162 @@
+"""Figures of the chain, wake and pdown benches, from the waveforms that their decks write."""
+
+import argparse
+import math
+import os
+import sys
+
+import numpy
+
+WINDOW_PERIODS = 16  # whole input periods at the end of the chain run
+SAMPLES_PER_PERIOD = 256
+LOAD_OHMS = 100.0
+SETTLE_AFTER = 100e-9  # the settle row reads each stage this long after its own enable edge
+QUIET_WINDOW = 100e-9  # power-down current is the mean over the end of the run
+STAGES = {"buf": "en_bias", "d40": "en_dbl", "d80": "en_dbl", "pa": "en_pa"}
+
+
+class FiguresError(Exception):
+    pass
+
+
+def read_columns(path):
+    """{name: array} from a wrdata file written with wr_vecnames and wr_singlescale."""
+    try:
+        with open(path) as stream:
+            names = stream.readline().split()
+            rows = [line.split() for line in stream if line.strip()]
+    except OSError as error:
+        raise FiguresError(f"can't read {path}: {error.strerror}") from None
+    if len(names) < 2 or names[0] != "time" or not rows:
+        raise FiguresError(f"{path} has no header of vector names or no samples")
+    if any(len(row) != len(names) for row in rows):
+        raise FiguresError(f"{path} has a row whose length differs from its header")
+    try:
+        table = numpy.array(rows, dtype=float)
+    except ValueError:
+        raise FiguresError(f"{path} holds a value that is not a number") from None
+    if not numpy.all(numpy.isfinite(table)) or numpy.any(numpy.diff(table[:, 0]) <= 0):
+        raise FiguresError(f"{path} holds a value that is not finite, or its times do not rise")
+    return dict(zip(names, table.T))
+
+
+def need(columns, name):
+    if name not in columns:
+        raise FiguresError(f"the waveforms have no vector {name}")
+    return columns[name]
+
+
+def group(columns, prefix):
+    names = [name for name in columns if name.startswith(prefix)]
+    if not names:
+        raise FiguresError(f"the waveforms have no vector named {prefix}*")
+    return names
+
+
+def peak(columns, prefix):
+    return max(float(numpy.max(columns[name])) for name in group(columns, prefix))
+
+
+def stress(columns):
+    return {"vce_peak_v": peak(columns, "vce_"), "vbc_fwd_v": peak(columns, "vbc_")}
+
+
+# CHAIN
+
+def window(columns, fin):
+    """Uniform times over the last whole input periods, and a function that resamples a column onto them."""
+    time = columns["time"]
+    length = WINDOW_PERIODS / fin
+    if time[-1] - time[0] < length:
+        raise FiguresError(f"the run is {time[-1] - time[0]:.3g} s long, shorter than {WINDOW_PERIODS} input periods")
+    count = WINDOW_PERIODS * SAMPLES_PER_PERIOD
+    grid = time[-1] - length + numpy.arange(count) * (length / count)
+    return grid, lambda name: numpy.interp(grid, time, need(columns, name))
+
+
+def harmonics(samples, count=4):
+    """Amplitudes of harmonics 1 to count of the input frequency, from a window of whole input periods."""
+    spectrum = numpy.fft.rfft(samples) * 2 / len(samples)
+    return [abs(spectrum[WINDOW_PERIODS * k]) for k in range(1, count + 1)]
+
+
+def chain(columns, fin):
+    if not fin or not fin > 0:
+        raise FiguresError("the input frequency is not known (give --fin or SIGNOFF_FIN)")
+    _, resample = window(columns, fin)
+    amplitudes = harmonics(resample("out"))
+    carrier, spur = amplitudes[3], max(amplitudes[:3])
+    if carrier <= 0:
+        raise FiguresError("the output has no component at four times the input frequency")
+    result = {
+        "pout_dbm": 10 * math.log10(carrier ** 2 / (2 * LOAD_OHMS) / 1e-3),
+        "spur_dbc": 20 * math.log10(spur / carrier) if spur > 0 else -400.0,
+    }
+    result |= stress(columns)
+    result["pdc_mw"] = 1e3 * sum(float(numpy.mean(resample(name))) for name in group(columns, "pwr_"))
+    return result
+
+
+# WAKE
+
+def rising_edge(time, level):
+    """The time at which an enable first crosses half its swing going up."""
+    middle = (numpy.min(level) + numpy.max(level)) / 2
+    if numpy.max(level) - numpy.min(level) < 0.5:
+        raise FiguresError("an enable never switches")
+    above = numpy.nonzero(level > middle)[0]
+    if not above.size or above[0] == 0:
+        raise FiguresError("an enable is high from the start")
+    at = above[0]
+    return time[at - 1] + (middle - level[at - 1]) * (time[at] - time[at - 1]) / (level[at] - level[at - 1])
+
+
+def wake(columns):
+    """Worst stage current error, in percent, SETTLE_AFTER after each stage's own enable edge."""
+    time = columns["time"]
+    errors = {}
+    for stage, enable in STAGES.items():
+        current = need(columns, f"i_{stage}")
+        settled = float(numpy.mean(current[time >= time[-1] - 5e-9]))
+        if abs(settled) <= 0:
+            raise FiguresError(f"stage {stage} draws no current at the end of the run")
+        edge = rising_edge(time, need(columns, enable))
+        if edge + SETTLE_AFTER > time[-1]:
+            raise FiguresError(f"the run ends before stage {stage} has had {SETTLE_AFTER * 1e9:g} ns")
+        value = float(numpy.interp(edge + SETTLE_AFTER, time, current))
+        errors[stage] = 100 * abs(value - settled) / abs(settled)
+    return {"settle_pct": max(errors.values()), "vce_peak_v": peak(columns, "vce_")}
+
+
+# PDOWN
+
+def pdown(columns):
+    """Power-down current of every rail, each taken as the mean over the end of the run."""
+    time = columns["time"]
+    if time[-1] - time[0] < 2 * QUIET_WINDOW:
+        raise FiguresError("the run is too short for a quiet window")
+    quiet = time >= time[-1] - QUIET_WINDOW
+    total = sum(float(numpy.mean(columns[name][quiet])) for name in group(columns, "idd_"))
+    return {"idd_ua": 1e6 * total, "viref_v": float(numpy.max(need(columns, "v_iref")[quiet])), "vce_peak_v": peak(columns, "vce_")}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=("chain", "wake", "pdown"))
+    parser.add_argument("--data", help="the waveform file (default: BENCH.dat in $SIGNOFF_DIR)")
+    parser.add_argument("--fin", type=float, default=os.environ.get("SIGNOFF_FIN"))
+    args = parser.parse_args(argv)
+    path = args.data or os.path.join(os.environ.get("SIGNOFF_DIR", "."), f"{args.bench}.dat")
+    try:
+        columns = read_columns(path)
+        found = chain(columns, args.fin) if args.bench == "chain" else wake(columns) if args.bench == "wake" else pdown(columns)
+    except FiguresError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 2
+    for name, value in found.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

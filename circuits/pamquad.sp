@@ -1,0 +1,38 @@
+.include inbuf.sp
+.include dbl40.sp
+.include dbl80.sp
+.include pa.sp
+.include bias.sp
+.include xfmr20.sp
+.include xfmr40.sp
+.include xfmr80.sp
+.include xfmr_out.sp
+
+.subckt pamquad rf_in_p rf_in_n lo_out_p lo_out_n iref en_bias en_dbl en_pa
++ vdd_buf vdd_d40 vdd_d80 vdd_bias vdd25 vdd12 vss
+
+* BIAS
+Xbias iref en_bias en_dbl en_pa vdd_bias vdd12 vss ib_buf ib_d40 ib_d80 ib_pa bias
+
+* INPUT BUFFER
+Xbuf rf_in_p rf_in_n col20_p col20_n vdd_buf vss ib_buf inbuf
+Xt20 col20_p col20_n vdd_buf sec20_p sec20_n tap20 xfmr20
+XRt20 tap20 vdd_d40 vss rppd w=2u l=0.25u b=0 m=1 ; 64 ohm, keeps the centre tap off the rail at RF
+XCt20 tap20 vss vss cap_rfcmim w=26u l=26u wfeed=5u ; 1 pF
+
+* 20 TO 40 GHZ
+Xd40 sec20_p sec20_n col40 vdd_d40 vss ib_d40 dbl40
+Xt40 col40 vdd_d40 sec40_p sec40_n tap40 xfmr40
+XRt40 tap40 vdd_d80 vss rppd w=2u l=0.25u b=0 m=1 ; 64 ohm
+XCt40 tap40 vss vss cap_rfcmim w=18u l=18u wfeed=3u ; 500 fF
+
+* 40 TO 80 GHZ
+Xd80 sec40_p sec40_n col80 vdd_d80 vss ib_d80 dbl80
+Xt80 col80 vdd_d80 sec80_p sec80_n tap80 xfmr80
+XRt80 tap80 vdd_d80 vss rppd w=2u l=0.25u b=0 m=1 ; 64 ohm
+XCt80 tap80 vss vss cap_rfcmim w=13u l=13u wfeed=2u ; 250 fF, resonant near 80 GHz
+
+* POWER AMPLIFIER
+Xpa sec80_p sec80_n col_p col_n vdd25 vss ib_pa pa
+Xto col_p col_n vdd25 lo_out_p lo_out_n vss xfmr_out
+.ends pamquad

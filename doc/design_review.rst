@@ -1,0 +1,103 @@
+Design review
+=============
+
+The plan was reviewed twice by reading, before any circuit existed. Each row below is a fault that
+held for the plan, with the case that showed it, its severity, the fix now in the design, and the
+run that covers it. A run named as not built yet is on the list of open items in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Bases and collector taps on one rail: at 125 C the push-push pair, the PA cascode and inbuf
+       reach 0.37 to 0.64 V of forward base-collector voltage at a signal peak, and the push-push
+       pair saturates inside the device.
+     - serious
+     - Push-push and inbuf bases 0.2 V under their rails through resistors that carry a gated
+       mirror leg. Push-push drive and swing at most 0.2 V, follower drive at most 0.25 V, PA load
+       65 ohm a side, cascode base fed through 5 kOhm.
+     - ``chain`` prints ``vbc_fwd_v`` at every corner (external terminals). Crossings run not
+       built yet.
+   * - R2
+     - A fully switched 8 mA PA into 125 ohm a side swings 0.64 V, so the cascode reaches 1.59 V
+       VCE at -40 C.
+     - serious
+     - 65 ohm a side, 0.33 V swing, 1.41 V peak.
+     - Row ``vce`` at the slow corner, all three frequencies.
+   * - R3
+     - A 1.5 mA dbl80 follower can't slew 40 fF at 40 GHz by 0.3 V, so the push-push bases see
+       half the drive and the doubler loses about 3 dB.
+     - serious
+     - Each follower carries at least 1.3 (C 2 pi f A + tf dIc/dt), with the emitter node held to
+       20 to 25 fF: 2 x 2.0 mA in dbl80 and 2 x 1.25 mA in dbl40.
+     - ``doubler`` bench prints the push-push base amplitude beside the follower base amplitude.
+   * - R4
+     - 240 um of generator NMOS leak 10 to 19 uA at 125 C in the fast corner, against 14 uA.
+     - serious
+     - Generators near minimum length, each over a footer in a stacked mirror whose stack is off
+       in power-down.
+     - Row ``idd_pd`` at 125 C, ``pdown`` bench.
+   * - R5
+     - With the ``iref`` leg cut, a bench reference of 100 uA into 1 MOhm charges the pin to 26 V
+       in 300 ns, and with the leg kept 100 uA flow unseen.
+     - serious
+     - The bench reference is a PMOS source from its own rail, counted in ``idd_ua``, and the bank
+       opens the ``iref`` leg so that the source runs out of headroom.
+     - ``pdown`` prints ``v(iref)`` and counts the reference rail.
+   * - R6
+     - With an 8 pF branch a stage takes 75 to 83 ns to settle, and ``en_pa`` comes 50 ns after
+       ``en``, so the output misses 1 dB at 100 ns.
+     - serious
+     - Under 1.5 pF of gate a branch, latency stated as 50 ns, a dead time in each model stage.
+     - Row ``settle`` (``wake`` bench). Row ``model_wake`` not built yet.
+   * - R7
+     - k = 0.27 and Q = 15 lose at least 2.1 dB a transformer, not 1.5 dB, so the output margin
+       was overstated.
+     - serious
+     - 2.3 dB budgeted a transformer, PA tail may rise to 11 mA.
+     - Rows ``pout`` at 76 and 81 GHz at the slow and fast corners.
+   * - R8
+     - Without ``at`` the ``pdc`` row makes 28 chain runs, and the CPU table left out the faults
+       and the drawn block.
+     - minor
+     - ``pdc`` reads the 78.5 GHz run, the chain transient is 3 ns with 0.2 ps steps.
+     - The timed chain run in the README.
+   * - R9
+     - A single 2 to 4 pF bypass MIM resonates at 13 to 21 GHz in ``cap_rfcmim`` and is 12 to
+       16 ohm at 80 GHz, costing 1.6 dB, and ``cap_cmim`` would not show it.
+     - serious
+     - Parallel small cells near 2f resonance, every RF MIM simulated as ``cap_rfcmim``.
+     - ``doubler`` bench prints the 2f current over the tail current.
+   * - S1
+     - The ``pout`` row can pass on the schematic dbl80 while layout parasitics at 80 GHz take the
+       real figure under -3 dBm.
+     - serious
+     - Once drawn, dbl80 gets its ``layout`` key, so every ``chain`` run simulates the extracted
+       core and fails if the netlist is missing. Nine extra chain runs are in the CPU budget.
+     - Not built yet: the drawn core.
+   * - S2
+     - The 100 MHz clock keeps running in power-down: about 100 fF of switched capacitance at
+       1.32 V draws 13 uA, which the d_cosim model never shows.
+     - serious
+     - The sequencer must gate its clock while ``en`` and every enable are low, and ``pdown``
+       must run its transistor netlist with the clock running at the pin.
+     - Not built yet: the sequencer's netlist in ``pdown``.
+   * - S3
+     - A reference source on the 2.5 V rail stops at up to 2.6 V, which then stands across the
+       open sg13_lv switch in every gap between frames.
+     - serious
+     - The ``iref`` source must run from ``vdd_bias``, so the pin stays at or under that rail.
+     - ``pdown`` prints ``v(iref)``.
+   * - S4
+     - ``ready`` could rise with ``en_pa``, 30 ns before the PA current has settled.
+     - serious
+     - ``ready`` rises three clocks after ``en_pa`` and falls no later than ``en_pa``.
+     - The sequencer RTL. The model-side check that the output is within 1 dB while ``ready`` is
+       high is not built yet.
