@@ -1,10 +1,18 @@
 SIGNOFF ?= signoff
 PYTHON ?= python3
+BUILD := build
 CONFIG := signoff/pamquad.toml
 
-.PHONY: all sim test unit signoff clean
+.PHONY: all seq sim test unit signoff clean
 
-all:
+all: seq
+
+# The sequencer runs inside the ngspice benches through d_cosim.
+seq: $(BUILD)/pamquad_seq.vvp
+
+$(BUILD)/pamquad_seq.vvp: rtl/pamquad_seq.sv
+	mkdir -p $(BUILD)
+	iverilog -g2012 -o $@ $<
 
 sim: all
 	$(SIGNOFF) sim $(CONFIG) chain --corner tt
@@ -18,4 +26,4 @@ signoff: all
 test: unit signoff
 
 clean:
-	rm -rf build
+	rm -rf $(BUILD)

@@ -1,4 +1,4 @@
-"""Figures of the chain, wake and pdown benches, from the waveforms that their decks write."""
+"""Figures of the chain, doubler, wake and pdown benches, from the waveforms that their decks write."""
 
 import argparse
 import math
@@ -61,7 +61,7 @@ def stress(columns):
     return {"vce_peak_v": peak(columns, "vce_"), "vbc_fwd_v": peak(columns, "vbc_")}
 
 
-# CHAIN
+# SPECTRUM
 
 def window(columns, fin):
     """Uniform times over the last whole input periods, and a function that resamples a column onto them."""
@@ -80,10 +80,18 @@ def harmonics(samples, count=4):
     return [abs(spectrum[WINDOW_PERIODS * k]) for k in range(1, count + 1)]
 
 
-def chain(columns, fin):
-    if not fin or not fin > 0:
-        raise FiguresError("the input frequency is not known (give --fin or SIGNOFF_FIN)")
-    _, resample = window(columns, fin)
+def input_frequency(columns):
+    """The deck writes its fin as a column, so the figures can't be taken at another frequency."""
+    values = need(columns, "fin_hz")
+    if not values[0] > 0 or numpy.ptp(values) > 1e-9 * values[0]:
+        raise FiguresError("the column fin_hz does not hold one positive frequency")
+    return float(values[0])
+
+
+# CHAIN
+
+def chain(columns):
+    _, resample = window(columns, input_frequency(columns))
     amplitudes = harmonics(resample("out"))
     carrier, spur = amplitudes[3], max(amplitudes[:3])
     if carrier <= 0:
@@ -95,6 +103,28 @@ def chain(columns, fin):
     result |= stress(columns)
     result["pdc_mw"] = 1e3 * sum(float(numpy.mean(resample(name))) for name in group(columns, "pwr_"))
     return result
+
+
+# DOUBLER
+
+def doubler(columns):
+    """Drive, output and stress of the dbl80 block bench, whose input is at 2 fin and output at 4 fin."""
+    _, resample = window(columns, input_frequency(columns))
+
+    def side(positive, negative, harmonic):
+        return harmonics(resample(positive) - resample(negative))[harmonic - 1] / 2
+
+    tail = float(numpy.mean(resample("iout")))
+    if not tail > 0:
+        raise FiguresError("the push-push pair draws no current from the output")
+    result = {
+        "vef_base_v": side("in_p", "in_n", 2),
+        "vpp_base_v": side("pb_p", "pb_n", 2),
+        "vpa_base_v": side("pa_p", "pa_n", 4),
+        "i2f_ratio": harmonics(resample("iout"))[3] / tail,
+        "idd_ma": 1e3 * float(numpy.mean(resample("idd"))),
+    }
+    return result | stress(columns)
 
 
 # WAKE
@@ -142,14 +172,13 @@ def pdown(columns):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=("chain", "wake", "pdown"))
+    parser.add_argument("bench", choices=("chain", "doubler", "wake", "pdown"))
     parser.add_argument("--data", help="the waveform file (default: BENCH.dat in $SIGNOFF_DIR)")
-    parser.add_argument("--fin", type=float, default=os.environ.get("SIGNOFF_FIN"))
     args = parser.parse_args(argv)
     path = args.data or os.path.join(os.environ.get("SIGNOFF_DIR", "."), f"{args.bench}.dat")
     try:
         columns = read_columns(path)
-        found = chain(columns, args.fin) if args.bench == "chain" else wake(columns) if args.bench == "wake" else pdown(columns)
+        found = {"chain": chain, "doubler": doubler, "wake": wake, "pdown": pdown}[args.bench](columns)
     except FiguresError as error:
         print(f"error: {error}", file=sys.stderr)
         return 2

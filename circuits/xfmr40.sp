@@ -5,8 +5,8 @@
 .param fl=34g fh=45g
 .param k={(fh*fh-fl*fl)/(fh*fh+fl*fl)}
 
-* step-up balun, about 85 ohm at the collectors
-X1 p pg s1 s2 sct balun f0={fl*sqrt(1+k)} k={k} q=15 l1=100p l2=800p cp=20f cs=7.5f
+* step-up balun, about 80 ohm at the collectors
+X1 p pg s1 s2 sct balun f0={fl*sqrt(1+k)} k={k} q=15 l1=100p l2=1000p cp=20f cs=8f
 
 * damping, substrate on ground
 * The follower bases alone would leave the secondary at a Q near 15.

@@ -30,12 +30,28 @@ def chain_waves(spurs=(0.0, 0.0, 0.0), carrier=0.3, stress=(1.2, 1.4), power=(0.
     out = carrier * numpy.sin(2 * math.pi * 4 * FIN * time)
     for harmonic, amplitude in enumerate(spurs, 1):
         out += amplitude * numpy.cos(2 * math.pi * harmonic * FIN * time + 0.3)
-    columns = {"time": time, "out": out}
+    columns = {"time": time, "fin_hz": numpy.full_like(time, FIN), "out": out}
     for index, top in enumerate(stress):
         columns[f"vce_q{index}"] = top * numpy.abs(numpy.sin(2 * math.pi * FIN * time))
         columns[f"vbc_q{index}"] = (top - 1.0) * numpy.sin(2 * math.pi * FIN * time)
     for index, watts in enumerate(power):
         columns[f"pwr_{index}"] = numpy.full_like(time, watts) + 0.001 * numpy.sin(2 * math.pi * FIN * time)
+    return columns
+
+
+def doubler_waves(drive=(0.25, 0.2), pa=0.15, tail=3e-3, ratio=0.9, stress=(1.1, 1.2)):
+    time = uneven_time(28 / FIN, 0.1e-12, 0.2e-12)
+    second, fourth = (numpy.sin(2 * math.pi * k * FIN * time) for k in (2, 4))
+    columns = {"time": time, "fin_hz": numpy.full_like(time, FIN)}
+    for name, amplitude, wave in (("in", drive[0], second), ("pb", drive[1], second), ("pa", pa, fourth)):
+        # a common-mode part that a side amplitude must leave out
+        columns[f"{name}_p"] = 1.2 + amplitude * wave + 0.05 * second
+        columns[f"{name}_n"] = 1.2 - amplitude * wave + 0.05 * second
+    columns["iout"] = tail * (1 + ratio * fourth)
+    columns["idd"] = numpy.full_like(time, 7.9e-3)
+    for index, top in enumerate(stress):
+        columns[f"vce_q{index}"] = numpy.full_like(time, top)
+        columns[f"vbc_q{index}"] = numpy.full_like(time, top - 0.9)
     return columns
 
 
@@ -62,24 +78,41 @@ def pdown_waves(currents=(2e-6, 3e-6), iref=1.3):
 
 
 def test_known_carrier_gives_its_power():
-    found = figures.chain(chain_waves(carrier=0.3), FIN)
+    found = figures.chain(chain_waves(carrier=0.3))
     assert found["pout_dbm"] == pytest.approx(10 * math.log10(0.3 ** 2 / 200 / 1e-3), abs=0.05)
 
 
 def test_spur_is_the_worst_of_three_in_either_order():
     for spurs in ((0.03, 0.01, 0.003), (0.003, 0.01, 0.03), (0.001, 0.03, 0.001)):
-        assert figures.chain(chain_waves(spurs=spurs), FIN)["spur_dbc"] == pytest.approx(-20.0, abs=0.1)
+        assert figures.chain(chain_waves(spurs=spurs))["spur_dbc"] == pytest.approx(-20.0, abs=0.1)
 
 
 def test_stress_is_the_largest_device_in_either_order():
     for stress in ((1.2, 1.4), (1.4, 1.2)):
-        found = figures.chain(chain_waves(stress=stress), FIN)
+        found = figures.chain(chain_waves(stress=stress))
         assert found["vce_peak_v"] == pytest.approx(1.4, abs=0.005)
         assert found["vbc_fwd_v"] == pytest.approx(0.4, abs=0.005)
 
 
 def test_power_adds_the_rails():
-    assert figures.chain(chain_waves(power=(0.01, 0.02)), FIN)["pdc_mw"] == pytest.approx(30.0, abs=0.05)
+    assert figures.chain(chain_waves(power=(0.01, 0.02)))["pdc_mw"] == pytest.approx(30.0, abs=0.05)
+
+
+def test_doubler_reads_each_side_at_its_own_harmonic():
+    found = figures.doubler(doubler_waves(drive=(0.25, 0.2), pa=0.15, ratio=0.9))
+    assert found["vef_base_v"] == pytest.approx(0.25, rel=0.01)
+    assert found["vpp_base_v"] == pytest.approx(0.2, rel=0.01)
+    assert found["vpa_base_v"] == pytest.approx(0.15, rel=0.01)
+    assert found["i2f_ratio"] == pytest.approx(0.9, rel=0.01)
+    assert found["idd_ma"] == pytest.approx(7.9, rel=0.01)
+    for stress in ((1.1, 1.2), (1.2, 1.1)):
+        assert figures.doubler(doubler_waves(stress=stress))["vce_peak_v"] == pytest.approx(1.2, abs=0.001)
+
+
+def test_doubler_without_core_current_fails(tmp_path):
+    columns = doubler_waves()
+    columns["iout"] = numpy.zeros_like(columns["time"])
+    assert figures.main(["doubler", "--data", str(write(tmp_path / "doubler.dat", columns))]) == 2
 
 
 def test_wake_reads_each_stage_after_its_own_edge():
@@ -109,15 +142,16 @@ def test_pdown_sums_the_rails_over_the_quiet_end():
 
 def test_main_prints_figures(tmp_path, capsys):
     path = write(tmp_path / "chain.dat", chain_waves())
-    assert figures.main(["chain", "--data", str(path), "--fin", str(FIN)]) == 0
+    assert figures.main(["chain", "--data", str(path)]) == 0
     printed = capsys.readouterr().out
     assert "pout_dbm = " in printed and "spur_dbc = " in printed
 
 
 @pytest.mark.parametrize("damage", ["missing", "garbled", "no_out", "short", "no_stress", "no_fin", "uneven_row"])
-def test_bad_chain_input_fails(tmp_path, damage, monkeypatch):
-    monkeypatch.delenv("SIGNOFF_FIN", raising=False)
+def test_bad_chain_input_fails(tmp_path, damage):
     columns = chain_waves()
+    if damage == "no_fin":
+        del columns["fin_hz"]
     path = tmp_path / "chain.dat"
     if damage == "no_out":
         del columns["out"]
@@ -134,8 +168,7 @@ def test_bad_chain_input_fails(tmp_path, damage, monkeypatch):
         lines[5] = lines[5].rsplit(" ", 1)[0]
     if lines:
         path.write_text("\n".join(lines))
-    arguments = ["chain", "--data", str(path)] + (["--fin", str(FIN)] if damage != "no_fin" else [])
-    assert figures.main(arguments) == 2
+    assert figures.main(["chain", "--data", str(path)]) == 2
 
 
 @pytest.mark.parametrize("damage", ["no_enable", "never_enabled", "too_short", "dead_stage"])
