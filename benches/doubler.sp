@@ -29,17 +29,14 @@ Cpa1 pa1 vdd_pa 30f
 Rpa2 pa2 vdd_pa 110
 Cpa2 pa2 vdd_pa 30f
 
-* STRESS PROBES
+* STRESS
+* VCE at the terminals from probes that drive nothing but their own nodes, VBC the devices' own.
 Bvce_f1 vce_f1 0 V=v(vdd_blk)-v(xdut.ef_p)
 Bvce_f2 vce_f2 0 V=v(vdd_blk)-v(xdut.ef_n)
 Bvce_p vce_p 0 V=v(col)-v(xdut.tail)
-Bvbc_f1 vbc_f1 0 V=v(xdut.fb_p)-v(vdd_blk)
-Bvbc_f2 vbc_f2 0 V=v(xdut.fb_n)-v(vdd_blk)
-Bvbc_p1 vbc_p1 0 V=v(xdut.pb_p)-v(col)
-Bvbc_p2 vbc_p2 0 V=v(xdut.pb_n)-v(col)
-
+.save vce_f1 vce_f2 vce_p
+.save @q.xdut.xq1.qnpn13g2[vbc] @q.xdut.xq2.qnpn13g2[vbc] @q.xdut.xq3.qnpn13g2[vbc] @q.xdut.xq4.qnpn13g2[vbc]
 .save s1 s2 pa1 pa2 xdut.pb_p xdut.pb_n i(vd80) i(vpg) i(vct) i(vout)
-.save vce_f1 vce_f2 vce_p vbc_f1 vbc_f2 vbc_p1 vbc_p2
 
 * The window of the last 16 input periods starts after 12 periods of settling.
 .tran 0.1p {28/fin} 0 0.2p

@@ -1,4 +1,4 @@
-"""Figures of the chain, doubler, wake and pdown benches, from the waveforms that their decks write."""
+"""Figures of the project's benches, from the waveforms that their decks write."""
 
 import argparse
 import math
@@ -12,6 +12,8 @@ SAMPLES_PER_PERIOD = 256
 LOAD_OHMS = 100.0
 SETTLE_AFTER = 100e-9  # the settle row reads each stage this long after its own enable edge
 QUIET_WINDOW = 100e-9  # power-down current is the mean over the end of the run
+KICK_EARLY = (40e-12, 90e-12)  # common-mode ringing just after the kick of the pa_cm bench
+KICK_LATE = 50e-12  # and over the end of its run
 STAGES = {"buf": "en_bias", "d40": "en_dbl", "d80": "en_dbl", "pa": "en_pa"}
 
 
@@ -20,14 +22,14 @@ class FiguresError(Exception):
 
 
 def read_columns(path):
-    """{name: array} from a wrdata file written with wr_vecnames and wr_singlescale."""
+    """{name: array} from a wrdata file written with wr_vecnames and wr_singlescale, time or frequency first."""
     try:
         with open(path) as stream:
             names = stream.readline().split()
             rows = [line.split() for line in stream if line.strip()]
     except OSError as error:
         raise FiguresError(f"can't read {path}: {error.strerror}") from None
-    if len(names) < 2 or names[0] != "time" or not rows:
+    if len(names) < 2 or names[0] not in ("time", "frequency") or not rows:
         raise FiguresError(f"{path} has no header of vector names or no samples")
     if any(len(row) != len(names) for row in rows):
         raise FiguresError(f"{path} has a row whose length differs from its header")
@@ -36,8 +38,9 @@ def read_columns(path):
     except ValueError:
         raise FiguresError(f"{path} holds a value that is not a number") from None
     if not numpy.all(numpy.isfinite(table)) or numpy.any(numpy.diff(table[:, 0]) <= 0):
-        raise FiguresError(f"{path} holds a value that is not finite, or its times do not rise")
-    return dict(zip(names, table.T))
+        raise FiguresError(f"{path} holds a value that is not finite, or its {names[0]} does not rise")
+    # wrdata writes the scale again where 'all' names it
+    return {name: table[:, index] for index, name in enumerate(names) if name not in names[:index]}
 
 
 def need(columns, name):
@@ -46,19 +49,20 @@ def need(columns, name):
     return columns[name]
 
 
-def group(columns, prefix):
-    names = [name for name in columns if name.startswith(prefix)]
+def group(columns, prefix="", suffix=""):
+    names = [name for name in columns if name.startswith(prefix) and name.endswith(suffix)]
     if not names:
-        raise FiguresError(f"the waveforms have no vector named {prefix}*")
+        raise FiguresError(f"the waveforms have no vector named {prefix}*{suffix}")
     return names
 
 
-def peak(columns, prefix):
-    return max(float(numpy.max(columns[name])) for name in group(columns, prefix))
+def peak(columns, prefix="", suffix=""):
+    return max(float(numpy.max(columns[name])) for name in group(columns, prefix, suffix))
 
 
 def stress(columns):
-    return {"vce_peak_v": peak(columns, "vce_"), "vbc_fwd_v": peak(columns, "vbc_")}
+    """VCE from the decks' terminal probes vce_*, VBC from the devices' own @q...[vbc]."""
+    return {"vce_peak_v": peak(columns, "vce_"), "vbc_fwd_v": peak(columns, "@q", "[vbc]")}
 
 
 # SPECTRUM
@@ -127,6 +131,36 @@ def doubler(columns):
     return result | stress(columns)
 
 
+# PA STABILITY
+
+def stab(columns):
+    """Least Rollet K and B1 over the sweep, from the two-port's S-parameters."""
+    if "frequency" not in columns:
+        raise FiguresError("the S-parameters have no frequency scale")
+    s = {name: need(columns, f"{name}_re") + 1j * need(columns, f"{name}_im") for name in ("s11", "s12", "s21", "s22")}
+    delta = s["s11"] * s["s22"] - s["s12"] * s["s21"]
+    loop = numpy.abs(s["s12"] * s["s21"])
+    if numpy.any(loop == 0):
+        raise FiguresError("S12 S21 is zero at some frequency, so K is not defined there")
+    k = (1 - abs(s["s11"]) ** 2 - abs(s["s22"]) ** 2 + abs(delta) ** 2) / (2 * loop)
+    b1 = 1 + abs(s["s11"]) ** 2 - abs(s["s22"]) ** 2 - abs(delta) ** 2
+    return {"k_min": float(numpy.min(k)), "b1_min": float(numpy.min(b1))}
+
+
+def ring(columns):
+    """Common-mode envelope at the PA collectors at the end of the run over that just after the kick."""
+    time, mode = columns["time"], need(columns, "cm")
+    mode = mode - mode[0]
+    early = (time >= KICK_EARLY[0]) & (time <= KICK_EARLY[1])
+    late = time >= time[-1] - KICK_LATE
+    if time[-1] - KICK_LATE <= KICK_EARLY[1] or not early.any():
+        raise FiguresError("the run is too short for both windows")
+    first = float(numpy.max(numpy.abs(mode[early])))
+    if not first > 0:
+        raise FiguresError("the kick moved nothing")
+    return {"cm_ring_ratio": float(numpy.max(numpy.abs(mode[late]))) / first}
+
+
 # WAKE
 
 def rising_edge(time, level):
@@ -172,13 +206,13 @@ def pdown(columns):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=("chain", "doubler", "wake", "pdown"))
+    parser.add_argument("bench", choices=("chain", "doubler", "stab", "pa_cm", "wake", "pdown"))
     parser.add_argument("--data", help="the waveform file (default: BENCH.dat in $SIGNOFF_DIR)")
     args = parser.parse_args(argv)
     path = args.data or os.path.join(os.environ.get("SIGNOFF_DIR", "."), f"{args.bench}.dat")
     try:
         columns = read_columns(path)
-        found = {"chain": chain, "doubler": doubler, "wake": wake, "pdown": pdown}[args.bench](columns)
+        found = {"chain": chain, "doubler": doubler, "stab": stab, "pa_cm": ring, "wake": wake, "pdown": pdown}[args.bench](columns)
     except FiguresError as error:
         print(f"error: {error}", file=sys.stderr)
         return 2

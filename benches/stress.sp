@@ -1,29 +1,33 @@
-* Device stress probes: one vce and one vbc node a transistor of the chain instance xdut.
-* They drive nothing but their own nodes.
+* Device stress of the chain instance xdut. VCE is taken at the terminals from probes that drive
+* nothing but their own nodes. VBC is the device's own, so it counts the drop of the collector
+* current in rcx and rci.
 
 * INBUF
 Bvce_buf1 vce_buf1 0 V=v(xdut.col20_p)-v(xdut.xbuf.tail)
 Bvce_buf2 vce_buf2 0 V=v(xdut.col20_n)-v(xdut.xbuf.tail)
-Bvbc_buf1 vbc_buf1 0 V=v(xdut.xbuf.base_p)-v(xdut.col20_p)
-Bvbc_buf2 vbc_buf2 0 V=v(xdut.xbuf.base_n)-v(xdut.col20_n)
+.save vce_buf1 vce_buf2 @q.xdut.xbuf.xq1.qnpn13g2[vbc] @q.xdut.xbuf.xq2.qnpn13g2[vbc]
 
 * DBL40
 Bvce_d40f1 vce_d40f1 0 V=v(vdd_d40)-v(xdut.xd40.emit_p)
 Bvce_d40f2 vce_d40f2 0 V=v(vdd_d40)-v(xdut.xd40.emit_n)
-Bvbc_d40f1 vbc_d40f1 0 V=v(xdut.sec20_p)-v(vdd_d40)
-Bvbc_d40f2 vbc_d40f2 0 V=v(xdut.sec20_n)-v(vdd_d40)
 Bvce_d40p vce_d40p 0 V=v(xdut.col40)-v(xdut.xd40.common)
-Bvbc_d40p1 vbc_d40p1 0 V=v(xdut.xd40.base_p)-v(xdut.col40)
-Bvbc_d40p2 vbc_d40p2 0 V=v(xdut.xd40.base_n)-v(xdut.col40)
+.save vce_d40f1 vce_d40f2 vce_d40p
+.save @q.xdut.xd40.xqf1.qnpn13g2[vbc] @q.xdut.xd40.xqf2.qnpn13g2[vbc]
+.save @q.xdut.xd40.xqp1.qnpn13g2[vbc] @q.xdut.xd40.xqp2.qnpn13g2[vbc]
 
 * DBL80
 Bvce_d80f1 vce_d80f1 0 V=v(vdd_d80)-v(xdut.xd80.ef_p)
 Bvce_d80f2 vce_d80f2 0 V=v(vdd_d80)-v(xdut.xd80.ef_n)
-Bvbc_d80f1 vbc_d80f1 0 V=v(xdut.xd80.fb_p)-v(vdd_d80)
-Bvbc_d80f2 vbc_d80f2 0 V=v(xdut.xd80.fb_n)-v(vdd_d80)
 Bvce_d80p vce_d80p 0 V=v(xdut.col80)-v(xdut.xd80.tail)
-Bvbc_d80p1 vbc_d80p1 0 V=v(xdut.xd80.pb_p)-v(xdut.col80)
-Bvbc_d80p2 vbc_d80p2 0 V=v(xdut.xd80.pb_n)-v(xdut.col80)
+.save vce_d80f1 vce_d80f2 vce_d80p
+.save @q.xdut.xd80.xq1.qnpn13g2[vbc] @q.xdut.xd80.xq2.qnpn13g2[vbc]
+.save @q.xdut.xd80.xq3.qnpn13g2[vbc] @q.xdut.xd80.xq4.qnpn13g2[vbc]
 
-.save vce_buf1 vce_buf2 vbc_buf1 vbc_buf2 vce_d40f1 vce_d40f2 vbc_d40f1 vbc_d40f2 vce_d40p vbc_d40p1 vbc_d40p2
-.save vce_d80f1 vce_d80f2 vbc_d80f1 vbc_d80f2 vce_d80p vbc_d80p1 vbc_d80p2
+* PA
+Bvce_pa1 vce_pa1 0 V=v(xdut.xpa.x_p)-v(xdut.xpa.tail)
+Bvce_pa2 vce_pa2 0 V=v(xdut.xpa.x_n)-v(xdut.xpa.tail)
+Bvce_pa3 vce_pa3 0 V=v(xdut.col_p)-v(xdut.xpa.x_p)
+Bvce_pa4 vce_pa4 0 V=v(xdut.col_n)-v(xdut.xpa.x_n)
+.save vce_pa1 vce_pa2 vce_pa3 vce_pa4
+.save @q.xdut.xpa.xq1.qnpn13g2[vbc] @q.xdut.xpa.xq2.qnpn13g2[vbc]
+.save @q.xdut.xpa.xq3.qnpn13g2[vbc] @q.xdut.xpa.xq4.qnpn13g2[vbc]

@@ -1,8 +1,8 @@
 .subckt dbl40 in_p in_n out vdd vss ib
 
 * FOLLOWERS
-XQf1 vdd in_p emit_p vss npn13G2 Nx=1 ; 1.25 mA, smallest emitter keeps the emitter node near 25 fF
-XQf2 vdd in_n emit_n vss npn13G2 Nx=1 ; matched to XQf1
+XQf1 vdd in_p emit_p vss npn13G2 Nx=2 ; 1.25 mA, slew peaks near 4 mA drop 0.2 V in rcx + rci
+XQf2 vdd in_n emit_n vss npn13G2 Nx=2 ; matched to XQf1
 XCc1 emit_p base_p vss cap_rfcmim w=10u l=10u wfeed=2u ; 150 fF, 53 ohm at 20 GHz
 XCc2 emit_n base_n vss cap_rfcmim w=10u l=10u wfeed=2u ; matched to XCc1
 XCw1 emit_p vss cparasitic c=4f

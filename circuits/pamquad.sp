@@ -17,19 +17,19 @@ Xbias iref en_bias en_dbl en_pa vdd_bias vdd12 vss ib_buf ib_d40 ib_d80 ib_pa bi
 * INPUT BUFFER
 Xbuf rf_in_p rf_in_n col20_p col20_n vdd_buf vss ib_buf inbuf
 Xt20 col20_p col20_n vdd_buf sec20_p sec20_n tap20 xfmr20
-XRt20 tap20 vdd_d40 vss rppd w=2u l=0.25u b=0 m=1 ; 64 ohm, keeps the centre tap off the rail at RF
+XRt20 tap20 vdd_d40 vss rppd w=2u l=1u b=0 m=1 ; 160 ohm, damps the common mode of the follower bases
 XCt20 tap20 vss vss cap_rfcmim w=26u l=26u wfeed=5u ; 1 pF
 
 * 20 TO 40 GHZ
 Xd40 sec20_p sec20_n col40 vdd_d40 vss ib_d40 dbl40
 Xt40 col40 vdd_d40 sec40_p sec40_n tap40 xfmr40
-XRt40 tap40 vdd_d80 vss rppd w=2u l=0.25u b=0 m=1 ; 64 ohm
-XCt40 tap40 vss vss cap_rfcmim w=18u l=18u wfeed=3u ; 500 fF
+XRt40 tap40 vdd_d80 vss rppd w=2u l=1u b=0 m=1 ; 160 ohm, as XRt20
+XCt40 tap40 vss vss cap_rfcmim w=20u l=20u wfeed=2u ; 600 fF
 
 * 40 TO 80 GHZ
 Xd80 sec40_p sec40_n col80 vdd_d80 vss ib_d80 dbl80
 Xt80 col80 vdd_d80 sec80_p sec80_n tap80 xfmr80
-XRt80 tap80 vdd_d80 vss rppd w=2u l=0.25u b=0 m=1 ; 64 ohm
+XRt80 tap80 vdd_d80 vss rppd w=2u l=2.05u b=0 m=1 ; 300 ohm, damps the common mode of the PA bases
 XCt80 tap80 vss vss cap_rfcmim w=13u l=13u wfeed=2u ; 250 fF, resonant near 80 GHz
 
 * POWER AMPLIFIER

@@ -5,6 +5,6 @@
 .param fl=68g fh=90g
 .param k={(fh*fh-fl*fl)/(fh*fh+fl*fl)}
 
-* about 90 ohm at the collectors, PA bases about 110 ohm a side
-X1 p pg s1 s2 sct balun f0={fl*sqrt(1+k)} k={k} q=15 l1=50p l2=150p cp=20f cs=15f
+* about 70 ohm at the collectors, PA bases about 110 ohm a side
+X1 p pg s1 s2 sct balun f0={fl*sqrt(1+k)} k={k} q=15 l1=40p l2=150p cp=30f cs=26f
 .ends xfmr80

@@ -5,6 +5,6 @@
 .param fl=68g fh=90g
 .param k={(fh*fh-fl*fl)/(fh*fh+fl*fl)}
 
-* 65 ohm a side at the collectors
-X1 p1 p2 pct s1 s2 sct tuned_pair f0={fl*sqrt(1+k)} k={k} q=15 l1=60p l2=100p cp=7.5f cs=0
+* about 50 ohm a side at the collectors, PA 2f traps counted in cp
+X1 p1 p2 pct s1 s2 sct tuned_pair f0={fl*sqrt(1+k)} k={k} q=15 l1=50p l2=100p cp=64f cs=0
 .ends xfmr_out

@@ -33,7 +33,7 @@ def chain_waves(spurs=(0.0, 0.0, 0.0), carrier=0.3, stress=(1.2, 1.4), power=(0.
     columns = {"time": time, "fin_hz": numpy.full_like(time, FIN), "out": out}
     for index, top in enumerate(stress):
         columns[f"vce_q{index}"] = top * numpy.abs(numpy.sin(2 * math.pi * FIN * time))
-        columns[f"vbc_q{index}"] = (top - 1.0) * numpy.sin(2 * math.pi * FIN * time)
+        columns[f"@q.x{index}.qnpn13g2[vbc]"] = (top - 1.0) * numpy.sin(2 * math.pi * FIN * time)
     for index, watts in enumerate(power):
         columns[f"pwr_{index}"] = numpy.full_like(time, watts) + 0.001 * numpy.sin(2 * math.pi * FIN * time)
     return columns
@@ -51,7 +51,7 @@ def doubler_waves(drive=(0.25, 0.2), pa=0.15, tail=3e-3, ratio=0.9, stress=(1.1,
     columns["idd"] = numpy.full_like(time, 7.9e-3)
     for index, top in enumerate(stress):
         columns[f"vce_q{index}"] = numpy.full_like(time, top)
-        columns[f"vbc_q{index}"] = numpy.full_like(time, top - 0.9)
+        columns[f"@q.x{index}.qnpn13g2[vbc]"] = numpy.full_like(time, top - 0.9)
     return columns
 
 
@@ -196,3 +196,63 @@ def test_bad_pdown_input_fails(tmp_path, damage):
         columns = {name: values[keep] for name, values in columns.items()}
     path = write(tmp_path / "pdown.dat", columns)
     assert figures.main(["pdown", "--data", str(path)]) == 2
+
+
+def sparameters(s11, s12, s21, s22, count=50):
+    frequency = numpy.linspace(1e9, 200e9, count)
+    columns = {"frequency": frequency}
+    for name, value in (("s11", s11), ("s12", s12), ("s21", s21), ("s22", s22)):
+        values = numpy.broadcast_to(numpy.asarray(value, dtype=complex), frequency.shape)
+        columns[f"{name}_re"], columns[f"{name}_im"] = values.real.copy(), values.imag.copy()
+    return columns
+
+
+def test_stab_of_a_matched_attenuator():
+    # S11 = S22 = 0, S12 = S21 = 0.5: D = -0.25, K = 1.0625 / 0.5, B1 = 1 - 0.0625
+    found = figures.stab(sparameters(0, 0.5, 0.5, 0))
+    assert found["k_min"] == pytest.approx(2.125, abs=1e-6)
+    assert found["b1_min"] == pytest.approx(0.9375, abs=1e-6)
+
+
+def test_stab_sees_an_unstable_port_and_an_uneven_one():
+    # |S22| above 1 makes B1 negative; B1 is not symmetric in S11 and S22.
+    found = figures.stab(sparameters(0.2, 0.1, 2.0, 1.1))
+    delta = abs(0.2 * 1.1 - 0.1 * 2.0)
+    assert found["b1_min"] == pytest.approx(1 + 0.04 - 1.21 - delta ** 2, abs=1e-6)
+    assert found["k_min"] == pytest.approx((1 - 0.04 - 1.21 + delta ** 2) / 0.4, abs=1e-6)
+
+
+def test_stab_takes_the_least_over_the_sweep_in_either_order():
+    rising = numpy.linspace(0.1, 0.9, 50)
+    first = figures.stab(sparameters(rising, 0.1, 0.5, 0.1))
+    second = figures.stab(sparameters(rising[::-1], 0.1, 0.5, 0.1))
+    assert first["k_min"] == pytest.approx(second["k_min"], rel=1e-9)
+    assert first["k_min"] == pytest.approx(figures.stab(sparameters(0.9, 0.1, 0.5, 0.1))["k_min"], rel=1e-9)
+
+
+def test_stab_without_reverse_path_fails(tmp_path):
+    path = write(tmp_path / "stab.dat", sparameters(0.1, 0.0, 0.5, 0.1))
+    assert figures.main(["stab", "--data", str(path)]) == 2
+
+
+def kick(tau, stop=400e-12):
+    time = uneven_time(stop, 0.05e-12, 0.2e-12)
+    mode = numpy.where(time > 20e-12, numpy.exp(-(time - 20e-12) / tau) * numpy.sin(2 * math.pi * 85e9 * (time - 20e-12)), 0.0)
+    return {"time": time, "cm": 1.9 + 0.01 * mode}
+
+
+def test_ring_ratio_of_a_known_decay():
+    # envelopes: about exp(-20 ps / tau) early and exp(-330 ps / tau) late
+    found = figures.ring(kick(100e-12))
+    assert found["cm_ring_ratio"] == pytest.approx(math.exp(-310 / 100), rel=0.15)
+
+
+def test_ring_ratio_of_a_growing_mode_is_above_one():
+    assert figures.ring(kick(-200e-12))["cm_ring_ratio"] > 1
+
+
+def test_ring_without_kick_or_too_short_fails(tmp_path):
+    still = kick(100e-12)
+    still["cm"] = numpy.full_like(still["time"], 1.9)
+    assert figures.main(["pa_cm", "--data", str(write(tmp_path / "a.dat", still))]) == 2
+    assert figures.main(["pa_cm", "--data", str(write(tmp_path / "b.dat", kick(100e-12, stop=120e-12)))]) == 2

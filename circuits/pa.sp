@@ -1,0 +1,60 @@
+* pa: 80 GHz differential cascode, class A, 11 mA tail from the ib branch
+.subckt pa in_p in_n out_p out_n vcc vss ib
+
+* BIAS STACK
+XMd ib ib sd vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; unit diode, 100 uA
+XMf sd ib vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; unit footer
+
+* TAIL GENERATOR
+XMt tail ib st vss sg13_lv_nmos w=440u l=0.13u ng=110 as=149.6p ad=149.6p ps=954.8u pd=954.8u ; 110 units, 11 mA
+XMtf st ib vss vss sg13_lv_nmos w=440u l=0.13u ng=110 as=149.6p ad=149.6p ps=954.8u pd=954.8u ; 110 footer units
+
+* TAIL BYPASS
+* With only the generator's drain capacitance on the tail, the common mode of the
+* pair oscillates near 85 GHz against the half windings of xfmr80 in its bases.
+* These cells hold the tail down at that frequency and leave the differential mode alone.
+XCe1 tail vss vss cap_rfcmim w=7u l=7u wfeed=2u ; 75 fF cells, self-resonant above 2f
+XCe2 tail vss vss cap_rfcmim w=7u l=7u wfeed=2u ; fourteen cells damp a kick within 100 ps
+XCe3 tail vss vss cap_rfcmim w=7u l=7u wfeed=2u ; matches XCe1
+XCe4 tail vss vss cap_rfcmim w=7u l=7u wfeed=2u ; matches XCe1
+XCe5 tail vss vss cap_rfcmim w=7u l=7u wfeed=2u ; matches XCe1
+XCe6 tail vss vss cap_rfcmim w=7u l=7u wfeed=2u ; matches XCe1
+XCe7 tail vss vss cap_rfcmim w=7u l=7u wfeed=2u ; matches XCe1
+XCe8 tail vss vss cap_rfcmim w=7u l=7u wfeed=2u ; matches XCe1
+XCe9 tail vss vss cap_rfcmim w=7u l=7u wfeed=2u ; matches XCe1
+XCe10 tail vss vss cap_rfcmim w=7u l=7u wfeed=2u ; matches XCe1
+XCe11 tail vss vss cap_rfcmim w=7u l=7u wfeed=2u ; matches XCe1
+XCe12 tail vss vss cap_rfcmim w=7u l=7u wfeed=2u ; matches XCe1
+XCe13 tail vss vss cap_rfcmim w=7u l=7u wfeed=2u ; matches XCe1
+XCe14 tail vss vss cap_rfcmim w=7u l=7u wfeed=2u ; matches XCe1
+
+* COMMON-EMITTER PAIR
+XQ1 x_p in_p tail vss npn13G2 Nx=8 ; 11 mA peak drops 0.14 V in rcx+rci
+XQ2 x_n in_n tail vss npn13G2 Nx=8 ; matches XQ1
+
+* CASCODE PAIR
+XQ3 out_p cb x_p vss npn13G2 Nx=10 ; 11 mA peak drops 0.11 V in rcx+rci
+XQ4 out_n cb x_n vss npn13G2 Nx=10 ; matches XQ3
+
+* CASCODE BASE FEED
+XRb vcc cb vss rppd w=1u l=19u b=0 m=1 ; 5 kOhm, base current gives a 0.05 to 0.15 V drop
+XCb1 cb vss vss cap_rfcmim w=7u l=7u wfeed=2u ; 150 fF with XCb2 keeps the feed tau at 0.75 ns
+XCb2 cb vss vss cap_rfcmim w=7u l=7u wfeed=2u ; matches XCb1
+
+* SECOND-HARMONIC TRAP
+* Each collector gets a 7 um MIM that self-resonates just above the 2f band. It shorts
+* the common-mode 2f current of the switched pair, which would otherwise ring on the
+* half windings of the output primary and add 0.3 V to the collector peaks.
+* xfmr_out counts these cells in its primary tuning (cp).
+XCt1 out_p vss vss cap_rfcmim w=7u l=7u wfeed=2u ; 75 fF, series resonance 168 GHz
+XCt2 out_n vss vss cap_rfcmim w=7u l=7u wfeed=2u ; matches XCt1
+
+* WIRE LOAD
+XCw1 in_p vss cparasitic c=5f ; wire estimate
+XCw2 in_n vss cparasitic c=5f ; wire estimate
+XCw3 x_p vss cparasitic c=5f ; wire estimate
+XCw4 x_n vss cparasitic c=5f ; wire estimate
+XCw5 out_p vss cparasitic c=5f ; wire estimate
+XCw6 out_n vss cparasitic c=5f ; wire estimate
+XCw7 cb vss cparasitic c=5f ; wire estimate
+.ends pa
