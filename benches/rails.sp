@@ -1,4 +1,4 @@
-* Rails of the chain benches, one source a stage so that each stage current can be read.
+* SUPPLIES, ONE A STAGE
 Vbuf vdd_buf 0 {vdd}
 Vd40 vdd_d40 0 {vdd}
 Vd80 vdd_d80 0 {vdd}

@@ -1,8 +1,6 @@
-* Device stress of the chain instance xdut. VCE is taken at the terminals from probes that drive
-* nothing but their own nodes. VBC is the device's own, so it counts the drop of the collector
-* current in rcx and rci.
-
 * INBUF
+* VCE at the terminals from probes that drive nothing but their own nodes. VBC is the device's
+* own, so it counts the drop of the collector current in rcx and rci.
 Bvce_buf1 vce_buf1 0 V=v(xdut.col20_p)-v(xdut.xbuf.tail)
 Bvce_buf2 vce_buf2 0 V=v(xdut.col20_n)-v(xdut.xbuf.tail)
 .save vce_buf1 vce_buf2 @q.xdut.xbuf.xq1.qnpn13g2[vbc] @q.xdut.xbuf.xq2.qnpn13g2[vbc]

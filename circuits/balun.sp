@@ -1,7 +1,6 @@
-* Lumped doubly tuned balun, single-ended primary and centre-tapped secondary.
+.subckt balun p pg s1 s2 sct f0=77g k=0.27 q=15 l1=60p l2=100p cp=0 cs=0 ks=0.5
 * l2 is the whole secondary seen differentially. Its halves couple by ks, and each couples
 * to the primary by k sqrt((1+ks)/2), so the differential coupling is k.
-.subckt balun p pg s1 s2 sct f0=77g k=0.27 q=15 l1=60p l2=100p cp=0 cs=0 ks=0.5
 .param w0={6.2831853*f0}
 .param c1={1/(w0*w0*l1) - cp}
 .param c2={1/(w0*w0*l2) - cs}

@@ -1,4 +1,3 @@
-* dbl80: buffered push-push doubler, 40 to 80 GHz
 .subckt dbl80 in_p in_n out vdd vss ib
 
 * MIRROR STACK
@@ -47,7 +46,7 @@ XM3 tail ib g3 vss sg13_lv_nmos w=29u l=0.13u ng=14 as=5.634p ad=4.93p ps=38.58u
 XM3f g3 ib vss vss sg13_lv_nmos w=29u l=0.13u ng=14 as=5.634p ad=4.93p ps=38.58u pd=33.76u ; 29x footer
 
 * TAIL BYPASS
-* One large MIM is inductive at 2f, so the bypass is eight small cells that each resonate near 95 GHz.
+* One large MIM is inductive at 2f, so the bypass is eight small cells that each resonate near 82 GHz.
 XCt1 tail vss vss cap_rfcmim w=13u l=13u wfeed=2u ; 250 fF cell
 XCt2 tail vss vss cap_rfcmim w=13u l=13u wfeed=2u ; 250 fF cell
 XCt3 tail vss vss cap_rfcmim w=13u l=13u wfeed=2u ; 250 fF cell

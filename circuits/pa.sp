@@ -1,4 +1,3 @@
-* pa: 80 GHz differential cascode, class A, 11 mA tail from the ib branch
 .subckt pa in_p in_n out_p out_n vcc vss ib
 
 * BIAS STACK

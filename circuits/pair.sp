@@ -1,7 +1,6 @@
-* Lumped doubly tuned transformer, centre-tapped primary and secondary.
+.subckt tuned_pair p1 p2 pct s1 s2 sct f0=20g k=0.27 q=15 l1=200p l2=200p cp=0 cs=0 ks=0.5
 * l1 and l2 are the whole windings seen differentially. The halves of a winding couple by ks,
 * and a primary half couples to the far secondary half by k ks, so the differential coupling is k.
-.subckt tuned_pair p1 p2 pct s1 s2 sct f0=20g k=0.27 q=15 l1=200p l2=200p cp=0 cs=0 ks=0.5
 .param w0={6.2831853*f0}
 .param c1={1/(w0*w0*l1) - cp}
 .param c2={1/(w0*w0*l2) - cs}

@@ -30,7 +30,7 @@ XCt40 tap40 vss vss cap_rfcmim w=20u l=20u wfeed=2u ; 600 fF
 Xd80 sec40_p sec40_n col80 vdd_d80 vss ib_d80 dbl80
 Xt80 col80 vdd_d80 sec80_p sec80_n tap80 xfmr80
 XRt80 tap80 vdd_d80 vss rppd w=2u l=2.05u b=0 m=1 ; 300 ohm, damps the common mode of the PA bases
-XCt80 tap80 vss vss cap_rfcmim w=13u l=13u wfeed=2u ; 250 fF, resonant near 80 GHz
+XCt80 tap80 vss vss cap_rfcmim w=13u l=13u wfeed=2u ; 260 fF, self-resonant at 82 GHz
 
 * POWER AMPLIFIER
 Xpa sec80_p sec80_n col_p col_n vdd25 vss ib_pa pa

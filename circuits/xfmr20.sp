@@ -1,4 +1,3 @@
-* xfmr20: inbuf collectors to dbl40 follower bases, 17.0 to 22.5 GHz
 .include pair.sp
 
 .subckt xfmr20 p1 p2 pct s1 s2 sct

@@ -1,4 +1,3 @@
-* xfmr40: dbl40 collectors to dbl80 follower bases, 34 to 45 GHz
 .include balun.sp
 
 .subckt xfmr40 p pg s1 s2 sct

@@ -1,4 +1,3 @@
-* xfmr80: dbl80 collectors to PA bases, 68 to 90 GHz
 .include balun.sp
 
 .subckt xfmr80 p pg s1 s2 sct

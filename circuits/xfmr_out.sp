@@ -1,4 +1,3 @@
-* xfmr_out: PA collectors to the 100 ohm differential load, 68 to 90 GHz
 .include pair.sp
 
 .subckt xfmr_out p1 p2 pct s1 s2 sct

@@ -23,8 +23,8 @@ run that covers it. A run named as not built yet is on the list of open items in
      - Push-push and inbuf bases 0.2 V under their rails through resistors that carry a gated
        mirror leg. Push-push drive and swing at most 0.2 V, follower drive at most 0.25 V, PA load
        65 ohm a side, cascode base fed through 5 kOhm.
-     - ``chain`` prints ``vbc_fwd_v`` at every corner (external terminals). Crossings run not
-       built yet.
+     - ``chain`` prints ``vbc_fwd_v`` at every corner, counted inside the device. It reads 0.45 to
+       0.74 V, so the run that shows under 0.5 dB lost is still owed. Crossings runs not done yet.
    * - R2
      - A fully switched 8 mA PA into 125 ohm a side swings 0.64 V, so the cascode reaches 1.59 V
        VCE at -40 C.
@@ -37,20 +37,23 @@ run that covers it. A run named as not built yet is on the list of open items in
      - serious
      - Each follower carries at least 1.3 (C 2 pi f A + tf dIc/dt), with the emitter node held to
        20 to 25 fF: 2 x 2.0 mA in dbl80 and 2 x 1.25 mA in dbl40.
-     - ``doubler`` bench prints the push-push base amplitude beside the follower base amplitude.
+     - ``doubler`` bench prints the push-push base amplitude beside the follower base amplitude:
+       0.218 V against 0.243 V at typical, with the followers at 2.4 mA because their emitter node
+       measures 51 fF.
    * - R4
      - 240 um of generator NMOS leak 10 to 19 uA at 125 C in the fast corner, against 14 uA.
      - serious
      - Generators near minimum length, each over a footer in a stacked mirror whose stack is off
        in power-down.
-     - Row ``idd_pd`` at 125 C, ``pdown`` bench.
+     - Row ``idd_pd`` at 125 C at every corner, ``pdown`` bench.
    * - R5
      - With the ``iref`` leg cut, a bench reference of 100 uA into 1 MOhm charges the pin to 26 V
        in 300 ns, and with the leg kept 100 uA flow unseen.
      - serious
      - The bench reference is a PMOS source from its own rail, counted in ``idd_ua``, and the bank
        opens the ``iref`` leg so that the source runs out of headroom.
-     - ``pdown`` prints ``v(iref)`` and counts the reference rail.
+     - ``pdown`` prints ``viref_v`` and counts the reference source's output device on the bias
+       rail.
    * - R6
      - With an 8 pF branch a stage takes 75 to 83 ns to settle, and ``en_pa`` comes 50 ns after
        ``en``, so the output misses 1 dB at 100 ns.
@@ -74,7 +77,8 @@ run that covers it. A run named as not built yet is on the list of open items in
        16 ohm at 80 GHz, costing 1.6 dB, and ``cap_cmim`` would not show it.
      - serious
      - Parallel small cells near 2f resonance, every RF MIM simulated as ``cap_rfcmim``.
-     - ``doubler`` bench prints the 2f current over the tail current.
+     - ``doubler`` bench prints the 2f current over the tail current: 0.76 to 1.17 over the three
+       corners.
    * - S1
      - The ``pout`` row can pass on the schematic dbl80 while layout parasitics at 80 GHz take the
        real figure under -3 dBm.
@@ -94,7 +98,7 @@ run that covers it. A run named as not built yet is on the list of open items in
        open sg13_lv switch in every gap between frames.
      - serious
      - The ``iref`` source must run from ``vdd_bias``, so the pin stays at or under that rail.
-     - ``pdown`` prints ``v(iref)``.
+     - ``pdown`` prints ``viref_v``, which stays at the bias rail.
    * - S4
      - ``ready`` could rise with ``en_pa``, 30 ns before the PA current has settled.
      - serious
