@@ -38,7 +38,7 @@ The figures come from `signoff run signoff/pamquad.toml` at the commit that carr
 | Spurs at 78.5 GHz, 16 mismatch samples (`spur_mismatch`) | at most -20 dBc | -40.1 dBc | typical, sample 14 | met |
 | Peak VCE of every HBT, every corner (`vce`) | at most 1.55 V | 1.29 V | slow, 76 GHz | met |
 | PA Rollet K, 1 to 200 GHz (`pa_k`) | above 1 | 16.6 | fast | met |
-| PA B1, 1 to 200 GHz (`pa_b1`) | above 0 | 0.013 | slow, at 200 GHz | met |
+| PA B1, 1 to 200 GHz (`pa_b1`) | above 0 | 0.013 | slow | met |
 | PA common-mode ringing after a kick (`pa_cm_ring`, the project's own row) | at most 0.1 | 0.0007 | slow | met |
 | Stage current error 100 ns after its enable (`settle`) | at most 5% | under 1e-8 % | slow | met |
 | Active power of both rails, 78.5 GHz (`pdc`) | at most 90 mW | 55.7 mW | typical | met |
