@@ -27,7 +27,7 @@ Xdut rf_in_p rf_in_n lo_out_p lo_out_n iref en_bias en_dbl en_pa
 .save i(vbuf) i(vd40) i(vd80) i(vbias) i(v25) i(v12)
 
 .options method=gear reltol=1e-4
-.tran 0.2p 3n
+.tran 0.2p 3n 0 0.2p
 
 .control
 run

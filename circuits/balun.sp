@@ -20,6 +20,6 @@ Kp1 Lp Ls1 {k*sqrt((1+ks)/2)}
 Kp2 Lp Ls2 {k*sqrt((1+ks)/2)}
 
 * tuning
-Xc1 p pg cap_cmim w={a1} l={a1}
-Xc2 s1 s2 cap_cmim w={a2} l={a2}
+Xc1 p pg cap_cmim w={a1} l={a1} ; primary to f0 with cp
+Xc2 s1 s2 cap_cmim w={a2} l={a2} ; secondary to f0 with cs
 .ends balun

@@ -26,6 +26,6 @@ K12 Lp1 Ls2 {k*ks}
 K21 Lp2 Ls1 {k*ks}
 
 * tuning
-Xc1 p1 p2 cap_cmim w={a1} l={a1}
-Xc2 s1 s2 cap_cmim w={a2} l={a2}
+Xc1 p1 p2 cap_cmim w={a1} l={a1} ; primary to f0 with cp
+Xc2 s1 s2 cap_cmim w={a2} l={a2} ; secondary to f0 with cs
 .ends tuned_pair

@@ -87,7 +87,7 @@ The sign-off command `signoff` is a tool the project needs; it must be on the PA
 | `make sim` | builds the sequencer for d_cosim and runs the chain at typical at 76, 78.5 and 81 GHz |
 | `make test` | the unit tests of the bench figures, then `signoff run signoff/pamquad.toml` |
 
-`.ci/run` installs the Python packages, runs `make test` and prints `signoff/pending`. One chain run at typical takes 1 min 47 s on one thread of this machine (`signoff sim signoff/pamquad.toml chain --corner tt --samples 0 --at fin=19.625e9`), and the whole sign-off run about 7 minutes on 8 cores.
+`.ci/run` installs the Python packages, runs `make test` and prints `signoff/pending`. One chain run at typical takes 1 min 47 s on one thread of this machine (`signoff sim signoff/pamquad.toml chain --corner tt --samples 0 --at fin=19.625e9`), and the whole sign-off run about 7 minutes on 8 cores (45 CPU minutes, 27 of the runs being chain runs). The chain is settled within its 3 ns: a 6 ns run at the slow corner at 81 GHz reads 0.01 dB lower than the 3 ns run. Once dbl80 is drawn, it will get its `layout` key, so the same chain runs will simulate its extracted netlist and fail where that netlist is missing. That adds no run, and the drawn block's own configuration adds its DRC, LVS and extraction.
 
 ## Benches
 
