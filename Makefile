@@ -3,9 +3,13 @@ PYTHON ?= python3
 BUILD := build
 CONFIG := signoff/pamquad.toml
 
-.PHONY: all seq sim test unit signoff clean
+.PHONY: all deps seq sim test unit signoff clean
 
-all: seq
+all: deps seq
+
+# The bench figures and their tests need numpy and pytest.
+deps:
+	@$(PYTHON) -c "import numpy, pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest
 
 # The sequencer runs inside the ngspice benches through d_cosim.
 seq: $(BUILD)/pamquad_seq.vvp
@@ -15,9 +19,9 @@ $(BUILD)/pamquad_seq.vvp: rtl/pamquad_seq.sv
 	iverilog -g2012 -o $@ $<
 
 sim: all
-	$(SIGNOFF) sim $(CONFIG) chain --corner tt
+	$(SIGNOFF) sim $(CONFIG) chain --corner tt --samples 0
 
-unit:
+unit: deps
 	$(PYTHON) -m pytest -q tests
 
 signoff: all

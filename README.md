@@ -23,7 +23,7 @@ The bias bank takes `iref` into an NMOS diode, turns it round in a PMOS mirror a
 Two currents differ from the plan, as the plan allows:
 
 - The dbl80 followers carry 2.4 mA each, so dbl80 draws 7.9 mA. The follower emitter node measures 51 fF, not 20 to 25 fF, and at 2.0 mA the push-push bases saw 0.87 of the follower drive.
-- The PA tail is 11 mA. At 8 mA, with drive and load tuned, the PA gave only -1.0 to -1.5 dBm at 78.5 GHz in its own drive bench.
+- The PA tail is 11 mA. At 8 mA, with drive and load tuned, the PA gave only -1.0 to -1.5 dBm at 78.5 GHz in its own drive bench. xfmr_out then presents about 50 ohm a side, not 65 ohm, so the collector swing stays near the 0.33 V of the plan and the cascode's peak VCE is 1.29 V at the slow corner.
 
 ## Results
 
@@ -84,8 +84,8 @@ The sign-off command `signoff` is a tool the project needs; it must be on the PA
 
 | Command | What it does |
 |---|---|
-| `make sim` | builds the sequencer for d_cosim and runs the chain at typical at 76, 78.5 and 81 GHz |
-| `make test` | the unit tests of the bench figures, then `signoff run signoff/pamquad.toml` |
+| `make sim` | installs the Python packages where they are missing, builds the sequencer for d_cosim and runs the chain at typical at the frequencies of the output rows (72 to 86 GHz) |
+| `make test` | the same set-up, the unit tests of the bench figures, then `signoff run signoff/pamquad.toml` |
 
 `.ci/run` installs the Python packages, runs `make test` and prints `signoff/pending`. One chain run at typical takes 1 min 47 s on one thread of this machine (`signoff sim signoff/pamquad.toml chain --corner tt --samples 0 --at fin=19.625e9`), and the whole sign-off run about 7 minutes on 8 cores (45 CPU minutes, 27 of the runs being chain runs). The chain is settled within its 3 ns: a 6 ns run at the slow corner at 81 GHz reads 0.01 dB lower than the 3 ns run. Once dbl80 is drawn, it will get its `layout` key, so the same chain runs will simulate its extracted netlist and fail where that netlist is missing. That adds no run, and the drawn block's own configuration adds its DRC, LVS and extraction.
 
