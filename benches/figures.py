@@ -12,6 +12,7 @@ SAMPLES_PER_PERIOD = 256
 LOAD_OHMS = 100.0
 SETTLE_AFTER = 100e-9  # the settle row reads each stage this long after its own enable edge
 QUIET_WINDOW = 100e-9  # power-down current is the mean over the end of the run
+SETTLED_WINDOW = 5e-9  # a stage current is settled over the end of the wake run
 KICK_EARLY = (40e-12, 90e-12)  # common-mode ringing just after the kick of the pa_cm bench
 KICK_LATE = 50e-12  # and over the end of its run
 STAGES = {"buf": "en_bias", "d40": "en_dbl", "d80": "en_dbl", "pa": "en_pa"}
@@ -69,7 +70,7 @@ def stress(columns):
 
 def window(columns, fin):
     """Uniform times over the last whole input periods, and a function that resamples a column onto them."""
-    time = columns["time"]
+    time = need(columns, "time")
     length = WINDOW_PERIODS / fin
     if time[-1] - time[0] < length:
         raise FiguresError(f"the run is {time[-1] - time[0]:.3g} s long, shorter than {WINDOW_PERIODS} input periods")
@@ -149,7 +150,7 @@ def stab(columns):
 
 def ring(columns):
     """Common-mode envelope at the PA collectors at the end of the run over that just after the kick."""
-    time, mode = columns["time"], need(columns, "cm")
+    time, mode = need(columns, "time"), need(columns, "cm")
     mode = mode - mode[0]
     early = (time >= KICK_EARLY[0]) & (time <= KICK_EARLY[1])
     late = time >= time[-1] - KICK_LATE
@@ -177,11 +178,11 @@ def rising_edge(time, level):
 
 def wake(columns):
     """Worst stage current error, in percent, SETTLE_AFTER after each stage's own enable edge."""
-    time = columns["time"]
+    time = need(columns, "time")
     errors = {}
     for stage, enable in STAGES.items():
         current = need(columns, f"i_{stage}")
-        settled = float(numpy.mean(current[time >= time[-1] - 5e-9]))
+        settled = float(numpy.mean(current[time >= time[-1] - SETTLED_WINDOW]))
         if abs(settled) <= 0:
             raise FiguresError(f"stage {stage} draws no current at the end of the run")
         edge = rising_edge(time, need(columns, enable))
@@ -196,7 +197,7 @@ def wake(columns):
 
 def pdown(columns):
     """Power-down current of every rail, each taken as the mean over the end of the run."""
-    time = columns["time"]
+    time = need(columns, "time")
     if time[-1] - time[0] < 2 * QUIET_WINDOW:
         raise FiguresError("the run is too short for a quiet window")
     quiet = time >= time[-1] - QUIET_WINDOW
