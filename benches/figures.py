@@ -205,15 +205,18 @@ def pdown(columns):
     return {"idd_ua": 1e6 * total, "viref_v": float(numpy.max(need(columns, "v_iref")[quiet])), "vce_peak_v": peak(columns, "vce_")}
 
 
+BENCHES = {"chain": chain, "doubler": doubler, "stab": stab, "pa_cm": ring, "wake": wake, "pdown": pdown}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=("chain", "doubler", "stab", "pa_cm", "wake", "pdown"))
+    parser.add_argument("bench", choices=BENCHES)
     parser.add_argument("--data", help="the waveform file (default: BENCH.dat in $SIGNOFF_DIR)")
     args = parser.parse_args(argv)
     path = args.data or os.path.join(os.environ.get("SIGNOFF_DIR", "."), f"{args.bench}.dat")
     try:
         columns = read_columns(path)
-        found = {"chain": chain, "doubler": doubler, "stab": stab, "pa_cm": ring, "wake": wake, "pdown": pdown}[args.bench](columns)
+        found = BENCHES[args.bench](columns)
     except FiguresError as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
