@@ -1,60 +1,52 @@
-dbl80 block bench, 40 GHz drive through xfmr40, load through xfmr80 on a PA base stand-in
+dbl80 in the chain, driven through the front end from 0 dBm at fin and loaded by the PA stage
+.include ../circuits/pamquad.sp
 .param fin=19.625e9
 .csparam fin={fin}
 
-* RAILS
-Vd80 vdd_blk 0 {vdd}
-Vpg vdd_pg 0 {vdd}
-Vct vdd_ct 0 {vdd}
-Vsrc vdd_src 0 {vdd}
-Vpa vdd_pa 0 {vdd}
-Vbank vdd_bank 0 {vdd}
-Iib vdd_bank ib 100u
+* SOURCE, 0 DBM FROM 100 OHM DIFFERENTIAL
+Vsrc_p src_p 0 dc 0 sin(0 0.4472 {fin})
+Vsrc_n src_n 0 dc 0 sin(0 -0.4472 {fin})
+Rsrc_p src_p rf_in_p 50
+Rsrc_n src_n rf_in_n 50
 
-* DBL40 COLLECTOR STAND-IN
-Isig p40 0 sin(0 2.5m {2*fin})
-Cp40 p40 0 20f
-Xin p40 vdd_src s1 s2 sct40 xfmr40
-XRct vdd_ct sct40 0 rppd w=2u l=1u b=0 m=1
-XCct sct40 0 0 cap_rfcmim w=20u l=20u wfeed=2u
+* LOAD
+Rload lo_out_p lo_out_n 100
 
-* DEVICE UNDER TEST
-Xdut s1 s2 col vdd_blk 0 ib dbl80
-Vout col p80 0
-Xout p80 vdd_pg pa1 pa2 vdd_pa xfmr80
+.include rails.sp
 
-* PA BASE STAND-IN
-Rpa1 pa1 vdd_pa 110
-Cpa1 pa1 vdd_pa 30f
-Rpa2 pa2 vdd_pa 110
-Cpa2 pa2 vdd_pa 30f
+* ENABLES HELD HIGH
+Ren1 en_bias vdd12 1k
+Ren2 en_dbl vdd12 1k
+Ren3 en_pa vdd12 1k
 
-* STRESS
-* VCE at the terminals from probes that drive nothing but their own nodes, VBC the devices' own.
-Bvce_f1 vce_f1 0 V=v(vdd_blk)-v(xdut.ef_p)
-Bvce_f2 vce_f2 0 V=v(vdd_blk)-v(xdut.ef_n)
-Bvce_p vce_p 0 V=v(col)-v(xdut.tail)
-.save vce_f1 vce_f2 vce_p
-.save @q.xdut.xq1.qnpn13g2[vbc] @q.xdut.xq2.qnpn13g2[vbc] @q.xdut.xq3.qnpn13g2[vbc] @q.xdut.xq4.qnpn13g2[vbc]
-.save s1 s2 pa1 pa2 xdut.pb_p xdut.pb_n i(vd80) i(vpg) i(vct) i(vout)
+Xdut rf_in_p rf_in_n lo_out_p lo_out_n iref en_bias en_dbl en_pa
++ vdd_buf vdd_d40 vdd_d80 vdd_bias vdd25 vdd12 0 pamquad
 
-* The window of the last 16 input periods starts after 12 periods of settling.
-.tran 0.1p {28/fin} 0 0.2p
+* PROBES
+* Inside dbl80 only the nets that its layout labels, and the push-push collector currents.
+.include stress.sp
+.save xdut.sec40_p xdut.sec40_n xdut.xd80.pb_p xdut.xd80.pb_n xdut.col80 xdut.sec80_p xdut.sec80_n
+.save lo_out_p lo_out_n i(vd80)
+.save @q.xdut.xd80.xq3.qnpn13g2[ic] @q.xdut.xd80.xq4.qnpn13g2[ic]
+
+.options method=gear reltol=1e-4
+.tran 0.2p 3n 0 0.2p
 
 .control
 run
 set wr_vecnames
 set wr_singlescale
 let fin_hz = 0*time + fin
-let in_p = v(s1)
-let in_n = v(s2)
-let pb_p = v(xdut.pb_p)
-let pb_n = v(xdut.pb_n)
-let pa_p = v(pa1)
-let pa_n = v(pa2)
-* iout flows from xfmr80 into the collectors, so its mean is the core current.
-let iout = -i(vout)
-let idd = -(i(vd80) + i(vpg) + i(vct))
+let in_p = v(xdut.sec40_p)
+let in_n = v(xdut.sec40_n)
+let pb_p = v(xdut.xd80.pb_p)
+let pb_n = v(xdut.xd80.pb_n)
+let pa_p = v(xdut.sec80_p)
+let pa_n = v(xdut.sec80_n)
+let v_col = v(xdut.col80)
+let ic_core = @q.xdut.xd80.xq3.qnpn13g2[ic] + @q.xdut.xd80.xq4.qnpn13g2[ic]
+let out = v(lo_out_p) - v(lo_out_n)
+let idd = -i(vd80)
 wrdata doubler.dat all
 .endc
 .end

@@ -1,8 +1,11 @@
 """Figures of the project's benches, from the waveforms that their decks write."""
 
 import argparse
+import collections
+import itertools
 import math
 import os
+import re
 import sys
 
 import numpy
@@ -16,6 +19,20 @@ SETTLED_WINDOW = 5e-9  # a stage current is settled over the end of the wake run
 KICK_EARLY = (40e-12, 90e-12)  # common-mode ringing just after the kick of the pa_cm bench
 KICK_LATE = 50e-12  # and over the end of its run
 STAGES = {"buf": "en_bias", "d40": "en_dbl", "d80": "en_dbl", "pa": "en_pa"}
+STAGE_CURRENTS = {"buf": 4.1e-3, "d40": 5.1e-3, "d80": 7.9e-3, "pa": 11.0e-3}  # design values at each stage's rail
+DBL80 = "xdut.xd80"  # the doubler bench reads the stress of this block alone
+IP = "xdut"  # the instance of the IP in every deck
+MOS_CELLS = ("sg13_lv_nmos", "sg13_lv_pmos")
+MOS_TERMINALS = ("drain", "gate", "source", "bulk")
+RAW_BENCHES = ("wake", "pdown")  # these save every node, in ngspice's binary raw file
+KIT_CELLS = frozenset((  # the kit's own subcircuits, leaves of a flattened deck
+    "bondpad", "cap_cmim", "cap_rfcmim", "cparasitic", "dantenna", "ddnwpsub", "diodevdd_2kv", "diodevdd_4kv",
+    "diodevss_2kv", "diodevss_4kv", "dpantenna", "dpwdnw", "isolbox", "nmoscl_2", "nmoscl_4", "npn13g2",
+    "npn13g2_5t", "npn13g2l", "npn13g2l_5t", "npn13g2v", "npn13g2v_5t", "ntap1", "pnpmpa", "ptap1", "rhigh",
+    "rparasitic", "rppd", "rsil", "schottky_nbl1", "sg13_hv_nmos", "sg13_hv_pmos", "sg13_hv_svaricap",
+    "sg13_lv_nmos", "sg13_lv_pmos",
+))
+MAX_DEPTH = 20  # of subcircuit nesting, against a definition that instantiates itself
 
 
 class FiguresError(Exception):
@@ -38,10 +55,69 @@ def read_columns(path):
         table = numpy.array(rows, dtype=float)
     except ValueError:
         raise FiguresError(f"{path} holds a value that is not a number") from None
-    if not numpy.all(numpy.isfinite(table)) or numpy.any(numpy.diff(table[:, 0]) <= 0):
-        raise FiguresError(f"{path} holds a value that is not finite, or its {names[0]} does not rise")
+    check_table(path, table, names[0])
     # wrdata writes the scale again where 'all' names it
     return {name: table[:, index] for index, name in enumerate(names) if name not in names[:index]}
+
+
+def check_table(path, table, scale):
+    if not numpy.all(numpy.isfinite(table)) or numpy.any(numpy.diff(table[:, 0]) <= 0):
+        raise FiguresError(f"{path} holds a value that is not finite, or its {scale} does not rise")
+
+
+def read_raw(path):
+    """{name: array} from ngspice's binary raw file of one real plot, time first.
+
+    Node voltages go by their bare names (xdut.xbias.mirror_gate), as do the other vectors, which
+    ngspice writes as i(name). A current whose bare name is also a node's keeps its i(name). A name
+    that the file holds twice (the branches of an XSPICE bridge) is left out, so it can't be used.
+    """
+    try:
+        with open(path, "rb") as stream:
+            data = stream.read()
+    except OSError as error:
+        raise FiguresError(f"can't read {path}: {error.strerror}") from None
+    head, found, body = data.partition(b"\nBinary:\n")
+    if not found:
+        raise FiguresError(f"{path} is not a binary raw file")
+    lines = head.decode("latin-1").splitlines()
+    fields = {}
+    variables = []
+    for line in lines:
+        if variables or line.startswith("Variables:"):
+            parts = line.split()
+            if line.startswith("Variables:"):
+                variables.append(None)
+            elif len(parts) >= 3 and parts[0].isdigit():
+                variables.append((parts[1], parts[2]))
+            else:
+                raise FiguresError(f"{path} has an unreadable variable line: {line.strip()}")
+        elif ":" in line:
+            key, _, value = line.partition(":")
+            fields[key.strip()] = value.strip()
+    variables = variables[1:]
+    try:
+        count, points = int(fields["No. Variables"]), int(fields["No. Points"])
+    except (KeyError, ValueError):
+        raise FiguresError(f"{path} does not give its numbers of variables and points") from None
+    if fields.get("Flags", "").split()[:1] != ["real"]:
+        raise FiguresError(f"{path} holds no real plot")
+    if count != len(variables) or count < 2 or points < 2 or variables[0][1] != "time":
+        raise FiguresError(f"{path} lists {len(variables)} variables against {count}, or has no time first")
+    if len(body) != 8 * count * points:
+        raise FiguresError(f"{path} holds {len(body)} bytes of values, not the {8 * count * points} of its header")
+    table = numpy.frombuffer(body, dtype="<f8").reshape(points, count)
+    check_table(path, table, "time")
+
+    repeated = {name for name, count in collections.Counter(name for name, _ in variables).items() if count > 1}
+    columns = {}
+    for voltages in (True, False):
+        for index, (name, kind) in enumerate(variables):
+            if (kind == "voltage") != voltages or name in repeated:
+                continue
+            bare = name[2:-1] if name[:2] in ("v(", "i(") and name.endswith(")") else name
+            columns[bare if bare not in columns else name] = table[:, index]
+    return columns
 
 
 def need(columns, name):
@@ -79,10 +155,19 @@ def window(columns, fin):
     return grid, lambda name: numpy.interp(grid, time, need(columns, name))
 
 
+def phasors(samples, count=4):
+    """Complex amplitudes of harmonics 1 to count of the input frequency, a cos(w t + phi) giving a e^(j phi)."""
+    spectrum = numpy.fft.rfft(samples) * 2 / len(samples)
+    return [complex(spectrum[WINDOW_PERIODS * k]) for k in range(1, count + 1)]
+
+
 def harmonics(samples, count=4):
     """Amplitudes of harmonics 1 to count of the input frequency, from a window of whole input periods."""
-    spectrum = numpy.fft.rfft(samples) * 2 / len(samples)
-    return [abs(spectrum[WINDOW_PERIODS * k]) for k in range(1, count + 1)]
+    return [abs(value) for value in phasors(samples, count)]
+
+
+def dbm(amplitude):
+    return 10 * math.log10(amplitude ** 2 / (2 * LOAD_OHMS) / 1e-3)
 
 
 def input_frequency(columns):
@@ -102,7 +187,7 @@ def chain(columns):
     if carrier <= 0:
         raise FiguresError("the output has no component at four times the input frequency")
     result = {
-        "pout_dbm": 10 * math.log10(carrier ** 2 / (2 * LOAD_OHMS) / 1e-3),
+        "pout_dbm": dbm(carrier),
         "spur_dbc": 20 * math.log10(spur / carrier) if spur > 0 else -400.0,
     }
     result |= stress(columns)
@@ -113,23 +198,41 @@ def chain(columns):
 # DOUBLER
 
 def doubler(columns):
-    """Drive, output and stress of the dbl80 block bench, whose input is at 2 fin and output at 4 fin."""
+    """Conversion, drive and stress of dbl80 in the chain, whose input is at 2 fin and output at 4 fin."""
     _, resample = window(columns, input_frequency(columns))
 
-    def side(positive, negative, harmonic):
-        return harmonics(resample(positive) - resample(negative))[harmonic - 1] / 2
+    def differential(positive, negative, harmonic):
+        return phasors(resample(positive) - resample(negative))[harmonic - 1]
 
-    tail = float(numpy.mean(resample("iout")))
-    if not tail > 0:
-        raise FiguresError("the push-push pair draws no current from the output")
+    core = resample("ic_core")
+    mean = float(numpy.mean(core))
+    if not mean > 0:
+        raise FiguresError("the push-push pair draws no collector current")
+    voltage, current = phasors(resample("v_col"))[3], phasors(core)[3]
+    if abs(voltage) == 0:
+        raise FiguresError("the dbl80 collectors carry no voltage at four times the input frequency")
+    follower = abs(differential("in_p", "in_n", 2))
+    if follower == 0:
+        raise FiguresError("the dbl80 follower bases carry no drive at twice the input frequency")
+    carrier = abs(phasors(resample("out"))[3])
+    if carrier <= 0:
+        raise FiguresError("the output has no component at four times the input frequency")
+
+    # ic flows into the collectors, so a pair that delivers power has its current in antiphase with the voltage.
+    in_phase = -(current * voltage.conjugate()).real / abs(voltage)
+    push_push = abs(differential("pb_p", "pb_n", 2))
     result = {
-        "vef_base_v": side("in_p", "in_n", 2),
-        "vpp_base_v": side("pb_p", "pb_n", 2),
-        "vpa_base_v": side("pa_p", "pa_n", 4),
-        "i2f_ratio": harmonics(resample("iout"))[3] / tail,
+        "conversion": in_phase / mean,
+        "drive_ratio": push_push / follower,
+        "vef_base_v": follower / 2,
+        "vpp_base_v": push_push / 2,
+        "vpa_base_v": abs(differential("pa_p", "pa_n", 4)) / 2,
         "idd_ma": 1e3 * float(numpy.mean(resample("idd"))),
+        "pout_dbm": dbm(carrier),
     }
-    return result | stress(columns)
+    result["vce_peak_v"] = peak(columns, "vce_d80")
+    result["vbc_fwd_v"] = peak(columns, f"@q.{DBL80}.", "[vbc]")
+    return result
 
 
 # PA STABILITY
@@ -177,9 +280,10 @@ def rising_edge(time, level):
 
 
 def wake(columns):
-    """Worst stage current error, in percent, SETTLE_AFTER after each stage's own enable edge."""
+    """Worst stage current error, in percent, SETTLE_AFTER after each stage's own enable edge, and the
+    worst error of the settled stage currents against their design values."""
     time = need(columns, "time")
-    errors = {}
+    errors, offsets = {}, {}
     for stage, enable in STAGES.items():
         current = need(columns, f"i_{stage}")
         settled = float(numpy.mean(current[time >= time[-1] - SETTLED_WINDOW]))
@@ -190,7 +294,8 @@ def wake(columns):
             raise FiguresError(f"the run ends before stage {stage} has had {SETTLE_AFTER * 1e9:g} ns")
         value = float(numpy.interp(edge + SETTLE_AFTER, time, current))
         errors[stage] = 100 * abs(value - settled) / abs(settled)
-    return {"settle_pct": max(errors.values()), "vce_peak_v": peak(columns, "vce_")}
+        offsets[stage] = 100 * abs(settled - STAGE_CURRENTS[stage]) / STAGE_CURRENTS[stage]
+    return {"settle_pct": max(errors.values()), "current_err_pct": max(offsets.values()), "vce_peak_v": peak(columns, "vce_")}
 
 
 # PDOWN
@@ -205,18 +310,136 @@ def pdown(columns):
     return {"idd_ua": 1e6 * total, "viref_v": float(numpy.max(need(columns, "v_iref")[quiet])), "vce_peak_v": peak(columns, "vce_")}
 
 
+# MOS STRESS
+
+def spice_lines(text, title=False):
+    """Logical lines of a SPICE text in lower case, without comments, control blocks or title."""
+    lines = []
+    control = False
+    for line in text.splitlines()[1 if title else 0:]:
+        line = re.sub(r"(;|\s\$).*", "", line).strip().lower()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise FiguresError("a SPICE text begins with a continuation line")
+            if not control:
+                lines[-1] += " " + line[1:]
+            continue
+        word = line.split()[0]
+        if word == ".control":
+            control = True
+        elif word == ".endc":
+            control = False
+        elif word == ".end":
+            break
+        elif not control:
+            lines.append(line)
+    if control:
+        raise FiguresError("a SPICE text has a .control block without its .endc")
+    return lines
+
+
+def mos_devices(deck, *includes):
+    """[(instance, (drain, gate, source, bulk))] of every sg13_lv MOS under the IP's instance, its nets
+    under ngspice's vector names, flattened from the deck's text and the texts it includes."""
+    definitions, top, grounds = {}, [], {"0"}
+    for index, text in enumerate((deck, *includes)):
+        body = None
+        for line in spice_lines(text, title=index == 0):
+            words = line.split()
+            if words[0] == ".subckt":
+                if body is not None or len(words) < 2:
+                    raise FiguresError(f"a .subckt inside another, or without a name: {line}")
+                ports = list(itertools.takewhile(lambda word: "=" not in word and word != "params:", words[2:]))
+                name, body = words[1], []
+            elif words[0] == ".ends":
+                if body is None:
+                    raise FiguresError(f"an .ends without its .subckt: {line}")
+                if definitions.get(name, (ports, body)) != (ports, body):
+                    raise FiguresError(f"two different definitions of the subcircuit {name}")
+                definitions[name] = (ports, body)
+                body = None
+            elif words[0] == ".global":
+                grounds.update(words[1:])
+            elif words[0][0] in "xm":
+                (top if body is None else body).append(words)
+        if body is not None:
+            raise FiguresError(f"the subcircuit {name} has no .ends")
+
+    devices = []
+
+    def expand(instances, path, nets, depth):
+        if depth > MAX_DEPTH:
+            raise FiguresError(f"subcircuits nest deeper than {MAX_DEPTH} at {path}")
+        for words in instances:
+            name = f"{path}.{words[0]}" if path else words[0]
+            nodes = list(itertools.takewhile(lambda word: "=" not in word and word != "params:", words[1:]))
+            if len(nodes) < 2:
+                raise FiguresError(f"the instance {name} has no nets and cell")
+            cell, local = nodes[-1], nodes[:-1]
+            mapped = [net if net in grounds else nets.get(net, f"{path}.{net}" if path else net) for net in local]
+            if cell in MOS_CELLS:
+                if len(mapped) != 4:
+                    raise FiguresError(f"the MOS {name} has {len(mapped)} terminals")
+                devices.append((name, tuple(mapped)))
+            elif cell in definitions:
+                ports, body = definitions[cell]
+                if len(ports) != len(mapped):
+                    raise FiguresError(f"the instance {name} gives {len(mapped)} nets to the {len(ports)} ports of {cell}")
+                expand(body, name, dict(zip(ports, mapped)), depth + 1)
+            elif cell not in KIT_CELLS and words[0][0] == "x":
+                raise FiguresError(f"the instance {name} is of {cell}, which is neither defined nor a kit device")
+
+    expand(top, "", {}, 0)
+    devices = [device for device in devices if device[0].startswith(f"{IP}.")]
+    if not devices:
+        raise FiguresError(f"the deck has no sg13_lv MOS under {IP}")
+    return devices
+
+
+def mos_stress(columns, devices):
+    """The largest voltage between any two terminals of any of the devices at any sample, and where."""
+    zero = numpy.zeros_like(need(columns, "time"))
+    worst = (-1.0, None, None)
+    for name, nets in devices:
+        waves = [zero if net == "0" else need(columns, net) for net in nets]
+        for first, second in itertools.combinations(range(4), 2):
+            value = float(numpy.max(numpy.abs(waves[first] - waves[second])))
+            if value > worst[0]:
+                worst = (value, name, f"{MOS_TERMINALS[first]} to {MOS_TERMINALS[second]}")
+    return worst
+
+
 BENCHES = {"chain": chain, "doubler": doubler, "stab": stab, "pa_cm": ring, "wake": wake, "pdown": pdown}
+
+
+def read_text(path):
+    try:
+        with open(path) as stream:
+            return stream.read()
+    except OSError as error:
+        raise FiguresError(f"can't read {path}: {error.strerror}") from None
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("bench", choices=BENCHES)
-    parser.add_argument("--data", help="the waveform file (default: BENCH.dat in $SIGNOFF_DIR)")
+    parser.add_argument("--data", help="the waveform file (default: BENCH.dat, or BENCH.raw, in $SIGNOFF_DIR)")
+    parser.add_argument("--deck", help="the deck as run, for MOS stress (default: run.sp in $SIGNOFF_DIR)")
+    parser.add_argument("--cells", help="the cells that it includes (default: cells.spice in $SIGNOFF_DIR)")
     args = parser.parse_args(argv)
-    path = args.data or os.path.join(os.environ.get("SIGNOFF_DIR", "."), f"{args.bench}.dat")
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    raw = args.bench in RAW_BENCHES
+    path = args.data or os.path.join(folder, f"{args.bench}.{'raw' if raw else 'dat'}")
     try:
-        columns = read_columns(path)
+        columns = read_raw(path) if raw else read_columns(path)
         found = BENCHES[args.bench](columns)
+        if raw:
+            devices = mos_devices(read_text(args.deck or os.path.join(folder, "run.sp")),
+                                  read_text(args.cells or os.path.join(folder, "cells.spice")))
+            found["mos_peak_v"], device, terminals = mos_stress(columns, devices)
+            print(f"worst MOS stress in {device}, {terminals}, of {len(devices)} devices", file=sys.stderr)
     except FiguresError as error:
         print(f"error: {error}", file=sys.stderr)
         return 2

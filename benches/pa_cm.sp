@@ -1,26 +1,21 @@
 PA common-mode kick into the bases, no drive, ringing at the collectors
+.include ../circuits/pamquad.sp
 
 * SUPPLIES AND BIAS
 Vdd vdd 0 {vdd}
 Vcc vcc 0 {vdd25}
 Iib 0 ib 100u
 
-* INPUT BALUN, UNDRIVEN
+* PA STAGE OF THE CHAIN, UNDRIVEN
 Cdrv p 0 20f
-X80 p vdd in_p in_n sct xfmr80
-XRs vdd sct 0 rppd w=2u l=2.05u b=0 m=1
-XCs sct 0 0 cap_rfcmim w=13u l=13u wfeed=2u
+Xstage p vdd in_p in_n out_p out_n s1 s2 vcc 0 ib pa_stage
+Rl s1 s2 100
 
 * KICK
 * The same charge into both bases excites the common mode alone, which the
 * two-port of the stab bench cannot see.
 Ikp 0 in_p dc 0 pulse(0 2m 20p 2p 2p 2p)
 Ikn 0 in_n dc 0 pulse(0 2m 20p 2p 2p 2p)
-
-* DEVICE AND LOAD
-Xpa in_p in_n out_p out_n vcc 0 ib pa
-Xo out_p out_n vcc s1 s2 0 xfmr_out
-Rl s1 s2 100
 
 .save out_p out_n
 .options method=gear reltol=1e-4

@@ -17,15 +17,14 @@ Xdut rf_in_p rf_in_n lo_out_p lo_out_n iref en_bias en_dbl en_pa
 + vdd_buf vdd_d40 vdd_d80 vdd_bias vdd25 vdd12 0 pamquad
 
 .include stress.sp
-.save iref i(vbuf) i(vd40) i(vd80) i(vbias) i(v25) i(v12)
+* Every node is saved for the MOS stress figure, which reads the nets of each device from the deck.
+.save all
 
 .options method=gear reltol=1e-4
 .tran 0.1n 300n
 
 .control
 run
-set wr_vecnames
-set wr_singlescale
 let idd_buf = -i(vbuf)
 let idd_d40 = -i(vd40)
 let idd_d80 = -i(vd80)
@@ -33,6 +32,6 @@ let idd_bias = -i(vbias)
 let idd_25 = -i(v25)
 let idd_12 = -i(v12)
 let v_iref = v(iref)
-wrdata pdown.dat all
+write pdown.raw
 .endc
 .end

@@ -1,19 +1,14 @@
 PA between xfmr80 and xfmr_out, S-parameters from 1 to 200 GHz
+.include ../circuits/pamquad.sp
 
 * SUPPLIES AND BIAS
 Vdd vdd 0 {vdd}
 Vcc vcc 0 {vdd25}
 Iib 0 ib 100u
 
-* INPUT BALUN, PORT 1 ON THE PRIMARY
+* PA STAGE OF THE CHAIN, PORT 1 ON THE XFMR80 PRIMARY, PORT 2 ACROSS THE XFMR_OUT SECONDARY
 V1 p vdd dc 0 ac 1 portnum 1 z0=100
-X80 p vdd in_p in_n sct xfmr80
-XRs vdd sct 0 rppd w=2u l=2.05u b=0 m=1
-XCs sct 0 0 cap_rfcmim w=13u l=13u wfeed=2u
-
-* DEVICE AND OUTPUT TRANSFORMER, PORT 2 ACROSS THE SECONDARY
-Xpa in_p in_n out_p out_n vcc 0 ib pa
-Xo out_p out_n vcc s1 s2 0 xfmr_out
+Xstage p vdd in_p in_n out_p out_n s1 s2 vcc 0 ib pa_stage
 V2 s1 s2 dc 0 ac 0 portnum 2 z0=100
 
 .control

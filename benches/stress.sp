@@ -22,10 +22,10 @@ Bvce_d80p vce_d80p 0 V=v(xdut.col80)-v(xdut.xd80.tail)
 .save @q.xdut.xd80.xq3.qnpn13g2[vbc] @q.xdut.xd80.xq4.qnpn13g2[vbc]
 
 * PA
-Bvce_pa1 vce_pa1 0 V=v(xdut.xpa.x_p)-v(xdut.xpa.tail)
-Bvce_pa2 vce_pa2 0 V=v(xdut.xpa.x_n)-v(xdut.xpa.tail)
-Bvce_pa3 vce_pa3 0 V=v(xdut.col_p)-v(xdut.xpa.x_p)
-Bvce_pa4 vce_pa4 0 V=v(xdut.col_n)-v(xdut.xpa.x_n)
+Bvce_pa1 vce_pa1 0 V=v(xdut.xstage.xpa.x_p)-v(xdut.xstage.xpa.tail)
+Bvce_pa2 vce_pa2 0 V=v(xdut.xstage.xpa.x_n)-v(xdut.xstage.xpa.tail)
+Bvce_pa3 vce_pa3 0 V=v(xdut.col_p)-v(xdut.xstage.xpa.x_p)
+Bvce_pa4 vce_pa4 0 V=v(xdut.col_n)-v(xdut.xstage.xpa.x_n)
 .save vce_pa1 vce_pa2 vce_pa3 vce_pa4
-.save @q.xdut.xpa.xq1.qnpn13g2[vbc] @q.xdut.xpa.xq2.qnpn13g2[vbc]
-.save @q.xdut.xpa.xq3.qnpn13g2[vbc] @q.xdut.xpa.xq4.qnpn13g2[vbc]
+.save @q.xdut.xstage.xpa.xq1.qnpn13g2[vbc] @q.xdut.xstage.xpa.xq2.qnpn13g2[vbc]
+.save @q.xdut.xstage.xpa.xq3.qnpn13g2[vbc] @q.xdut.xstage.xpa.xq4.qnpn13g2[vbc]

@@ -24,19 +24,18 @@ Xdut rf_in_p rf_in_n lo_out_p lo_out_n iref en_bias en_dbl en_pa
 + vdd_buf vdd_d40 vdd_d80 vdd_bias vdd25 vdd12 0 pamquad
 
 .include stress.sp
-.save en_bias en_dbl en_pa ready i(vbuf) i(vd40) i(vd80) i(v25)
+* Every node is saved for the MOS stress figure, which reads the nets of each device from the deck.
+.save all
 
 .options method=gear reltol=1e-4
 .tran 0.05n 350n
 
 .control
 run
-set wr_vecnames
-set wr_singlescale
 let i_buf = -i(vbuf)
 let i_d40 = -i(vd40)
 let i_d80 = -i(vd80)
 let i_pa = -i(v25)
-wrdata wake.dat all
+write wake.raw
 .endc
 .end

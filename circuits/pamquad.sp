@@ -28,11 +28,18 @@ XCt40 tap40 vss vss cap_rfcmim w=20u l=20u wfeed=2u ; 600 fF
 
 * 40 TO 80 GHZ
 Xd80 sec40_p sec40_n col80 vdd_d80 vss ib_d80 dbl80
+
+* POWER AMPLIFIER
+Xstage col80 vdd_d80 sec80_p sec80_n col_p col_n lo_out_p lo_out_n vdd25 vss ib_pa pa_stage
+.ends pamquad
+
+* PA STAGE
+* xfmr80 with its tap network, the PA and xfmr_out. The stab and pa_cm benches instantiate this
+* subcircuit too, so they see the chain's own networks around the PA.
+.subckt pa_stage col80 vdd_d80 sec80_p sec80_n col_p col_n lo_out_p lo_out_n vdd25 vss ib_pa
 Xt80 col80 vdd_d80 sec80_p sec80_n tap80 xfmr80
 XRt80 tap80 vdd_d80 vss rppd w=2u l=2.05u b=0 m=1 ; 300 ohm, damps the common mode of the PA bases
 XCt80 tap80 vss vss cap_rfcmim w=13u l=13u wfeed=2u ; 260 fF, self-resonant at 82 GHz
-
-* POWER AMPLIFIER
 Xpa sec80_p sec80_n col_p col_n vdd25 vss ib_pa pa
 Xto col_p col_n vdd25 lo_out_p lo_out_n vss xfmr_out
-.ends pamquad
+.ends pa_stage
