@@ -18,12 +18,12 @@ XCw1 in_p vss cparasitic c=5f ; wire estimate
 XCw2 in_n vss cparasitic c=5f ; wire estimate
 XRs1 in_p fb_p vss rppd w=2u l=0.9u b=0 m=1 ; 150 ohm, input resistance positive above 35 GHz
 XRs2 in_n fb_n vss rppd w=2u l=0.9u b=0 m=1 ; matches XRs1
-XQ1 vdd fb_p ef_p vss npn13G2 Nx=4 ; 26 ohm collector at a 5 mA slew peak
-XQ2 vdd fb_n ef_n vss npn13G2 Nx=4 ; matches XQ1
-XM1 ef_p ib g1 vss sg13_lv_nmos w=23u l=0.13u ng=12 as=4.562p ad=3.91p ps=31.59u pd=27.08u ; 23x, 2.4 mA, slews 50 fF
-XM1f g1 ib vss vss sg13_lv_nmos w=23u l=0.13u ng=12 as=4.562p ad=3.91p ps=31.59u pd=27.08u ; 23x footer
-XM2 ef_n ib g2 vss sg13_lv_nmos w=23u l=0.13u ng=12 as=4.562p ad=3.91p ps=31.59u pd=27.08u ; matches XM1
-XM2f g2 ib vss vss sg13_lv_nmos w=23u l=0.13u ng=12 as=4.562p ad=3.91p ps=31.59u pd=27.08u ; matches XM1f
+XQ1 vdd fb_p ef_p vss npn13G2 Nx=3 ; 1.2 mA a unit for fT at 125 C, light load on xfmr40
+XQ2 vdd fb_n ef_n vss npn13G2 Nx=3 ; matches XQ1
+XM1 ef_p ib g1 vss sg13_lv_nmos w=35u l=0.13u ng=18 as=6.94p ad=5.95p ps=48.1u pd=41.2u ; 35x, 3.6 mA, slews the emitter node at 39 GHz and 0.2 V
+XM1f g1 ib vss vss sg13_lv_nmos w=35u l=0.13u ng=18 as=6.94p ad=5.95p ps=48.1u pd=41.2u ; 35x footer
+XM2 ef_n ib g2 vss sg13_lv_nmos w=35u l=0.13u ng=18 as=6.94p ad=5.95p ps=48.1u pd=41.2u ; matches XM1
+XM2f g2 ib vss vss sg13_lv_nmos w=35u l=0.13u ng=18 as=6.94p ad=5.95p ps=48.1u pd=41.2u ; matches XM1f
 XCw3 ef_p vss cparasitic c=5f ; wire estimate
 XCw4 ef_n vss cparasitic c=5f ; wire estimate
 
