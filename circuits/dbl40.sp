@@ -4,7 +4,7 @@
 XQf1 vdd in_p emit_p vss npn13G2 Nx=2 ; 2 mA, near peak fT, slew peaks drop 0.2 V in rcx + rci
 XQf2 vdd in_n emit_n vss npn13G2 Nx=2 ; matched to XQf1
 XCc1 emit_p base_p vss cap_rfcmim w=14u l=14u wfeed=2u ; 300 fF, eight times the push-push base
-XCc2 emit_n base_n vss cap_rfcmim w=10u l=10u wfeed=2u ; matched to XCc1
+XCc2 emit_n base_n vss cap_rfcmim w=14u l=14u wfeed=2u ; matched to XCc1
 XCw1 emit_p vss cparasitic c=4f ; wire estimate
 XCw2 emit_n vss cparasitic c=4f ; wire estimate
 
