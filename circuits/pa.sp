@@ -5,8 +5,8 @@ XMd ib ib sd vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.
 XMf sd ib vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; unit footer
 
 * TAIL GENERATOR
-XMt tail ib st vss sg13_lv_nmos w=440u l=0.13u ng=110 as=149.6p ad=149.6p ps=954.8u pd=954.8u ; 110 units, 11 mA
-XMtf st ib vss vss sg13_lv_nmos w=440u l=0.13u ng=110 as=149.6p ad=149.6p ps=954.8u pd=954.8u ; 110 footer units
+XMt tail ib st vss sg13_lv_nmos w=560u l=0.13u ng=140 as=190.4p ad=190.4p ps=1215.2u pd=1215.2u ; 140 units, 14 mA
+XMtf st ib vss vss sg13_lv_nmos w=560u l=0.13u ng=140 as=190.4p ad=190.4p ps=1215.2u pd=1215.2u ; 140 footer units
 
 * TAIL BYPASS
 * With only the generator's drain capacitance on the tail, the common mode of the
@@ -28,15 +28,15 @@ XCe13 tail vss vss cap_rfcmim w=7u l=7u wfeed=2u ; matches XCe1
 XCe14 tail vss vss cap_rfcmim w=7u l=7u wfeed=2u ; matches XCe1
 
 * COMMON-EMITTER PAIR
-XQ1 x_p in_p tail vss npn13G2 Nx=8 ; 11 mA peak drops 0.14 V in rcx+rci
+XQ1 x_p in_p tail vss npn13G2 Nx=8 ; 0.9 mA an emitter, smaller pairs lose more to rb than they gain in fT
 XQ2 x_n in_n tail vss npn13G2 Nx=8 ; matches XQ1
 
 * CASCODE PAIR
-XQ3 out_p cb x_p vss npn13G2 Nx=10 ; 11 mA peak drops 0.11 V in rcx+rci
+XQ3 out_p cb x_p vss npn13G2 Nx=10 ; 14 mA peak drops 0.15 V in rcx+rci, least VBE under the CE collectors
 XQ4 out_n cb x_n vss npn13G2 Nx=10 ; matches XQ3
 
 * CASCODE BASE FEED
-XRb vcc cb vss rppd w=1u l=19u b=0 m=1 ; 5 kOhm, base current gives a 0.05 to 0.15 V drop
+XRb vcc cb vss rppd w=1u l=19u b=0 m=1 ; 5 kOhm, base current drops 0.03 V at fast and cold, 0.34 V at slow and hot
 XCb1 cb vss vss cap_rfcmim w=7u l=7u wfeed=2u ; 150 fF with XCb2 keeps the feed tau at 0.75 ns
 XCb2 cb vss vss cap_rfcmim w=7u l=7u wfeed=2u ; matches XCb1
 

@@ -38,7 +38,7 @@ Xstage col80 vdd_d80 sec80_p sec80_n col_p col_n lo_out_p lo_out_n vdd25 vss ib_
 * subcircuit too, so they see the chain's own networks around the PA.
 .subckt pa_stage col80 vdd_d80 sec80_p sec80_n col_p col_n lo_out_p lo_out_n vdd25 vss ib_pa
 Xt80 col80 vdd_d80 sec80_p sec80_n tap80 xfmr80
-XRt80 tap80 vdd_d80 vss rppd w=2u l=2.05u b=0 m=1 ; 300 ohm, damps the common mode of the PA bases
+XRt80 tap80 vdd_d80 vss rppd w=1u l=7.45u b=0 m=1 ; 2 kOhm, base current lowers the PA bases as XRb lowers the cascode bases
 XCt80 tap80 vss vss cap_rfcmim w=13u l=13u wfeed=2u ; 260 fF, self-resonant at 82 GHz
 Xpa sec80_p sec80_n col_p col_n vdd25 vss ib_pa pa
 Xto col_p col_n vdd25 lo_out_p lo_out_n vss xfmr_out
