@@ -1,13 +1,17 @@
 .subckt dbl80 in_p in_n out vdd vss ib
 
-* MIRROR STACK
-XMd ib ib nd vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; unit diode, narrow to keep generator drains small
-XMf nd ib vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; unit footer
+* MIRROR STACK, 100 UA UNITS
+* ib is the cascode line and mirror the footer line one resistor drop below it, so every
+* footer works at the drain voltage of the reference footer whatever its own drain does.
+XRm ib mirror vss rppd w=1u l=5.769u b=0 m=1 ; 1.5 kOhm, puts the footer drains near 0.25 V
+XMd mirror ib nd vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; unit cascode, against the 1.5 pF gate budget and the 0.3 V core tail
+XMf nd mirror vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; unit footer, short for low leakage
 
 * PUSH-PUSH BIAS
 XRbias vdd bias vss rppd w=1u l=7.45u b=0 m=1 ; 2 kOhm, 0.2 V under vdd at 100 uA
-XMl bias ib nl vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 1x, 100 uA leg
-XMlf nl ib vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 1x footer
+XMl bias vdd leg_top vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; keeps the leg cascode under 1.65 V in power-down
+XMlc leg_top ib nl vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; one unit, 100 uA leg
+XMlf nl mirror vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; footer of the leg
 XCbias bias vss vss cap_rfcmim w=13u l=13u wfeed=2u ; 250 fF, tau 0.5 ns with XRbias
 
 * FOLLOWERS
@@ -20,10 +24,12 @@ XRs1 in_p fb_p vss rppd w=2u l=0.9u b=0 m=1 ; 150 ohm, input resistance positive
 XRs2 in_n fb_n vss rppd w=2u l=0.9u b=0 m=1 ; matches XRs1
 XQ1 vdd fb_p ef_p vss npn13G2 Nx=3 ; 1.2 mA a unit for fT at 125 C, light load on xfmr40
 XQ2 vdd fb_n ef_n vss npn13G2 Nx=3 ; matches XQ1
-XM1 ef_p ib g1 vss sg13_lv_nmos w=35u l=0.13u ng=18 as=6.94p ad=5.95p ps=48.1u pd=41.2u ; 35x, 3.6 mA, slews the emitter node at 39 GHz and 0.2 V
-XM1f g1 ib vss vss sg13_lv_nmos w=35u l=0.13u ng=18 as=6.94p ad=5.95p ps=48.1u pd=41.2u ; 35x footer
-XM2 ef_n ib g2 vss sg13_lv_nmos w=35u l=0.13u ng=18 as=6.94p ad=5.95p ps=48.1u pd=41.2u ; matches XM1
-XM2f g2 ib vss vss sg13_lv_nmos w=35u l=0.13u ng=18 as=6.94p ad=5.95p ps=48.1u pd=41.2u ; matches XM1f
+XM1 ef_p vdd t1 vss sg13_lv_nmos w=48u l=0.13u ng=24 as=10.3p ad=9.1p ps=66.3u pd=57.1u ; narrow drain on the emitter node, gate on the rail
+XM1c t1 ib g1 vss sg13_lv_nmos w=384u l=0.13u ng=96 as=75.4p ad=73p ps=437.6u pd=420.4u ; 48 units, 4.8 mA slews the emitter node at 0.4 V and 39 GHz
+XM1f g1 mirror vss vss sg13_lv_nmos w=192u l=0.13u ng=48 as=38.9p ad=36.5p ps=227.4u pd=210.2u ; footer, 48 units
+XM2 ef_n vdd t2 vss sg13_lv_nmos w=48u l=0.13u ng=24 as=10.3p ad=9.1p ps=66.3u pd=57.1u ; matches XM1
+XM2c t2 ib g2 vss sg13_lv_nmos w=384u l=0.13u ng=96 as=75.4p ad=73p ps=437.6u pd=420.4u ; matches XM1c
+XM2f g2 mirror vss vss sg13_lv_nmos w=192u l=0.13u ng=48 as=38.9p ad=36.5p ps=227.4u pd=210.2u ; matches XM1f
 XCw3 ef_p vss cparasitic c=5f ; wire estimate
 XCw4 ef_n vss cparasitic c=5f ; wire estimate
 
@@ -42,8 +48,8 @@ XCw7 out vss cparasitic c=5f ; wire estimate
 XCw8 tail vss cparasitic c=5f ; wire estimate
 
 * TAIL
-XM3 tail ib g3 vss sg13_lv_nmos w=29u l=0.13u ng=14 as=5.634p ad=4.93p ps=38.58u pd=33.76u ; 29x, 3.0 mA at the driven tail voltage
-XM3f g3 ib vss vss sg13_lv_nmos w=29u l=0.13u ng=14 as=5.634p ad=4.93p ps=38.58u pd=33.76u ; 29x footer
+XM3 tail ib g3 vss sg13_lv_nmos w=240u l=0.13u ng=60 as=46.8p ad=45.6p ps=271.4u pd=262.8u ; 30 units, 3.0 mA
+XM3f g3 mirror vss vss sg13_lv_nmos w=120u l=0.13u ng=30 as=24p ad=22.8p ps=140u pd=131.4u ; footer, 30 units
 
 * TAIL BYPASS
 * One large MIM is inductive at 2f, so the bypass is eight small cells that each resonate near 82 GHz.
