@@ -19,7 +19,10 @@ SETTLED_WINDOW = 5e-9  # a stage current is settled over the end of the wake run
 KICK_EARLY = (40e-12, 90e-12)  # common-mode ringing just after the kick of the pa_cm bench
 KICK_LATE = 50e-12  # and over the end of its run
 STAGES = {"buf": "en_bias", "d40": "en_dbl", "d80": "en_dbl", "pa": "en_pa"}
-STAGE_CURRENTS = {"buf": 4.1e-3, "d40": 5.1e-3, "d80": 7.9e-3, "pa": 11.0e-3}  # design values at each stage's rail
+STAGE_CURRENTS = {"buf": 4.1e-3, "d40": 7.6e-3, "d80": 12.7e-3, "pa": 14.0e-3}  # design values at each stage's rail, typical
+# The bank's reference takes VBE/R off the 100 uA, so every stage current follows this profile by design.
+# Each factor is the reference cell's own copy at the corner over its copy at typical.
+STAGE_PROFILE = {"tt": 1.0, "slow_cold": 0.976, "slow_hot": 1.323, "fast_cold": 0.683, "fast_hot": 1.131}
 DBL80 = "xdut.xd80"  # the doubler bench reads the stress of this block alone
 IP = "xdut"  # the instance of the IP in every deck
 MOS_CELLS = ("sg13_lv_nmos", "sg13_lv_pmos")
@@ -279,9 +282,11 @@ def rising_edge(time, level):
     return time[at - 1] + (middle - level[at - 1]) * (time[at] - time[at - 1]) / (level[at] - level[at - 1])
 
 
-def wake(columns):
+def wake(columns, corner):
     """Worst stage current error, in percent, SETTLE_AFTER after each stage's own enable edge, and the
-    worst error of the settled stage currents against their design values."""
+    worst error of the settled stage currents against their design values at the corner."""
+    if corner not in STAGE_PROFILE:
+        raise FiguresError(f"no design values for the corner {corner!r}")
     time = need(columns, "time")
     errors, offsets = {}, {}
     for stage, enable in STAGES.items():
@@ -294,7 +299,8 @@ def wake(columns):
             raise FiguresError(f"the run ends before stage {stage} has had {SETTLE_AFTER * 1e9:g} ns")
         value = float(numpy.interp(edge + SETTLE_AFTER, time, current))
         errors[stage] = 100 * abs(value - settled) / abs(settled)
-        offsets[stage] = 100 * abs(settled - STAGE_CURRENTS[stage]) / STAGE_CURRENTS[stage]
+        design = STAGE_CURRENTS[stage] * STAGE_PROFILE[corner]
+        offsets[stage] = 100 * abs(settled - design) / design
     return {"settle_pct": max(errors.values()), "current_err_pct": max(offsets.values()), "vce_peak_v": peak(columns, "vce_")}
 
 
@@ -428,13 +434,14 @@ def main(argv=None):
     parser.add_argument("--data", help="the waveform file (default: BENCH.dat, or BENCH.raw, in $SIGNOFF_DIR)")
     parser.add_argument("--deck", help="the deck as run, for MOS stress (default: run.sp in $SIGNOFF_DIR)")
     parser.add_argument("--cells", help="the cells that it includes (default: cells.spice in $SIGNOFF_DIR)")
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"), help="the corner, for the wake bench's design values")
     args = parser.parse_args(argv)
     folder = os.environ.get("SIGNOFF_DIR", ".")
     raw = args.bench in RAW_BENCHES
     path = args.data or os.path.join(folder, f"{args.bench}.{'raw' if raw else 'dat'}")
     try:
         columns = read_raw(path) if raw else read_columns(path)
-        found = BENCHES[args.bench](columns)
+        found = wake(columns, args.corner) if args.bench == "wake" else BENCHES[args.bench](columns)
         if raw:
             devices = mos_devices(read_text(args.deck or os.path.join(folder, "run.sp")),
                                   read_text(args.cells or os.path.join(folder, "cells.spice")))

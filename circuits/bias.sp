@@ -9,71 +9,87 @@ XMPI3 en_pa_n en_pa vdd12 vdd12 sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.
 XMNI3 en_pa_n en_pa vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; small load, low leakage
 
 * LEVEL SHIFTERS
-* Cross-coupled PMOS loads, so no current flows once an output has settled.
+* Cross-coupled PMOS loads, so no current flows once an output has settled. An output that
+* sits at vss floats while its input NMOS turns off, and the falling gate and the other output
+* then kick it 0.15 V under vss, so each output carries a MIM to hold it.
 XMNL1 bias_hi_n en_bias vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; overrides the PMOS with a 1.08 V gate
 XMNL2 bias_hi en_bias_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; overrides the PMOS with a 1.08 V gate
 XMPL1 bias_hi_n bias_hi vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; weak, loses to the NMOS
 XMPL2 bias_hi bias_hi_n vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; weak, loses to the NMOS
+XCL1 bias_hi_n vss cap_cmim w=4u l=4u ; 24 fF keeps the kick under 0.05 V
+XCL2 bias_hi vss cap_cmim w=4u l=4u ; as XCL1
 XMNL3 dbl_hi_n en_dbl vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; overrides the PMOS with a 1.08 V gate
 XMNL4 dbl_hi en_dbl_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; overrides the PMOS with a 1.08 V gate
 XMPL3 dbl_hi_n dbl_hi vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; weak, loses to the NMOS
 XMPL4 dbl_hi dbl_hi_n vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; weak, loses to the NMOS
+XCL3 dbl_hi_n vss cap_cmim w=4u l=4u ; 24 fF keeps the kick under 0.05 V
+XCL4 dbl_hi vss cap_cmim w=4u l=4u ; as XCL3
 XMNL5 pa_hi_n en_pa vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; overrides the PMOS with a 1.08 V gate
 XMNL6 pa_hi en_pa_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; overrides the PMOS with a 1.08 V gate
 XMPL5 pa_hi_n pa_hi vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; weak, loses to the NMOS
 XMPL6 pa_hi pa_hi_n vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; weak, loses to the NMOS
+XCL5 pa_hi_n vss cap_cmim w=4u l=4u ; 24 fF keeps the kick under 0.05 V
+XCL6 pa_hi vss cap_cmim w=4u l=4u ; as XCL5
 
-* REFERENCE LEG
-* The diode is closed through a pass gate that carries no current, so it costs the pin no
-* headroom. In power-down the gate is pulled to vss, both devices of the leg are off and
-* the outside source runs into its own rail.
-XMND1 iref ref_gate ref_mid vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; keeps the pin near 0.7 V
-XMNF1 ref_mid ref_gate vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; footer, same size as the diode
-XMNS1 iref bias_hi ref_gate vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; carries only gate charge
-XMPS1 iref bias_hi_n ref_gate vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; keeps the pass gate on at the slow corner
-XMNP1 ref_gate en_bias_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; holds the gates at vss, carries no current
-
-* TURNAROUND
-XMNT1 mirror_gate ref_gate turn_mid vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; ratio 1 to the reference diode
-XMNT2 turn_mid ref_gate vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; ratio 1 to the reference footer
-XMNP6 turn_mid en_bias_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; stops the falling gate from pulling the node below vss
+* REFERENCE AND TEMPERATURE PROFILE
+* The reference feeds a diode-connected HBT with a resistor across it, which takes VBE/R of the
+* 100 uA. XQr2 copies what is left into the PMOS diode leg, so the stage currents rise as VBE
+* falls with temperature and as the resistor rises at the slow corner, where the chain has the
+* least gain, and fall at fast and cold, where it has the most drive.
+* In power-down XMNR opens the emitters and the outside source runs into its rail.
+XQr1 iref iref ref_e vss npn13G2 Nx=2 ; 40 uA at typical, VBE near 0.77 V
+XRr iref ref_e vss rppd w=1u l=48u b=0 m=1 ; 12.5 kOhm, takes 60 uA at typical
+XQr2 pcas iref ref_e vss npn13G2 Nx=5 ; 2.5 times XQr1, 100 uA into the diode leg at typical
+XMNR ref_e bias_hi vss vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; 0.2 mA at under 30 mV, common to both emitters
 
 * PMOS MIRROR
-* Each leg is a header and a mirror device on one gate, as in the blocks' own stacks.
-XMPU1 mirror_gate bias_hi vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; holds the gates at the rail, carries no current
-XMPH0 diode_mid mirror_gate vdd vdd sg13_lv_pmos w=16u l=0.26u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u ; VSG near 0.7 V at 100 uA, double length to hold the ratio as ib moves
-XMPD0 mirror_gate mirror_gate diode_mid vdd sg13_lv_pmos w=16u l=0.26u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u ; VSG near 0.7 V at 100 uA, double length to hold the ratio as ib moves
+* pgate is the drain of the diode leg's cascode and pcas sits one resistor drop below it, where
+* XQr2 pulls, so every header works near 0.2 V of source-drain voltage.
+XMPF0 p_x0 pgate vdd vdd sg13_lv_pmos w=32u l=0.5u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u ; long for a flat output, small for a fast gate line
+XMPC0 pgate pcas p_x0 vdd sg13_lv_pmos w=64u l=0.26u ng=8 as=14.56p ad=12.16p ps=83.64u pd=67.04u ; wide, so the branches reach 0.97 V at the slow corner
+XRp pgate pcas vss rppd w=1u l=7.692u b=0 m=1 ; 2 kOhm level shift
+XCp pcas vdd cap_cmim w=14u l=14u ; 300 fF to the rail, holds pcas as the reference turns on
+XMPU1 pgate bias_hi vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; holds the line at the rail, carries no current
+XMPU2 pcas bias_hi vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; holds the line at the rail, carries no current
+XMPU3 p_x0 bias_hi vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; holds the stack at the rail, carries no current
 
 * GATE SWITCHES
 * The doubler and PA branches are switched in their gate lines rather than in series
 * with the current, so the switches cost the branches no headroom.
-XMNW1 mirror_gate dbl_hi dbl_gate vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; carries only gate charge
-XMPW1 mirror_gate dbl_hi_n dbl_gate vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; carries only gate charge
-XMPU2 dbl_gate dbl_hi vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; holds the gates at the rail, carries no current
-XMNW2 mirror_gate pa_hi pa_gate vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; carries only gate charge
-XMPW2 mirror_gate pa_hi_n pa_gate vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; carries only gate charge
-XMPU3 pa_gate pa_hi vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; holds the gates at the rail, carries no current
+XMNW1 pgate dbl_hi pgate_dbl vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; carries only gate charge
+XMPW1 pgate dbl_hi_n pgate_dbl vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; carries only gate charge
+XMPU4 pgate_dbl dbl_hi vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; holds the line at the rail, carries no current
+XMNW2 pcas dbl_hi pcas_dbl vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; carries only gate charge
+XMPW2 pcas dbl_hi_n pcas_dbl vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; carries only gate charge
+XMPU5 pcas_dbl dbl_hi vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; holds the line at the rail, carries no current
+XMNW3 pgate pa_hi pgate_pa vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; carries only gate charge
+XMPW3 pgate pa_hi_n pgate_pa vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; carries only gate charge
+XMPU6 pgate_pa pa_hi vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; holds the line at the rail, carries no current
+XMNW4 pcas pa_hi pcas_pa vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; carries only gate charge
+XMPW4 pcas pa_hi_n pcas_pa vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; carries only gate charge
+XMPU7 pcas_pa pa_hi vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; holds the line at the rail, carries no current
 
 * BRANCHES
-* The middle of a disabled stack is held at the rail. Left floating, it is pushed about
-* 0.2 V over the rail as the gate line rises, and the lower device then sees over 1.5 V.
-XMPH1 buf_mid mirror_gate vdd vdd sg13_lv_pmos w=16u l=0.26u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u ; ratio 1 to the diode leg
-XMPG1 ib_buf mirror_gate buf_mid vdd sg13_lv_pmos w=16u l=0.26u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u ; ratio 1 to the diode leg
-XMPU4 buf_mid bias_hi vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; holds the stack at the rail, carries no current
-XMNP2 ib_buf en_bias_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; holds the line at vss, carries no current
+* The middle of a disabled branch is held at the rail. Left floating, or held by a small device,
+* it is pushed 0.1 to 0.2 V over the rail as the gate lines rise.
+XMPF1 buf_x pgate vdd vdd sg13_lv_pmos w=32u l=0.5u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u ; matched to XMPF0
+XMPC1 ib_buf pcas buf_x vdd sg13_lv_pmos w=64u l=0.26u ng=8 as=14.56p ad=12.16p ps=83.64u pd=67.04u ; matched to XMPC0
+XMPU8 buf_x bias_hi vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; holds the stack at the rail, carries no current
+XMNP3 ib_buf en_bias_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; holds the line at vss, carries no current
 
-XMPH2 d40_mid dbl_gate vdd vdd sg13_lv_pmos w=16u l=0.26u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u ; ratio 1 to the diode leg
-XMPG2 ib_d40 dbl_gate d40_mid vdd sg13_lv_pmos w=16u l=0.26u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u ; ratio 1 to the diode leg
-XMPU5 d40_mid dbl_hi vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; holds the stack at the rail, carries no current
-XMNP3 ib_d40 en_dbl_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; holds the line at vss, carries no current
+XMPF2 d40_x pgate_dbl vdd vdd sg13_lv_pmos w=32u l=0.5u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u ; matched to XMPF0
+XMPC2 ib_d40 pcas_dbl d40_x vdd sg13_lv_pmos w=64u l=0.26u ng=8 as=14.56p ad=12.16p ps=83.64u pd=67.04u ; matched to XMPC0
+XMPU9 d40_x dbl_hi vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; holds the stack at the rail, carries no current
+XMNP4 ib_d40 en_dbl_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; holds the line at vss, carries no current
 
-XMPH3 d80_mid dbl_gate vdd vdd sg13_lv_pmos w=16u l=0.26u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u ; ratio 1 to the diode leg
-XMPG3 ib_d80 dbl_gate d80_mid vdd sg13_lv_pmos w=16u l=0.26u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u ; ratio 1 to the diode leg
-XMPU6 d80_mid dbl_hi vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; holds the stack at the rail, carries no current
-XMNP4 ib_d80 en_dbl_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; holds the line at vss, carries no current
+XMPF3 d80_x pgate_dbl vdd vdd sg13_lv_pmos w=32u l=0.5u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u ; matched to XMPF0
+XMPC3 ib_d80 pcas_dbl d80_x vdd sg13_lv_pmos w=64u l=0.26u ng=8 as=14.56p ad=12.16p ps=83.64u pd=67.04u ; matched to XMPC0
+XMPU10 d80_x dbl_hi vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; holds the stack at the rail, carries no current
+XMNP5 ib_d80 en_dbl_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; holds the line at vss, carries no current
 
-XMPH4 pa_mid pa_gate vdd vdd sg13_lv_pmos w=16u l=0.26u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u ; ratio 1 to the diode leg
-XMPG4 ib_pa pa_gate pa_mid vdd sg13_lv_pmos w=16u l=0.26u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u ; ratio 1 to the diode leg
-XMPU7 pa_mid pa_hi vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; holds the stack at the rail, carries no current
-XMNP5 ib_pa en_pa_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; holds the line at vss, carries no current
+XMPF4 pa_x pgate_pa vdd vdd sg13_lv_pmos w=32u l=0.5u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u ; matched to XMPF0
+XMPC4 ib_pa pcas_pa pa_x vdd sg13_lv_pmos w=64u l=0.26u ng=8 as=14.56p ad=12.16p ps=83.64u pd=67.04u ; matched to XMPC0
+XMPU11 pa_x pa_hi vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; holds the stack at the rail, carries no current
+XMNP6 ib_pa en_pa_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; holds the line at vss, carries no current
+
 .ends bias

@@ -19,11 +19,16 @@ XCw2 out_n vss cparasitic c=6f ; as XCw1
 XCw3 base_p vss cparasitic c=3f ; wire estimate
 XCw4 base_n vss cparasitic c=3f ; wire estimate
 
-* MIRROR, 4 um over 4 um unit stack at 100 uA
-XMd ib ib diode vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; unit diode
-XMdf diode ib vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; unit footer
-XMl bias ib leg vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; one unit, 100 uA leg
-XMlf leg ib vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; footer of the leg
-XMt tail ib foot vss sg13_lv_nmos w=168u l=0.13u ng=42 as=31.9p ad=31.9p ps=184u pd=184u ; 42 units, 4.0 mA at the 0.45 V tail node
-XMtf foot ib vss vss sg13_lv_nmos w=168u l=0.13u ng=42 as=31.9p ad=31.9p ps=184u pd=184u ; footer, 42 units
+* MIRROR, 100 uA UNITS
+* ib is the cascode line and mirror the footer line one resistor drop below it, so every
+* footer works at the drain voltage of the reference footer whatever its own drain does.
+XRm ib mirror vss rppd w=1u l=5.769u b=0 m=1 ; 1.5 kOhm, puts the footer drains near 0.25 V
+XRd mirror drop vss rppd w=1u l=1.923u b=0 m=1 ; 0.5 kOhm dummy drop, centres the copy error over the tail's corner range
+XMd drop ib diode vss sg13_lv_nmos w=16u l=0.13u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u ; unit cascode, wide for the 0.28 V tail at slow and cold
+XMdf diode mirror vss vss sg13_lv_nmos w=4u l=0.18u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; unit footer, 0.18 um trades leakage against a flat output
+XMl bias vdd leg_top vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; keeps the leg cascode under 1.65 V in power-down
+XMlc leg_top ib leg vss sg13_lv_nmos w=16u l=0.13u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u ; one unit, 100 uA leg
+XMlf leg mirror vss vss sg13_lv_nmos w=4u l=0.18u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; footer of the leg
+XMt tail ib foot vss sg13_lv_nmos w=640u l=0.13u ng=80 as=124p ad=121.6p ps=687u pd=670.4u ; 40 units, 4.0 mA
+XMtf foot mirror vss vss sg13_lv_nmos w=160u l=0.18u ng=40 as=31.6p ad=30.4p ps=183.8u pd=175.2u ; footer, 40 units
 .ends inbuf

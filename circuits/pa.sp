@@ -1,12 +1,15 @@
 .subckt pa in_p in_n out_p out_n vcc vss ib
 
-* BIAS STACK
-XMd ib ib sd vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; unit diode, 100 uA
-XMf sd ib vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; unit footer
+* BIAS STACK, 100 uA UNITS
+* ib is the cascode line and mirror the footer line one resistor drop below it, so every
+* footer works at the drain voltage of the reference footer whatever its own drain does.
+XRm ib mirror vss rppd w=1u l=5.769u b=0 m=1 ; 1.5 kOhm, puts the footer drains near 0.37 V, the tail has room
+XMd mirror ib sd vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u ; unit cascode
+XMf sd mirror vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; unit footer, narrow and short for low leakage
 
 * TAIL GENERATOR
-XMt tail ib st vss sg13_lv_nmos w=560u l=0.13u ng=140 as=190.4p ad=190.4p ps=1215.2u pd=1215.2u ; 140 units, 14 mA
-XMtf st ib vss vss sg13_lv_nmos w=560u l=0.13u ng=140 as=190.4p ad=190.4p ps=1215.2u pd=1215.2u ; 140 footer units
+XMt tail ib st vss sg13_lv_nmos w=840u l=0.13u ng=280 as=160.7p ad=159.6p ps=954.8u pd=946.4u ; 140 units, 14 mA
+XMtf st mirror vss vss sg13_lv_nmos w=280u l=0.13u ng=140 as=54p ad=53.2p ps=339u pd=333.2u ; 140 footer units
 
 * TAIL BYPASS
 * With only the generator's drain capacitance on the tail, the common mode of the

@@ -157,42 +157,59 @@ def test_bad_doubler_input_fails(tmp_path, damage):
 
 def test_wake_reads_each_stage_after_its_own_edge():
     # 100 ns after its edge a stage with tau has exp(-100 ns / tau) left to settle.
-    found = figures.wake(wake_waves())
+    found = figures.wake(wake_waves(), "tt")
     assert found["settle_pct"] == pytest.approx(100 * math.exp(-100 / 30), rel=0.02)
 
 
 def test_wake_picks_the_worst_stage_in_either_order():
-    first = figures.wake(wake_waves(taus=(30e-9, 10e-9, 10e-9, 10e-9)))
-    second = figures.wake(wake_waves(taus=(10e-9, 10e-9, 10e-9, 30e-9)))
+    first = figures.wake(wake_waves(taus=(30e-9, 10e-9, 10e-9, 10e-9)), "tt")
+    second = figures.wake(wake_waves(taus=(10e-9, 10e-9, 10e-9, 30e-9)), "tt")
     assert first["settle_pct"] == pytest.approx(second["settle_pct"], rel=0.02)
     assert first["settle_pct"] == pytest.approx(100 * math.exp(-100 / 30), rel=0.02)
 
 
 def test_wake_counts_from_the_enable_not_from_zero():
     # The PA settles from 120 ns; read from time zero it would look settled.
-    found = figures.wake(wake_waves(taus=(5e-9, 5e-9, 5e-9, 40e-9)))
+    found = figures.wake(wake_waves(taus=(5e-9, 5e-9, 5e-9, 40e-9)), "tt")
     assert found["settle_pct"] == pytest.approx(100 * math.exp(-100 / 40), rel=0.02)
 
 
-DESIGN = (4.1e-3, 5.1e-3, 7.9e-3, 11.0e-3)
+DESIGN = (4.1e-3, 7.6e-3, 12.7e-3, 14.0e-3)
 FAST = (5e-9, 5e-9, 5e-9, 5e-9)  # settled to 1e-20 by the end of the run
 
 
 def test_current_error_against_the_design_values():
-    # 8 mA against 11 mA is 27.3 % low; the other stages are off by 0 to 2 %.
-    found = figures.wake(wake_waves(taus=FAST, levels=(4.1e-3 * 1.02, 5.1e-3, 7.9e-3 * 0.99, 8e-3)))
-    assert found["current_err_pct"] == pytest.approx(100 * 3 / 11, rel=1e-3)
+    # 10 mA against 14 mA is 28.6 % low; the other stages are off by 0 to 2 %.
+    found = figures.wake(wake_waves(taus=FAST, levels=(4.1e-3 * 1.02, 7.6e-3, 12.7e-3 * 0.99, 10e-3)), "tt")
+    assert found["current_err_pct"] == pytest.approx(100 * 4 / 14, rel=1e-3)
 
 
 def test_current_error_picks_the_worst_stage_in_either_order():
-    first = figures.wake(wake_waves(taus=FAST, levels=(4.1e-3 * 1.03, 5.1e-3 * 0.99, 7.9e-3, 11e-3 * 1.01)))
-    last = figures.wake(wake_waves(taus=FAST, levels=(4.1e-3 * 0.99, 5.1e-3, 7.9e-3 * 1.01, 11e-3 * 0.97)))
+    first = figures.wake(wake_waves(taus=FAST, levels=(4.1e-3 * 1.03, 7.6e-3 * 0.99, 12.7e-3, 14e-3 * 1.01)), "tt")
+    last = figures.wake(wake_waves(taus=FAST, levels=(4.1e-3 * 0.99, 7.6e-3, 12.7e-3 * 1.01, 14e-3 * 0.97)), "tt")
     assert first["current_err_pct"] == pytest.approx(3.0, rel=1e-3)
     assert last["current_err_pct"] == pytest.approx(3.0, rel=1e-3)
 
 
+def test_current_error_follows_the_profile_of_the_corner():
+    # At slow and hot the design values are 1.323 times the typical ones, so typical currents read 24.4 % low.
+    hot = [level * 1.323 for level in DESIGN]
+    assert figures.wake(wake_waves(taus=FAST, levels=hot), "slow_hot")["current_err_pct"] == pytest.approx(0.0, abs=1e-3)
+    found = figures.wake(wake_waves(taus=FAST, levels=DESIGN), "slow_hot")
+    assert found["current_err_pct"] == pytest.approx(100 * (1 - 1 / 1.323), rel=1e-3)
+    cold = [level * 0.683 for level in DESIGN]
+    assert figures.wake(wake_waves(taus=FAST, levels=cold), "fast_cold")["current_err_pct"] == pytest.approx(0.0, abs=1e-3)
+
+
+def test_current_error_needs_a_known_corner():
+    with pytest.raises(figures.FiguresError):
+        figures.wake(wake_waves(taus=FAST, levels=DESIGN), "nokit_corner")
+    with pytest.raises(figures.FiguresError):
+        figures.wake(wake_waves(taus=FAST, levels=DESIGN), None)
+
+
 def test_current_error_of_a_stage_on_target_is_zero():
-    assert figures.wake(wake_waves(taus=FAST, levels=DESIGN))["current_err_pct"] == pytest.approx(0.0, abs=1e-3)
+    assert figures.wake(wake_waves(taus=FAST, levels=DESIGN), "tt")["current_err_pct"] == pytest.approx(0.0, abs=1e-3)
 
 
 def test_pdown_sums_the_rails_over_the_quiet_end():
@@ -242,7 +259,7 @@ def test_bad_wake_input_fails(tmp_path, damage):
     if damage == "dead_stage":
         columns["i_d80"] = numpy.zeros_like(columns["time"])
     path = write(tmp_path / "wake.dat", columns)
-    assert figures.main(["wake", "--data", str(path)]) == 2
+    assert figures.main(["wake", "--data", str(path), "--corner", "tt"]) == 2
 
 
 @pytest.mark.parametrize("damage", ["no_iref", "no_rails", "too_short"])
@@ -466,8 +483,8 @@ def printed(capsys):
 
 
 def test_wake_and_pdown_read_the_raw_file_and_the_deck(tmp_path, capsys):
-    arguments = raw_bench(tmp_path, "wake", wake_waves(taus=FAST, levels=(4.1e-3, 5.1e-3, 7.9e-3 * 1.04, 11e-3)))
-    assert figures.main(["wake", *arguments]) == 0
+    arguments = raw_bench(tmp_path, "wake", wake_waves(taus=FAST, levels=(4.1e-3, 7.6e-3, 12.7e-3 * 1.04, 14e-3)))
+    assert figures.main(["wake", *arguments, "--corner", "tt"]) == 0
     found = printed(capsys)
     assert found["current_err_pct"] == pytest.approx(4.0, rel=1e-3)
     assert found["mos_peak_v"] == pytest.approx(1.7, abs=1e-6)
@@ -506,4 +523,4 @@ def test_bad_raw_bench_fails(tmp_path, damage):
         raw.write_bytes(data.replace(b"v(xdut.o2)", b"v(xdut.o1)"))
     if damage == "no_deck":
         (tmp_path / "run.sp").unlink()
-    assert figures.main(["wake", *arguments]) == 2
+    assert figures.main(["wake", *arguments, "--corner", "tt"]) == 2
