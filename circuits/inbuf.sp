@@ -28,6 +28,7 @@ XMd drop ib diode vss sg13_lv_nmos w=16u l=0.13u ng=2 as=5.44p ad=3.04p ps=33.36
 XMdf diode mirror vss vss sg13_lv_nmos w=4u l=0.18u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; unit footer, 0.18 um trades leakage against a flat output
 XMl bias vdd leg_top vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; keeps the leg cascode under 1.65 V in power-down
 XMlc leg_top ib leg vss sg13_lv_nmos w=16u l=0.13u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u ; one unit, 100 uA leg
+XCl leg_top vss cap_cmim w=4u l=4u ; 24 fF, holds the floating node under the rail when the branch line rises
 XMlf leg mirror vss vss sg13_lv_nmos w=4u l=0.18u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; footer of the leg
 XMt tail ib foot vss sg13_lv_nmos w=640u l=0.13u ng=80 as=124p ad=121.6p ps=687u pd=670.4u ; 40 units, 4.0 mA
 XMtf foot mirror vss vss sg13_lv_nmos w=160u l=0.18u ng=40 as=31.6p ad=30.4p ps=183.8u pd=175.2u ; footer, 40 units
