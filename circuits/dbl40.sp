@@ -39,10 +39,10 @@ XMdf diode mirror vss vss sg13_lv_nmos w=4u l=0.18u ng=2 as=1.36p ad=0.76p ps=9.
 XMl bias vdd leg_top vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; keeps the leg cascode under 1.65 V in power-down
 XMlc leg_top ib leg vss sg13_lv_nmos w=12u l=0.13u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u ; two units, 100 uA leg
 XMlf leg mirror vss vss sg13_lv_nmos w=4u l=0.18u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; footer of the leg
-XMg1 emit_p vdd top_p vss sg13_lv_nmos w=160u l=0.13u ng=40 as=32.2p ad=32.2p ps=189u pd=189u ; drain on the emitter node, gate on the rail, 0.1 V at 2.5 mA
-XMg1f top_p mirror vss vss sg13_lv_nmos w=66u l=0.18u ng=33 as=13p ad=13p ps=81.6u pd=81.6u ; 33 units give 2 mA, since the footer sits 0.3 V above the reference footer's drain
-XMg2 emit_n vdd top_n vss sg13_lv_nmos w=160u l=0.13u ng=40 as=32.2p ad=32.2p ps=189u pd=189u ; matched to XMg1
-XMg2f top_n mirror vss vss sg13_lv_nmos w=66u l=0.18u ng=33 as=13p ad=13p ps=81.6u pd=81.6u ; matched to XMg1f
+XMg1 emit_p vdd top_p vss sg13_lv_nmos w=80u l=0.13u ng=20 as=16.1p ad=16.1p ps=94.5u pd=94.5u ; narrow drain on the emitter node, gate on the rail
+XMg1f top_p mirror vss vss sg13_lv_nmos w=80u l=0.18u ng=40 as=15.7p ad=15.7p ps=98.9u pd=98.9u ; 40 units, 2.4 mA at typical, as the footer sits 0.3 V above the reference footer's drain
+XMg2 emit_n vdd top_n vss sg13_lv_nmos w=80u l=0.13u ng=20 as=16.1p ad=16.1p ps=94.5u pd=94.5u ; matched to XMg1
+XMg2f top_n mirror vss vss sg13_lv_nmos w=80u l=0.18u ng=40 as=15.7p ad=15.7p ps=98.9u pd=98.9u ; matched to XMg1f
 XMt common ib foot_t vss sg13_lv_nmos w=420u l=0.13u ng=70 as=82.3p ad=79.8p ps=464.2u pd=446.6u ; 70 units, 3.5 mA lifts the 40 GHz current at slow and hot
 XMtf foot_t mirror vss vss sg13_lv_nmos w=140u l=0.18u ng=70 as=27.4p ad=26.6p ps=173u pd=166.6u ; footer, 70 units
 .ends dbl40

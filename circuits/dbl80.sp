@@ -26,10 +26,10 @@ XRs1 in_p fb_p vss rppd w=2u l=0.9u b=0 m=1 ; 150 ohm, input resistance positive
 XRs2 in_n fb_n vss rppd w=2u l=0.9u b=0 m=1 ; matches XRs1
 XQ1 vdd fb_p ef_p vss npn13G2 Nx=3 ; 1.2 mA a unit for fT at 125 C, light load on xfmr40
 XQ2 vdd fb_n ef_n vss npn13G2 Nx=3 ; matches XQ1
-XM1 ef_p vdd t1 vss sg13_lv_nmos w=96u l=0.13u ng=48 as=20.6p ad=18.2p ps=132.6u pd=114.2u ; drain on the emitter node, gate on the rail, 0.1 V at 6 mA
-XM1f t1 mirror vss vss sg13_lv_nmos w=160u l=0.13u ng=40 as=32.4p ad=30.4p ps=189.5u pd=175.2u ; 40 units give 4.8 mA, since the footer sits 0.3 V above the reference footer's drain
-XM2 ef_n vdd t2 vss sg13_lv_nmos w=96u l=0.13u ng=48 as=20.6p ad=18.2p ps=132.6u pd=114.2u ; matches XM1
-XM2f t2 mirror vss vss sg13_lv_nmos w=160u l=0.13u ng=40 as=32.4p ad=30.4p ps=189.5u pd=175.2u ; matches XM1f
+XM1 ef_p vdd t1 vss sg13_lv_nmos w=48u l=0.13u ng=24 as=10.3p ad=9.1p ps=66.3u pd=57.1u ; narrow drain on the emitter node, gate on the rail
+XM1f t1 mirror vss vss sg13_lv_nmos w=192u l=0.13u ng=48 as=38.9p ad=36.5p ps=227.4u pd=210.2u ; 48 units, 5.7 mA at typical, as the footer sits 0.3 V above the reference footer's drain
+XM2 ef_n vdd t2 vss sg13_lv_nmos w=48u l=0.13u ng=24 as=10.3p ad=9.1p ps=66.3u pd=57.1u ; matches XM1
+XM2f t2 mirror vss vss sg13_lv_nmos w=192u l=0.13u ng=48 as=38.9p ad=36.5p ps=227.4u pd=210.2u ; matches XM1f
 XCw3 ef_p vss cparasitic c=5f ; wire estimate
 XCw4 ef_n vss cparasitic c=5f ; wire estimate
 
