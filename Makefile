@@ -1,11 +1,13 @@
 SIGNOFF ?= signoff
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 BUILD := build
 CONFIG := signoff/pamquad.toml
+LAYOUT := $(BUILD)/gds/dbl80.gds
 
-.PHONY: all deps seq sim test unit signoff clean
+.PHONY: all deps seq gds layout-png sim test unit signoff clean
 
-all: deps seq
+all: deps seq gds
 
 # The bench figures and their tests need numpy and pytest.
 deps:
@@ -17,6 +19,16 @@ seq: $(BUILD)/pamquad_seq.vvp
 $(BUILD)/pamquad_seq.vvp: rtl/pamquad_seq.sv
 	mkdir -p $(BUILD)
 	iverilog -g2012 -o $@ $<
+
+# The kit's PCells load from klayout.db, which PYTHON_EXE must provide.
+gds: $(LAYOUT)
+
+$(LAYOUT): layout/dbl80.py
+	$(PYTHON_EXE) layout/dbl80.py $@
+
+layout-png: $(LAYOUT)
+	klayout -zz -r layout/png.py -rd gds=$(LAYOUT) -rd png=doc/dbl80_layout.png \
+		-rd lyp=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
 
 sim: all
 	$(SIGNOFF) sim $(CONFIG) chain --corner tt --samples 0

@@ -3,7 +3,7 @@
 * MIRROR STACK, 100 UA UNITS
 * ib is the cascode line and mirror the footer line one resistor drop below it, so every
 * footer works at the drain voltage of the reference footer whatever its own drain does.
-XRm ib mirror vss rppd w=1u l=5.769u b=0 m=1 ; 1.5 kOhm, puts the footer drains near 0.25 V
+XRm ib mirror vss rppd w=1u l=5.77u b=0 m=1 ; 1.5 kOhm, puts the footer drains near 0.25 V
 XMd mirror ib nd vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; unit cascode, against the 1.5 pF gate budget and the 0.3 V core tail
 XMf nd mirror vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; unit footer, short for low leakage
 
@@ -20,8 +20,6 @@ XCbias bias vss vss cap_rfcmim w=13u l=13u wfeed=2u ; 250 fF, tau 0.5 ns with XR
 * The follower sees the inductive centre-tapped secondary at its base and a capacitive load at its
 * emitter, which gives it a negative input resistance. Without XRs1 and XRs2 the pair oscillated in
 * common mode near 57 GHz.
-XCw1 in_p vss cparasitic c=5f ; wire estimate
-XCw2 in_n vss cparasitic c=5f ; wire estimate
 XRs1 in_p fb_p vss rppd w=2u l=0.9u b=0 m=1 ; 150 ohm, input resistance positive above 35 GHz
 XRs2 in_n fb_n vss rppd w=2u l=0.9u b=0 m=1 ; matches XRs1
 XQ1 vdd fb_p ef_p vss npn13G2 Nx=3 ; 1.2 mA a unit for fT at 125 C, light load on xfmr40
@@ -30,22 +28,16 @@ XM1 ef_p vdd t1 vss sg13_lv_nmos w=48u l=0.13u ng=24 as=10.3p ad=9.1p ps=66.3u p
 XM1f t1 mirror vss vss sg13_lv_nmos w=192u l=0.13u ng=48 as=38.9p ad=36.5p ps=227.4u pd=210.2u ; 48 units, 5.7 mA at typical, as the footer sits 0.3 V above the reference footer's drain
 XM2 ef_n vdd t2 vss sg13_lv_nmos w=48u l=0.13u ng=24 as=10.3p ad=9.1p ps=66.3u pd=57.1u ; matches XM1
 XM2f t2 mirror vss vss sg13_lv_nmos w=192u l=0.13u ng=48 as=38.9p ad=36.5p ps=227.4u pd=210.2u ; matches XM1f
-XCw3 ef_p vss cparasitic c=5f ; wire estimate
-XCw4 ef_n vss cparasitic c=5f ; wire estimate
 
 * COUPLING
 XC1 ef_p pb_p vss cap_rfcmim w=16u l=16u wfeed=2u ; 380 fF, ten times the base, bottom plate on the base side
 XC2 ef_n pb_n vss cap_rfcmim w=16u l=16u wfeed=2u ; matches XC1
 XR1 bias pb_p vss rppd w=1u l=7.45u b=0 m=1 ; 2 kOhm base feed
 XR2 bias pb_n vss rppd w=1u l=7.45u b=0 m=1 ; matches XR1
-XCw5 pb_p vss cparasitic c=5f ; wire estimate
-XCw6 pb_n vss cparasitic c=5f ; wire estimate
 
 * PUSH-PUSH PAIR
 XQ3 out pb_p tail vss npn13G2 Nx=4 ; smallest base load, 26 ohm collector at a 5 mA pulse
 XQ4 out pb_n tail vss npn13G2 Nx=4 ; matches XQ3
-XCw7 out vss cparasitic c=5f ; wire estimate
-XCw8 tail vss cparasitic c=5f ; wire estimate
 
 * TAIL
 XM3 tail ib g3 vss sg13_lv_nmos w=240u l=0.13u ng=60 as=46.8p ad=45.6p ps=271.4u pd=262.8u ; 30 units, 3.0 mA
