@@ -18,13 +18,11 @@ TAIL_MIMS_PER_QUADRANT = 2
 BASE_SERIES = ("2u", "0.9u")
 BASE_FEED = ("1u", "7.45u")
 BIAS_DROP = ("1u", "7.45u")
-# The schematic's 5.769u is off the 5 nm drawing grid; LVS takes 5.77u within its 1%.
 MIRROR_DROP = ("1u", "5.77u")
 FOLLOWER_TOP = ("48u", 24)
 LEG_TOP = ("2u", 1)
 GATE_L = "0.13u"
 FINGER_W = 4.0
-FOLLOWER_CASCODE_FINGERS = 96
 FOLLOWER_FOOTER_FINGERS = 48
 TAIL_CASCODE_FINGERS = 60
 TAIL_FOOTER_FINGERS = 30
@@ -337,7 +335,7 @@ for side in (1, -1):
     stack(coupling_x - 1.0, pad - 1.0, coupling_x + 1.0, pad + 1.0, "Metal1", "TopMetal1", side)
     label("TopMetal1", "in" + net, side * coupling_x, pad)
 
-    # The generator's top device: drains up to the emitter, sources down to the cascode line.
+    # The generator's top device: drains up to the emitter, sources down to the footer's t line.
     left = q.dbbox().right + 0.8 if side > 0 else -q.dbbox().left + 0.8
     device = place(top_device, MIRROR * db.DTrans(snap(left), snap(drain_y - 2.0)) if side < 0
                    else db.DTrans(snap(left), snap(drain_y - 2.0)))
@@ -425,13 +423,13 @@ def half_row(follower_units, tail_units):
     return row
 
 
-# Every column holds one unit of two fingers in each of the three rows, so both cascode rows repeat the footer row.
-assert FOLLOWER_CASCODE_FINGERS == 2 * FOLLOWER_FOOTER_FINGERS and TAIL_CASCODE_FINGERS == 2 * TAIL_FOOTER_FINGERS
+# A tail column holds one unit of two fingers in each of the three rows, a follower column only its footer unit.
+assert TAIL_CASCODE_FINGERS == 2 * TAIL_FOOTER_FINGERS
 assert FOLLOWER_FOOTER_FINGERS % 4 == 0 and TAIL_FOOTER_FINGERS % 4 == 2
 left_half = half_row(FOLLOWER_FOOTER_FINGERS // 4, TAIL_FOOTER_FINGERS // 4)
 columns = ["dummy"] + left_half + ["special", "C"] + [{"A": "B", "B": "A"}.get(u, u) for u in reversed(left_half)] + [
     "dummy"]
-NETS = {"A": ("t1", "g1"), "B": ("t2", "g2"), "C": ("tail", "g3")}
+T_NET = {"A": "t1", "B": "t2"}
 xs = [(k - (len(columns) - 1) / 2) * SLOT for k in range(len(columns))]
 row_left, row_right = xs[0] - 0.66, xs[-1] + 0.66
 unit = pcell("nmos", w=f"{2 * FINGER_W:g}u", l=GATE_L, ng="2")
@@ -447,9 +445,13 @@ def buses(names, first_top, x1, x2):
     return found
 
 
-def row(bottom):
+def row(bottom, followers):
+    """One unit a column; without followers the follower columns stay empty (None)."""
     units = []
-    for x in xs:
+    for x, kind in zip(xs, columns):
+        if kind in T_NET and not followers:
+            units.append(None)
+            continue
         device = place(unit, db.DTrans(snap(x - 0.66), snap(bottom)))
         lines = stripes(device)
         units.append((lines, sorted(shapes(device, *LAYER["GatPoly"]), key=lambda b: b.left)))
@@ -458,7 +460,7 @@ def row(bottom):
 
 def gates_joined(units, edge, below):
     """Row gate bar over every unit but the dummies, which get their own strap tied to their middle stripe."""
-    live = [g for (lines, gates), kind in zip(units, columns) if kind != "dummy" for g in gates]
+    live = [g for u, kind in zip(units, columns) if u and kind != "dummy" for g in u[1]]
     y1, y2 = gate_strap(live, edge, below)
     box("Metal1", live[0].left, y1, live[-1].right, y2)
     for k in (0, len(columns) - 1):
@@ -473,7 +475,7 @@ def gates_joined(units, edge, below):
 
 def exit_pad(units, bar, upper):
     """Gate bar up to Metal3 at the first live unit, between its source straps."""
-    x = units[1][0][1].center().x
+    x = next(u for u, kind in zip(units, columns) if u and kind != "dummy")[0][1].center().x
     y1, y2 = sorted((bar[0], bar[0] + 0.5 if bar[1] > bar[0] else bar[0] - 0.5))
     stack(x - 0.15, y1, x + 0.15, y2, "Metal1", upper)
     return x, y1, y2
@@ -487,18 +489,18 @@ for x in (-50, -40, -20, -10, 10, 20, 40, 50):
     stack(x - 0.5, block_top - 1.05, x + 0.5, block_top - 0.45, "Metal1", "Metal5")
 ptap_mid = block_top - 0.75
 
-top_g = buses(["g1", "g3", "g2"], block_top - 1.94, row_left, row_right)
-nd_y = top_g["g2"][0] - 0.75
-a_top = top_g["g2"][0] - 2.1
-cascode_a = row(a_top - unit_h)
+g3_top = buses(["g3"], block_top - 1.94, row_left, row_right)["g3"]
+nd_y = g3_top[0] - 0.75
+a_top = g3_top[0] - 2.1
+cascode_a = row(a_top - unit_h, followers=False)
 t_bus = buses(["t1", "tail", "t2"], a_top - unit_h - 1.2, row_left, row_right)
 za_y = a_top - unit_h - 0.6
 b_top = t_bus["t2"][0] - 1.2
-cascode_b = row(b_top - unit_h)
+cascode_b = row(b_top - unit_h, followers=False)
 b_bottom = b_top - unit_h
-g_bus = buses(["g1", "g3", "g2"], b_bottom - 2.0, row_left, row_right)
-f_top = g_bus["g2"][0] - 1.2
-footer = row(f_top - unit_h)
+g3_low = buses(["g3"], b_bottom - 2.0, row_left, row_right)["g3"]
+f_top = g3_low[0] - 1.2
+footer = row(f_top - unit_h, followers=True)
 f_bottom = f_top - unit_h
 vss_bus = (f_bottom - 2.2, f_bottom - 1.0)
 box("Metal2", -RAIL_X - 0.5, vss_bus[0], RAIL_X + 0.5, vss_bus[1])
@@ -507,9 +509,16 @@ cuts("Via1", row_left + 0.3, f_bottom - 1.9, row_right - 0.3, f_bottom - 1.3, my
 
 special = columns.index("special")
 for k, kind in enumerate(columns):
+    (f0, f1, f2), _ = footer[k]
+    if kind in T_NET:
+        # Follower footers drain straight up to their t line, past the empty cascode rows.
+        up(f1, t_bus[T_NET[kind]][1])
+        via2_on(f1.center().x, t_bus[T_NET[kind]])
+        for f in (f0, f2):
+            down(f, vss_bus[0])
+        continue
     (a0, a1, a2), _ = cascode_a[k]
     (b0, b1, b2), _ = cascode_b[k]
-    (f0, f1, f2), _ = footer[k]
     if kind == "dummy":
         up(a1, ptap_mid + 0.3)
         cuts("Via1", a1.center().x - 0.11, ptap_mid - 0.3, a1.center().x + 0.11, ptap_mid + 0.3, mx=0.015)
@@ -530,19 +539,18 @@ for k, kind in enumerate(columns):
         up(f0, f_top + 0.9)
         down(f1, vss_bus[0])
     else:
-        t, g = NETS[kind]
         for a in (a0, a2):
-            up(a, top_g[g][1])
-            via2_on(a.center().x, top_g[g])
-        down(a1, t_bus[t][0])
-        via2_on(a1.center().x, t_bus[t])
-        up(b1, t_bus[t][1])
-        via2_on(b1.center().x, t_bus[t])
+            up(a, g3_top[1])
+            via2_on(a.center().x, g3_top)
+        down(a1, t_bus["tail"][0])
+        via2_on(a1.center().x, t_bus["tail"])
+        up(b1, t_bus["tail"][1])
+        via2_on(b1.center().x, t_bus["tail"])
         for b in (b0, b2):
-            down(b, g_bus[g][0])
-            via2_on(b.center().x, g_bus[g])
-        up(f1, g_bus[g][1])
-        via2_on(f1.center().x, g_bus[g])
+            down(b, g3_low[0])
+            via2_on(b.center().x, g3_low)
+        up(f1, g3_low[1])
+        via2_on(f1.center().x, g3_low)
         for f in (f0, f2):
             down(f, vss_bus[0])
 
@@ -589,13 +597,12 @@ cuts("Via3", leg_x - 0.15, jog[0], leg_x + 0.15, jog[1], mx=0.055)
 box("Metal4", leg_x - 0.15, jog[0], leg_x + 0.15, leg_y - 0.8)
 box("Metal4", leg_x - 0.15, leg_y - 1.1, source.center().x + 0.25, leg_y - 0.5)
 
-# g lines joined at the right end, t lines up to the followers, tail up to its bar, vss down the sides
-for j, g in enumerate(["g1", "g3", "g2"]):
-    x = row_right + 0.85 + j * 1.0
-    for bus in (top_g[g], g_bus[g]):
-        box("Metal3", row_right, bus[0], x + 0.25, bus[1])
-        stack(x - 0.25, bus[0], x + 0.25, bus[1], "Metal3", "Metal4")
-    box("Metal4", x - 0.25, g_bus[g][0], x + 0.25, top_g[g][1])
+# g3 lines joined at the right end, t lines up to the followers, tail up to its bar, vss down the sides
+x = row_right + 0.85
+for bus in (g3_top, g3_low):
+    box("Metal3", row_right, bus[0], x + 0.25, bus[1])
+    stack(x - 0.25, bus[0], x + 0.25, bus[1], "Metal3", "Metal4")
+box("Metal4", x - 0.25, g3_low[0], x + 0.25, g3_top[1])
 for side, t in ((-1, "t1"), (1, "t2")):
     stack(T_RISER_X - 0.3, t_bus[t][0], T_RISER_X + 0.3, t_bus[t][1], "Metal3", "Metal4", side)
     box("Metal4", T_RISER_X - 0.3, t_bus[t][0], T_RISER_X + 0.3, source_bar[1], side)
