@@ -44,13 +44,9 @@ XM3 tail ib g3 vss sg13_lv_nmos w=240u l=0.13u ng=60 as=46.8p ad=45.6p ps=271.4u
 XM3f g3 mirror vss vss sg13_lv_nmos w=120u l=0.13u ng=30 as=24p ad=22.8p ps=140u pd=131.4u ; footer, 30 units
 
 * TAIL BYPASS
-* One large MIM is inductive at 2f, so the bypass is eight small cells that each resonate near 82 GHz.
+* One large MIM is inductive at 2f, so the bypass is small cells that each resonate near 82 GHz.
+* Two cells, not eight: with 2 pF the tail node lagged the drive as the tone came on, and the
+* push-push pair overshot to 1.66 V of VCE at fast and cold.
 XCt1 tail vss vss cap_rfcmim w=13u l=13u wfeed=2u ; 250 fF cell
-XCt2 tail vss vss cap_rfcmim w=13u l=13u wfeed=2u ; 250 fF cell
-XCt3 tail vss vss cap_rfcmim w=13u l=13u wfeed=2u ; 250 fF cell
-XCt4 tail vss vss cap_rfcmim w=13u l=13u wfeed=2u ; 250 fF cell
-XCt5 tail vss vss cap_rfcmim w=13u l=13u wfeed=2u ; 250 fF cell
-XCt6 tail vss vss cap_rfcmim w=13u l=13u wfeed=2u ; 250 fF cell
-XCt7 tail vss vss cap_rfcmim w=13u l=13u wfeed=2u ; 250 fF cell
-XCt8 tail vss vss cap_rfcmim w=13u l=13u wfeed=2u ; 250 fF cell
+XCt2 tail vss vss cap_rfcmim w=13u l=13u wfeed=2u ; matches XCt1
 .ends dbl80

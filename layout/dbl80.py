@@ -14,7 +14,8 @@ COUPLING_MIM = "16u"
 TAIL_MIM = "13u"
 BIAS_MIM = "13u"
 MIM_FEED = "2u"
-TAIL_MIMS_PER_QUADRANT = 2
+TAIL_MIMS_PER_QUADRANT = 1
+TAIL_LEVELS = (-1,)  # bypass rows drawn, under the pair only
 BASE_SERIES = ("2u", "0.9u")
 BASE_FEED = ("1u", "7.45u")
 BIAS_DROP = ("1u", "7.45u")
@@ -249,7 +250,7 @@ quadrant = [TAIL_GAP / 2 + tail_size / 2 + i * (tail_size + MIM_SPACE) for i in 
 for side in (1, -1):
     box("TopMetal1", pair_edge - 0.5, -TAIL_BAR / 2, RAIL_X - 1.5, TAIL_BAR / 2, side)
     for level in (1, -1):
-        for cx in quadrant:
+        for cx in quadrant if level in TAIL_LEVELS else []:
             cell = at(tail_mim, 1, cx, ROW_OFFSET + tail_size / 2, flip=level < 0, mirror=side < 0)
             plus, minus = pins(cell)["PLUS"], pins(cell)["MINUS"]
             box("TopMetal1", plus.left, 0, plus.right, plus.center().y)
