@@ -3,6 +3,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 BUILD := build
 CONFIG := signoff/pamquad.toml
+CORE := signoff/dbl80.toml
 LAYOUT := $(BUILD)/gds/dbl80.gds
 
 .PHONY: all deps seq gds layout-png sim test unit signoff clean
@@ -38,6 +39,7 @@ unit: deps
 
 signoff: all
 	$(SIGNOFF) run $(CONFIG)
+	$(SIGNOFF) run $(CORE)
 
 test: unit signoff
 

@@ -105,3 +105,74 @@ run that covers it. A run named as not built yet is on the list of open items in
      - ``ready`` rises three clocks after ``en_pa`` and falls no later than ``en_pa``.
      - The sequencer RTL. The model-side check that the output is within 1 dB while ``ready`` is
        high is not built yet.
+   * - R10
+     - The locked corners missed slow and hot: at ss with wcs passives and HBTs, 125 C and
+       1.425 V the first chain gave -10.6 to -13.3 dBm while every locked row passed.
+     - serious
+     - Five locked corners. Doublers with stronger followers and cores, a 14 mA PA, and a bank
+       whose reference takes VBE/R off the 100 uA, so the stage currents rise at slow and hot.
+     - Rows ``pout`` and ``pout_typ`` at five corners (``chain``). Attempts and figures in
+       ``doc/failures.md``.
+   * - R11
+     - dbl80 converted 0.55 of its core current at slow and hot against 1.0 at typical.
+     - serious
+     - More drive from dbl40 and xfmr40 and the current profile. The pair stays at Nx = 4,
+       because smaller, denser pairs converted less (see ``doc/failures.md``).
+     - Row ``dbl80_conversion`` of ``signoff/dbl80.toml`` on the drawn core.
+   * - R12
+     - -2.95 dBm at slow and cold on the schematic left no room for the drawn core.
+     - serious
+     - -2 dBm or more on the schematic is the target; where it is missed the row stays open.
+     - Row ``pout`` on the extracted core in ``signoff/pamquad.toml``.
+   * - R13
+     - Stage currents moved by -11 to +15% over the corners.
+     - serious
+     - Cascoded copies on a level-shifted footer line in the bank and every block. The
+       follower generators keep a plain footer for headroom, so they still move with the
+       emitter voltage.
+     - Row ``stage_current`` (``wake``), with design values that follow the reference profile.
+   * - R14
+     - MOS terminals reached 1.7 to 1.8 V on enable edges.
+     - serious
+     - Small MIMs on the floating level-shifter and leg nodes, pull-ups sized to hold their nodes.
+     - Rows ``mos_stress_wake`` and ``mos_stress_pdown``.
+   * - R15
+     - Forward base-collector voltage reached 0.90 V at fast and cold against the 0.3 V target,
+       and the run that shows its cost was owed.
+     - minor
+     - The run was made on the first chain: with the push-push and PA collector taps 0.3 V
+       higher the output moved by +0.01 dB at typical and -0.05 dB at fast and cold.
+     - The trial runs in ``doc/failures.md`` and the README.
+   * - R16
+     - The conversion figure counted the reactive collector current and had an ideal drive.
+     - serious
+     - ``doubler.conversion`` is the in-phase 80 GHz current over the mean, in the chain.
+     - Row ``dbl80_conversion``.
+   * - R17
+     - The dbl80 followers were sized at the input frequency.
+     - serious
+     - The followers carry 5.7 mA each at typical and the footer generators keep their current
+       at the trough of the swing.
+     - Row ``dbl80_drive`` (``doubler.drive_ratio``, at least 0.9).
+   * - R18
+     - Meeting slow and hot by drive would raise the drive at fast and cold.
+     - serious
+     - The reference profile cuts every stage current to 0.68 at fast and cold and raises it to
+       1.32 at slow and hot, so gain moves where drive alone would not.
+     - Rows ``pout``, ``vce`` and ``dbl80_drive`` at ``fast_cold``.
+   * - R19
+     - PA headroom at 11 mA was not updated.
+     - minor
+     - The load stays at 36 to 49 ohm a side at both band edges and cap corners with a 14 mA
+       tail.
+     - Row ``vce`` at ``fast_cold``.
+   * - R20
+     - The CPU table left out the model fault at five corners.
+     - minor
+     - The README records the time of one whole CI run.
+     - The README.
+   * - R21
+     - A layout fault could void the doubler bench instead of moving a figure.
+     - minor
+     - ``ef_p``, ``ef_n``, ``pb_p``, ``pb_n`` and ``tail`` are labelled in the drawn top cell.
+     - The layout fault of ``signoff/dbl80.toml``.

@@ -61,3 +61,43 @@ Attempts, each at 76 and 81 GHz (`signoff sim signoff/pamquad.toml chain --corne
 - xfmr40 secondary tuned up with xfmr_out: -4.33 dBm, worse.
 - xfmr80 at 120 pH with its primary tuned up (34 fF) and xfmr_out at 74 fF, at all three corners and frequencies: worst -2.95 dBm at slow 81 GHz.
 Fix: the last one, so every corner is met on the schematic, with 0.05 dB of margin at slow 81 GHz. The bank's accuracy over corners is still open.
+
+## Output power at slow and hot, five corners
+With the five corners of the limits, the first chain gave -10.6 to -13.3 dBm at slow and hot (ss, wcs passives and HBTs, 1.425 V, 125 C) and met -3 dBm everywhere else. At 78.5 GHz its stage amplitudes at slow and hot against typical were: dbl40 collectors 0.133 V against 0.180 V, dbl80 follower bases 0.246 V against 0.451 V differential, dbl80 collectors 0.071 V against 0.154 V, PA bases 0.052 V against 0.191 V. The in-phase 80 GHz current of the dbl80 pair was 0.30 of its mean current.
+Cause: at 125 C on the slow HBTs every HBT input loads its interstage harder (xfmr40 stepped up 1.9 times against 2.5, xfmr80 0.7 against 1.2), the doublers' followers run short of slew, and both doublers then run in their square-law region, so every dB lost ahead of a doubler costs two after it. The bank also left every stage current 5% low there.
+Attempts at the output row, each with `signoff sim signoff/pamquad.toml chain --corner ... --samples 0 --at fin=...`:
+- Doublers (commit 02c10a0): dbl40 followers at 2 mA with 300 fF coupling, dbl40 core at 3.5 mA, dbl80 followers Nx = 3 at 3.6 mA, xfmr40 band edges raised from 34 to 45 GHz to 36 to 48 GHz. Slow and hot gave -6.76, -6.8 and -7.17 dBm at 76, 78.5 and 81 GHz; typical +0.18 dBm, slow and cold -0.86 dBm, fast and hot +0.45 dBm at 78.5 GHz; fast and cold +0.35 and +1.79 dBm at 76 and 81 GHz with 1.539 V of VCE in the dbl40 pair.
+- PA stage added (commit 3a91665): 14 mA PA tail, xfmr80 primary at 60 pH tuned on the mid PA base capacitance, 2 kOhm PA base feed. Slow and hot gave -5.26 dBm at 78.5 GHz, typical +2.22, slow and cold +0.93, fast and hot +2.76 dBm; fast and cold +2.70 and +4.05 dBm at 76 and 81 GHz with 1.547 V of VCE.
+- Reference profile and block mirrors (this commit): the bank takes VBE/R off the reference, so every stage current rises by 1.32 at slow and hot and falls to 0.68 at fast and cold, and the blocks copy their branch through cascodes. Figures in the table of results in the README.
+A stand-in run that scaled the bench reference by T/300 K (probe deck, not kept) had shown -3.4 dBm at slow and hot and -3.6 dBm at slow and cold at 78.5 GHz on the first attempt's doublers, which set the strength of the profile.
+
+## Push-push devices near peak transit frequency converted less
+The plan asks for push-push devices near the current density of peak fT at slow and hot. On the dbl80 block driven with 0.2 V a side of ideal 40 GHz drive at slow and hot, the in-phase 80 GHz current over the mean was 0.50 with Nx = 4, 0.47 with Nx = 2 (with xfmr80 retuned for its smaller collector) and 0.47 with Nx = 6. In the chain, dbl40 with an Nx = 6 pair gave 0.120 V at its collectors against 0.133 V, and an Nx = 2 pair with Nx = 1 followers 0.113 V.
+Cause: a pulsed pair carries two to three times its mean current at the top of each pulse, which on Nx = 2 is past the Kirk knee at 125 C (fT falls from 242 GHz at 2.1 mA a unit to 155 GHz at 5 mA), and a larger pair loads its follower more.
+Fix: both pairs stay at Nx = 4. The rule is wrong for a pulsed pair and is stated so in the README.
+
+## dbl40 coupling capacitors left unmatched
+A run at slow and hot at 81 GHz gave -33.8 dBc of spurs, against -79 dBc before.
+Cause: XCc1 was resized to 300 fF and XCc2 left at 150 fF, so the pair's two halves differed and the input frequency leaked to the output.
+Fix: XCc2 matched to XCc1.
+
+## Cascoded follower generators cut the follower drive
+With every generator cascoded on the level-shifted footer line, the chain gave -3.66 dBm at slow and hot at 78.5 GHz and -1.62 dBm at fast and cold at 76 GHz, against -2.1 and above with plain footers. The push-push bases saw 0.40 (dbl40) and 0.57 (dbl80) of the follower drive at slow and hot.
+Cause: the follower emitter sits only 0.52 to 0.64 V above vss, and the three-device generator needs about 0.45 V, so at the trough of a 0.3 V swing the cascode left saturation and the follower could not sink the current that its emitter node needs.
+Fix: each follower generator is its footer under a device with its gate on the rail. Doubling that device to cut its drop made it worse (-12.3 dBm at slow and hot), because its drain added to the emitter node's capacitance and the footers had been trimmed by 17% at the same time, so both are back at 48 (dbl80) and 40 (dbl40) units with the narrow device. The footers sit 0.3 V above the reference footer's drain, so the followers carry 1.19 units a unit at typical and move with the emitter voltage over the corners.
+
+## PA: smaller devices and the 5 kOhm cascode feed
+On the PA drive bench (1.5 mA of 80 GHz current into the xfmr80 primary), common-emitter pairs of Nx = 5, 6 and 8, each with xfmr80 rematched, gave -3.42, -3.16 and -2.94 dBm at slow and hot, and an Nx = 6 cascode lost 0.7 dB.
+Cause: at 80 GHz the bases take their power in rb, which grows as the device shrinks, more than fT gains.
+Fix: the PA keeps Nx = 8 and Nx = 10 at a 14 mA tail.
+At slow and hot the 5 kOhm cascode feed drops 0.34 V of base current, against the 0.05 to 0.15 V of the plan, and leaves the common-emitter pair near saturation; a 1.1 kOhm feed gave 0.4 dB more in a stand-in run. The feed stays at 5 kOhm, and the PA bases now take their DC through 2 kOhm from the xfmr80 tap, which brings the common-emitter forward VBC at slow and hot from 0.44 to 0.30 V.
+
+## xfmr80 primary at 80 pH took dbl80 over the VCE row
+With l1 at 80 pH the chain reached 1.561 V of VCE in the dbl80 pair at fast and cold at 81 GHz.
+Cause: at fast and cold the overdriven PA input is lightly loaded (about 400 ohm), so the primary impedance rises where dbl80 carries the most current.
+Fix: 60 pH.
+
+## Bank stage currents and MOS stress over five corners
+The first wake runs at five corners gave stage currents 10.5% low at slow and cold and up to 21% high at fast and hot, and a bank bench found 1.66 to 1.72 V across level-shifter loads, leg cascodes and branch pull-ups at fast and cold.
+Cause: every copy worked at a different drain voltage from the device it copied, and floating nodes were kicked past the rails on the enable edges.
+Fix: cascoded copies on a level-shifted footer line in every block and in the bank, 24 fF on the level-shifter outputs and on the inbuf leg node, a 300 fF MIM from the PMOS cascode line to the rail, and no pull-down on nodes that a stack must leave free. A first run with the reference profile still read 1.71 V on the inbuf leg node at fast and cold, which its 24 fF MIM fixed.
