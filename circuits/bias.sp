@@ -81,11 +81,13 @@ XMPF2 d40_x pgate_dbl vdd vdd sg13_lv_pmos w=32u l=0.5u ng=4 as=8.48p ad=6.08p p
 XMPC2 ib_d40 pcas_dbl d40_x vdd sg13_lv_pmos w=64u l=0.26u ng=8 as=14.56p ad=12.16p ps=83.64u pd=67.04u ; matched to XMPC0
 XMPU9 d40_x dbl_hi vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; holds the stack at the rail, carries no current
 XMNP4 ib_d40 en_dbl_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; holds the line at vss, carries no current
+XCB2 ib_d40 vss cap_cmim w=11u l=11u ; 180 fF, the doubler lines carry little gate and are kicked under vss as the switches close
 
 XMPF3 d80_x pgate_dbl vdd vdd sg13_lv_pmos w=32u l=0.5u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u ; matched to XMPF0
 XMPC3 ib_d80 pcas_dbl d80_x vdd sg13_lv_pmos w=64u l=0.26u ng=8 as=14.56p ad=12.16p ps=83.64u pd=67.04u ; matched to XMPC0
 XMPU10 d80_x dbl_hi vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; holds the stack at the rail, carries no current
 XMNP5 ib_d80 en_dbl_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; holds the line at vss, carries no current
+XCB3 ib_d80 vss cap_cmim w=11u l=11u ; 180 fF, the doubler lines carry little gate and are kicked under vss as the switches close
 
 XMPF4 pa_x pgate_pa vdd vdd sg13_lv_pmos w=32u l=0.5u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u ; matched to XMPF0
 XMPC4 ib_pa pcas_pa pa_x vdd sg13_lv_pmos w=64u l=0.26u ng=8 as=14.56p ad=12.16p ps=83.64u pd=67.04u ; matched to XMPC0

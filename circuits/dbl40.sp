@@ -28,21 +28,16 @@ XCe1 common vss vss cap_rfcmim w=26u l=26u wfeed=5u ; 1 pF
 XCe2 common vss vss cap_rfcmim w=26u l=26u wfeed=5u ; matched to XCe1
 XCe3 common vss vss cap_rfcmim w=26u l=26u wfeed=5u ; matched to XCe1
 
-* MIRROR, 50 uA UNITS
-* ib is the cascode line and mirror the footer line one resistor drop below it, so every
-* footer works at the drain voltage of the reference footer whatever its own drain does. The
-* follower generators are a footer under a device with its gate on the rail, without a cascode,
-* so the follower keeps its current at the trough of its swing.
-XRm ib mirror vss rppd w=1u l=7.692u b=0 m=1 ; 2 kOhm, puts the footer drains near 0.25 V
-XMd mirror ib diode vss sg13_lv_nmos w=12u l=0.13u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u ; cascode, two units, wide for the 0.3 V core tail at slow and cold
-XMdf diode mirror vss vss sg13_lv_nmos w=4u l=0.18u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; footer, two units, 0.18 um trades leakage against a flat output
-XMl bias vdd leg_top vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; keeps the leg cascode under 1.65 V in power-down
-XMlc leg_top ib leg vss sg13_lv_nmos w=12u l=0.13u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u ; two units, 100 uA leg
-XMlf leg mirror vss vss sg13_lv_nmos w=4u l=0.18u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; footer of the leg
-XMg1 emit_p vdd top_p vss sg13_lv_nmos w=80u l=0.13u ng=20 as=16.1p ad=16.1p ps=94.5u pd=94.5u ; narrow drain on the emitter node, gate on the rail
-XMg1f top_p mirror vss vss sg13_lv_nmos w=80u l=0.18u ng=40 as=15.7p ad=15.7p ps=98.9u pd=98.9u ; 40 units, 2.4 mA at typical, as the footer sits 0.3 V above the reference footer's drain
-XMg2 emit_n vdd top_n vss sg13_lv_nmos w=80u l=0.13u ng=20 as=16.1p ad=16.1p ps=94.5u pd=94.5u ; matched to XMg1
-XMg2f top_n mirror vss vss sg13_lv_nmos w=80u l=0.18u ng=40 as=15.7p ad=15.7p ps=98.9u pd=98.9u ; matched to XMg1f
-XMt common ib foot_t vss sg13_lv_nmos w=420u l=0.13u ng=70 as=82.3p ad=79.8p ps=464.2u pd=446.6u ; 70 units, 3.5 mA lifts the 40 GHz current at slow and hot
-XMtf foot_t mirror vss vss sg13_lv_nmos w=140u l=0.18u ng=70 as=27.4p ad=26.6p ps=173u pd=166.6u ; footer, 70 units
+* MIRROR, 4 um over 4 um unit stack at 100 uA
+XMd ib ib diode vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; unit diode
+XMdf diode ib vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; unit footer
+XMlt bias vdd leg_top vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; keeps the leg under 1.65 V in power-down, when the bias node sits at the rail
+XMl leg_top ib leg vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; one unit, 100 uA leg
+XMlf leg ib vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; footer of the leg
+XMg1 emit_p ib foot_p vss sg13_lv_nmos w=84u l=0.13u ng=21 as=16p ad=16p ps=92u pd=92u ; 21 units, 2 mA slews the 300 fF coupling into the push-push base
+XMg1f foot_p ib vss vss sg13_lv_nmos w=84u l=0.13u ng=21 as=16p ad=16p ps=92u pd=92u ; footer, 21 units
+XMg2 emit_n ib foot_n vss sg13_lv_nmos w=84u l=0.13u ng=21 as=16p ad=16p ps=92u pd=92u ; matched to XMg1
+XMg2f foot_n ib vss vss sg13_lv_nmos w=84u l=0.13u ng=21 as=16p ad=16p ps=92u pd=92u ; matched to XMg1f
+XMt common ib foot_t vss sg13_lv_nmos w=152u l=0.13u ng=38 as=28.9p ad=28.9p ps=166u pd=166u ; 38 units, 3.5 mA lifts the 40 GHz current at slow and hot
+XMtf foot_t ib vss vss sg13_lv_nmos w=152u l=0.13u ng=38 as=28.9p ad=28.9p ps=166u pd=166u ; footer, 38 units
 .ends dbl40
