@@ -19,14 +19,11 @@ TAIL_LEVELS = (-1,)  # bypass rows drawn, under the pair only
 BASE_SERIES = ("2u", "0.9u")
 BASE_FEED = ("1u", "7.45u")
 BIAS_DROP = ("1u", "7.45u")
-MIRROR_DROP = ("1u", "5.77u")
-FOLLOWER_TOP = ("48u", 24)
 LEG_TOP = ("2u", 1)
 GATE_L = "0.13u"
-FINGER_W = 4.0
-FOLLOWER_FOOTER_FINGERS = 48
-TAIL_CASCODE_FINGERS = 60
-TAIL_FOOTER_FINGERS = 30
+FOLLOWER_STACKS = (2.5, 14)  # finger um, stacks
+TAIL_STACKS = (2.9, 10)
+UNIT_FINGER = 1.0
 
 # FLOORPLAN, UM
 PAIR_GAP = 1.0
@@ -307,9 +304,6 @@ coupling_bottom = coupling_top - coupling_size
 follower_y = snap(coupling_bottom - 0.6 - follower.dbbox().top)
 follower_x = snap(coupling_x - (FOLLOWER_NX - 1) * 1.85 / 2)
 series = pcell("rppd", w=BASE_SERIES[0], l=BASE_SERIES[1], b="0")
-top_device = pcell("nmos", w=FOLLOWER_TOP[0], l=GATE_L, ng=str(FOLLOWER_TOP[1]))
-drain_y = follower_y - 1.4
-source_bar = (follower_y - 4.9, follower_y - 3.9)
 ef_bar = (follower_y - 0.45, follower_y + 0.45)
 for side in (1, -1):
     net = "_n" if side > 0 else "_p"
@@ -336,35 +330,12 @@ for side in (1, -1):
     stack(coupling_x - 1.0, pad - 1.0, coupling_x + 1.0, pad + 1.0, "Metal1", "TopMetal1", side)
     label("TopMetal1", "in" + net, side * coupling_x, pad)
 
-    # The generator's top device: drains up to the emitter, sources down to the footer's t line.
-    left = q.dbbox().right + 0.8 if side > 0 else -q.dbbox().left + 0.8
-    device = place(top_device, MIRROR * db.DTrans(snap(left), snap(drain_y - 2.0)) if side < 0
-                   else db.DTrans(snap(left), snap(drain_y - 2.0)))
-    # Drains take Via1 at their top ends and sources at their bottom ends, so the straps never run side by side.
-    lines = stripes(device)
-    drains = [s.center().x for s in lines[1::2]]
-    sources = [s.center().x for s in lines[0::2]]
-    for stripe in lines[1::2]:
-        stripe_vias(stripe, stripe.top - 0.7, stripe.top)
-        strap(stripe.center().x, stripe.top - 0.7, ef_bar[1])
-        via2_on(stripe.center().x, ef_bar)
-    for stripe in lines[0::2]:
-        stripe_vias(stripe, stripe.bottom, stripe.bottom + 0.7)
-        strap(stripe.center().x, stripe.bottom + 0.7, source_bar[0])
-        via2_on(stripe.center().x, source_bar)
-    emitter = terminal["E"]
-    box("Metal3", emitter.center().x, ef_bar[0], max(drains, key=abs) + side * 0.3, ef_bar[1])
-    box("Metal3", min(sources, key=abs) - side * 0.3, source_bar[0], max(sources, key=abs) + side * 0.3,
-        source_bar[1])
-    gates = sorted(shapes(device, *LAYER["GatPoly"]), key=lambda b: b.left)
-    gate_bar = gate_strap(gates, drain_y, below=False)
-    outer = max(abs(device.dbbox().left), abs(device.dbbox().right))
-    box("Metal1", min(abs(gates[0].left), abs(gates[-1].right)), gate_bar[0], outer + 1.2, gate_bar[1], side)
-    stack(outer + 0.4, gate_bar[0] - 0.25, outer + 1.2, gate_bar[1] + 0.25, "Metal1", "Metal4", side)
-    box("Metal4", outer + 0.4, gate_bar[0], outer + 1.2, vdd_bar[1], side)
-    stack(T_RISER_X - 0.3, source_bar[0], T_RISER_X + 0.3, source_bar[1], "Metal3", "Metal4", side)
-box("Metal4", -(outer + 1.2), vdd_bar[0], outer + 1.2, vdd_bar[1])
-label("Metal4", "vdd", outer, vdd_bar[0] + 0.5)
+    # ef bar out to the generator riser
+    box("Metal3", terminal["E"].center().x, ef_bar[0], side * (T_RISER_X + 0.3), ef_bar[1])
+    stack(T_RISER_X - 0.3, ef_bar[0], T_RISER_X + 0.3, ef_bar[1], "Metal3", "Metal4", side)
+vdd_edge = abs(c.left) + 1.3
+box("Metal4", -vdd_edge, vdd_bar[0], vdd_edge, vdd_bar[1])
+label("Metal4", "vdd", vdd_edge - 0.5, vdd_bar[0] + 0.5)
 
 # PUSH-PUSH BIAS
 drop = pcell("rppd", w=BIAS_DROP[0], l=BIAS_DROP[1], b="0")
@@ -410,31 +381,20 @@ stack(source.center().x - 0.25, leg_y - 1.1, source.center().x + 0.25, leg_y - 0
 
 
 # GENERATOR BLOCK
-def half_row(follower_units, tail_units):
-    """Outer column to inner: tail units spread evenly, the two follower generators in ABBA order."""
-    count = 2 * follower_units + tail_units
-    tail_at = {round((i + 0.5) * count / tail_units - 0.5) for i in range(tail_units)}
-    row, k = [], 0
-    for j in range(count):
-        if j in tail_at:
-            row.append("C")
-        else:
-            row.append("ABBA"[k % 4])
-            k += 1
-    return row
-
-
-# A tail column holds one unit of two fingers in each of the three rows, a follower column only its footer unit.
-assert TAIL_CASCODE_FINGERS == 2 * TAIL_FOOTER_FINGERS
-assert FOLLOWER_FOOTER_FINGERS % 4 == 0 and TAIL_FOOTER_FINGERS % 4 == 2
-left_half = half_row(FOLLOWER_FOOTER_FINGERS // 4, TAIL_FOOTER_FINGERS // 4)
-columns = ["dummy"] + left_half + ["special", "C"] + [{"A": "B", "B": "A"}.get(u, u) for u in reversed(left_half)] + [
-    "dummy"]
-T_NET = {"A": "t1", "B": "t2"}
+# One row of two-finger stacks, drain outer stripe, middle node, source on vss:
+# A = XM1/XM1f, B = XM2/XM2f, C = XM3/XM3f, D = XMd/XMf, L = XMl/XMlf, X = dummy.
+FINGER = {"A": FOLLOWER_STACKS[0], "B": FOLLOWER_STACKS[0], "C": TAIL_STACKS[0], "D": UNIT_FINGER,
+          "L": UNIT_FINGER, "X": FOLLOWER_STACKS[0]}
+DRAIN = {"A": "ef_p", "B": "ef_n", "C": "tail"}
+MIDDLE = {"A": "g1", "B": "g2", "C": "g3"}
+assert FOLLOWER_STACKS[1] % 2 == 0 and TAIL_STACKS[1] % 2 == 0
+outward = ["ABBA"[k % 4] for k in range(FOLLOWER_STACKS[1])]
+centre = ["C"] * (TAIL_STACKS[1] // 2)
+columns = (["X"] + outward[::-1] + centre + ["D", "L"] + centre
+           + [{"A": "B", "B": "A"}[u] for u in outward] + ["X"])
 xs = [(k - (len(columns) - 1) / 2) * SLOT for k in range(len(columns))]
 row_left, row_right = xs[0] - 0.66, xs[-1] + 0.66
-unit = pcell("nmos", w=f"{2 * FINGER_W:g}u", l=GATE_L, ng="2")
-unit_h = FINGER_W
+cells = {w: pcell("nmos", w=f"{2 * w:g}u", l=GATE_L, ng="2") for w in set(FINGER.values())}
 
 
 def buses(names, first_top, x1, x2):
@@ -446,171 +406,64 @@ def buses(names, first_top, x1, x2):
     return found
 
 
-def row(bottom, followers):
-    """One unit a column; without followers the follower columns stay empty (None)."""
-    units = []
-    for x, kind in zip(xs, columns):
-        if kind in T_NET and not followers:
-            units.append(None)
-            continue
-        device = place(unit, db.DTrans(snap(x - 0.66), snap(bottom)))
-        lines = stripes(device)
-        units.append((lines, sorted(shapes(device, *LAYER["GatPoly"]), key=lambda b: b.left)))
-    return units
-
-
-def gates_joined(units, edge, below):
-    """Row gate bar over every unit but the dummies, which get their own strap tied to their middle stripe."""
-    live = [g for u, kind in zip(units, columns) if u and kind != "dummy" for g in u[1]]
-    y1, y2 = gate_strap(live, edge, below)
-    box("Metal1", live[0].left, y1, live[-1].right, y2)
-    for k in (0, len(columns) - 1):
-        lines, gates = units[k]
-        gate_strap(gates, edge, below)
-        s1 = lines[1].center().x
-        box("Metal1", s1 - 0.105, edge, s1 + 0.105, y2)
-        mid = (lines[0].bottom + lines[0].top) / 2
-        box("Metal1", lines[0].left, mid - 0.15, lines[2].right, mid + 0.15)
-    return y1, y2
-
-
-def exit_pad(units, bar, upper):
-    """Gate bar up to Metal3 at the first live unit, between its source straps."""
-    x = next(u for u, kind in zip(units, columns) if u and kind != "dummy")[0][1].center().x
-    y1, y2 = sorted((bar[0], bar[0] + 0.5 if bar[1] > bar[0] else bar[0] - 0.5))
-    stack(x - 0.15, y1, x + 0.15, y2, "Metal1", upper)
-    return x, y1, y2
-
-
-ptap_w = snap(row_right - row_left)
-strip = pcell("ptap1", w=f"{ptap_w:g}u", l="0.78u")
+# top tap, drain buses, row, middle buses, vss bus, bottom tap
+strip = pcell("ptap1", w=f"{snap(row_right - row_left):g}u", l="0.78u")
 place(strip, db.DTrans(snap(row_left), snap(block_top - 1.14)))
 box("Metal5", -RAIL_X - 0.5, block_top - 1.5, RAIL_X + 0.5, block_top)
-for x in (-50, -40, -20, -10, 10, 20, 40, 50):
+for x in (-20, -10, 10, 20):
     stack(x - 0.5, block_top - 1.05, x + 0.5, block_top - 0.45, "Metal1", "Metal5")
-ptap_mid = block_top - 0.75
-
-g3_top = buses(["g3"], block_top - 1.94, row_left, row_right)["g3"]
-nd_y = g3_top[0] - 0.75
-a_top = g3_top[0] - 2.1
-cascode_a = row(a_top - unit_h, followers=False)
-t_bus = buses(["t1", "tail", "t2"], a_top - unit_h - 1.2, row_left, row_right)
-za_y = a_top - unit_h - 0.6
-b_top = t_bus["t2"][0] - 1.2
-cascode_b = row(b_top - unit_h, followers=False)
-b_bottom = b_top - unit_h
-g3_low = buses(["g3"], b_bottom - 2.0, row_left, row_right)["g3"]
-f_top = g3_low[0] - 1.2
-footer = row(f_top - unit_h, followers=True)
-f_bottom = f_top - unit_h
-vss_bus = (f_bottom - 2.2, f_bottom - 1.0)
+drain_bus = buses(["ef_p", "tail", "ef_n"], block_top - 1.94, row_left, row_right)
+row_top = drain_bus["ef_n"][0] - 1.8
+pin_y = (row_top + 0.9, row_top + 1.5)
+row = []
+for x, kind in zip(xs, columns):
+    device = place(cells[FINGER[kind]], db.DTrans(snap(x - 0.66), snap(row_top - FINGER[kind])))
+    row.append((stripes(device), sorted(shapes(device, *LAYER["GatPoly"]), key=lambda b: b.left)))
+middle_bus = buses(["g1", "g3", "g2"], row_top - max(FINGER.values()) - 1.2, row_left, row_right)
+vss_bus = (middle_bus["g2"][0] - 1.7, middle_bus["g2"][0] - 0.5)
 box("Metal2", -RAIL_X - 0.5, vss_bus[0], RAIL_X + 0.5, vss_bus[1])
-place(strip, db.DTrans(snap(row_left), snap(f_bottom - 1.99)))
-cuts("Via1", row_left + 0.3, f_bottom - 1.9, row_right - 0.3, f_bottom - 1.3, my=0.05)
+place(strip, db.DTrans(snap(row_left), snap(vss_bus[1] - 0.99)))
+cuts("Via1", row_left + 0.3, vss_bus[1] - 0.9, row_right - 0.3, vss_bus[1] - 0.3, my=0.05)
 
-special = columns.index("special")
-for k, kind in enumerate(columns):
-    (f0, f1, f2), _ = footer[k]
-    if kind in T_NET:
-        # Follower footers drain straight up to their t line, past the empty cascode rows.
-        up(f1, t_bus[T_NET[kind]][1])
-        via2_on(f1.center().x, t_bus[T_NET[kind]])
-        for f in (f0, f2):
-            down(f, vss_bus[0])
-        continue
-    (a0, a1, a2), _ = cascode_a[k]
-    (b0, b1, b2), _ = cascode_b[k]
-    if kind == "dummy":
-        up(a1, ptap_mid + 0.3)
-        cuts("Via1", a1.center().x - 0.11, ptap_mid - 0.3, a1.center().x + 0.11, ptap_mid + 0.3, mx=0.015)
-        down(b1, vss_bus[0])
-        stripe_vias(f1, f1.bottom + 0.2, f1.top - 0.2)
-        for f in (f0, f2):
-            down(f, vss_bus[0])
-    elif kind == "special":
-        for a in (a0, a2):
-            up(a, nd_y + 0.15)
-        box("Metal2", a0.center().x - 0.11, nd_y - 0.15, a2.center().x + 0.11, nd_y + 0.15)
-        down(a1, za_y - 0.3)
-        up(b1, t_bus["t2"][0] - 0.4)
-        down(b0, b_bottom - 1.5)
-        box("Metal2", b0.center().x - 0.11, b_bottom - 1.5, b2.center().x + 0.11, b_bottom - 1.2)
-        down(b2, f2.bottom + 0.2)
-        stripe_vias(f2, f2.bottom + 0.2, f2.top - 0.2)
-        up(f0, f_top + 0.9)
-        down(f1, vss_bus[0])
+# ib gate bar over every live stack
+live = [g for (_, gates), kind in zip(row, columns) if kind != "X" for g in gates]
+ib_bar = gate_strap(live, row_top, below=False)
+box("Metal1", live[0].left, ib_bar[0], live[-1].right, ib_bar[1])
+
+for ((s0, s1, s2), gates), kind in zip(row, columns):
+    down(s2, vss_bus[0])
+    if kind in DRAIN:
+        up(s0, drain_bus[DRAIN[kind]][1])
+        via2_on(s0.center().x, drain_bus[DRAIN[kind]])
+        down(s1, middle_bus[MIDDLE[kind]][0])
+        via2_on(s1.center().x, middle_bus[MIDDLE[kind]])
+    elif kind == "X":
+        # gates on the middle stripe, all stripes joined
+        gate_strap(gates, row_top, below=False)
+        box("Metal1", s1.center().x - 0.105, row_top, s1.center().x + 0.105, ib_bar[1])
+        mid = (s0.bottom + s0.top) / 2
+        box("Metal1", s0.left, mid - 0.15, s2.right, mid + 0.15)
     else:
-        for a in (a0, a2):
-            up(a, g3_top[1])
-            via2_on(a.center().x, g3_top)
-        down(a1, t_bus["tail"][0])
-        via2_on(a1.center().x, t_bus["tail"])
-        up(b1, t_bus["tail"][1])
-        via2_on(b1.center().x, t_bus["tail"])
-        for b in (b0, b2):
-            down(b, g3_low[0])
-            via2_on(b.center().x, g3_low)
-        up(f1, g3_low[1])
-        via2_on(f1.center().x, g3_low)
-        for f in (f0, f2):
-            down(f, vss_bus[0])
+        # D drain to the ib bar and the ib pin, L drain to the leg
+        if kind == "D":
+            box("Metal1", s0.center().x - 0.105, row_top, s0.center().x + 0.105, ib_bar[1])
+        up(s0, pin_y[1])
+        x = s0.center().x
+        stack(x - 0.15, pin_y[0], x + 0.15, pin_y[1], "Metal2", "Metal4")
+        if kind == "D":
+            label("Metal4", "ib", x, (pin_y[0] + pin_y[1]) / 2)
+        else:
+            box("Metal4", x - 0.15, pin_y[0], x + 0.15, leg_y - 0.8)
+            box("Metal4", x - 0.15, leg_y - 1.1, source.center().x + 0.25, leg_y - 0.5)
 
-ib_a = gates_joined(cascode_a, a_top, below=False)
-ib_b = gates_joined(cascode_b, b_bottom, below=True)
-mirror_bar = gates_joined(footer, f_bottom, below=True)
-
-# ib and mirror to XRm at the left end
-ib_x = row_left - 0.75
-for units, bar_y in ((cascode_a, ib_a), (cascode_b, ib_b)):
-    x, y1, y2 = exit_pad(units, bar_y, "Metal3")
-    box("Metal3", ib_x - 0.3, y1 + 0.1, x, y2)
-    stack(ib_x - 0.3, y1 + 0.1, ib_x + 0.3, y2, "Metal3", "Metal4")
-x, y1, y2 = exit_pad(footer, mirror_bar, "Metal3")
-mirror_drop = pcell("rppd", w=MIRROR_DROP[0], l=MIRROR_DROP[1], b="0")
-drop_x = ib_x - 1.45
-resistor = place(mirror_drop, db.DTrans(snap(drop_x - 0.5), snap(y1 + 0.43)))
-low, high = ends(resistor)
-box("Metal3", low.left, y1, x, y2 - 0.1)
-stack(low.left, low.bottom, low.right, low.top, "Metal1", "Metal3")
-stack(high.left, high.bottom, high.right, high.top, "Metal1", "Metal4")
-box("Metal4", high.left, high.bottom, ib_x + 0.3, high.top)
-box("Metal4", ib_x - 0.3, high.bottom, ib_x + 0.3, ib_a[1])
-label("Metal4", "ib", ib_x, (high.top + ib_a[0]) / 2)
-
-# mirror, nd, nl and leg_top at the special column
-(a0, a1, a2), _ = cascode_a[special]
-(b0, b1, b2), _ = cascode_b[special]
-(f0, f1, f2), _ = footer[special]
-x = a1.center().x
-stack(x - 0.15, za_y - 0.3, x + 0.15, za_y + 0.3, "Metal2", "Metal4")
-box("Metal4", x - 0.14, za_y, x + 0.14, f_bottom - 0.76)
-box("Metal4", x - 0.15, f_bottom - 0.76, f2.center().x + 0.15, f_bottom - 0.26)
-stack(f2.center().x - 0.15, f_bottom - 0.76, f2.center().x + 0.15, f_bottom - 0.26, "Metal1", "Metal4")
-x = a0.center().x
-stack(x - 0.15, nd_y - 0.3, x + 0.15, nd_y + 0.3, "Metal2", "Metal4")
-box("Metal4", x - 0.14, nd_y, x + 0.14, f_top + 0.6)
-stack(x - 0.15, f_top + 0.3, x + 0.15, f_top + 0.9, "Metal2", "Metal4")
-leg_x = b2.center().x + 0.45
-jog = (t_bus["t2"][0] - 0.8, t_bus["t2"][0] - 0.4)
-box("Metal3", b1.center().x - 0.15, jog[0], leg_x + 0.15, jog[1])
-cuts("Via2", b1.center().x - 0.11, jog[0], b1.center().x + 0.11, jog[1], mx=0.015)
-cuts("Via3", leg_x - 0.15, jog[0], leg_x + 0.15, jog[1], mx=0.055)
-box("Metal4", leg_x - 0.15, jog[0], leg_x + 0.15, leg_y - 0.8)
-box("Metal4", leg_x - 0.15, leg_y - 1.1, source.center().x + 0.25, leg_y - 0.5)
-
-# g3 lines joined at the right end, t lines up to the followers, tail up to its bar, vss down the sides
-x = row_right + 0.85
-for bus in (g3_top, g3_low):
-    box("Metal3", row_right, bus[0], x + 0.25, bus[1])
-    stack(x - 0.25, bus[0], x + 0.25, bus[1], "Metal3", "Metal4")
-box("Metal4", x - 0.25, g3_low[0], x + 0.25, g3_top[1])
-for side, t in ((-1, "t1"), (1, "t2")):
-    stack(T_RISER_X - 0.3, t_bus[t][0], T_RISER_X + 0.3, t_bus[t][1], "Metal3", "Metal4", side)
-    box("Metal4", T_RISER_X - 0.3, t_bus[t][0], T_RISER_X + 0.3, source_bar[1], side)
+# ef risers to the followers, tail out to its bar, vss down the sides
+for side, net in ((-1, "ef_p"), (1, "ef_n")):
+    stack(T_RISER_X - 0.3, drain_bus[net][0], T_RISER_X + 0.3, drain_bus[net][1], "Metal3", "Metal4", side)
+    box("Metal4", T_RISER_X - 0.3, drain_bus[net][0], T_RISER_X + 0.3, ef_bar[1], side)
 for side in (1, -1):
-    box("Metal3", row_right, t_bus["tail"][0], RAIL_X - 1.5, t_bus["tail"][1], side)
-    stack(RAIL_X - 3.5, t_bus["tail"][0], RAIL_X - 1.5, t_bus["tail"][1], "Metal3", "TopMetal1", side)
-    box("TopMetal1", RAIL_X - 3.5, t_bus["tail"][0], RAIL_X - 1.5, 0, side)
+    box("Metal3", row_right, drain_bus["tail"][0], RAIL_X - 1.5, drain_bus["tail"][1], side)
+    stack(RAIL_X - 3.5, drain_bus["tail"][0], RAIL_X - 1.5, drain_bus["tail"][1], "Metal3", "TopMetal1", side)
+    box("TopMetal1", RAIL_X - 3.5, drain_bus["tail"][0], RAIL_X - 1.5, 0, side)
     box("Metal5", RAIL_X - 0.5, vss_bus[0], RAIL_X + 0.5, vss_bar[1], side)
     stack(RAIL_X - 0.5, vss_bus[0], RAIL_X + 0.5, vss_bus[1], "Metal2", "Metal5", side)
 
