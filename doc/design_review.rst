@@ -1,7 +1,8 @@
 Design review
 =============
 
-The plan was reviewed twice by reading, before any circuit existed. Each row below is a fault that
+The plan was reviewed twice by reading, before any circuit existed, and again after the first
+whole chain had been simulated at every corner (R10 onwards). Each row below is a fault that
 held for the plan, with the case that showed it, its severity, the fix now in the design, and the
 run that covers it. A run named as not built yet is on the list of open items in
 ``signoff/pending``.
@@ -85,7 +86,8 @@ run that covers it. A run named as not built yet is on the list of open items in
      - serious
      - Once drawn, dbl80 gets its ``layout`` key, so every ``chain`` run simulates the extracted
        core and fails if the netlist is missing. Nine extra chain runs are in the CPU budget.
-     - Not built yet: the drawn core.
+     - ``signoff/pamquad.toml`` gives dbl80 its ``layout`` key, so every chain run simulates
+       the extracted core.
    * - S2
      - The 100 MHz clock keeps running in power-down: about 100 fF of switched capacitance at
        1.32 V draws 13 uA, which the d_cosim model never shows.
@@ -127,9 +129,9 @@ run that covers it. A run named as not built yet is on the list of open items in
    * - R13
      - Stage currents moved by -11 to +15% over the corners.
      - serious
-     - Cascoded copies on a level-shifted footer line in the bank and every block. The
-       follower generators keep a plain footer for headroom, so they still move with the
-       emitter voltage.
+     - Cascoded copies in the bank, inbuf and the PA. The doublers keep two-device generators
+       on a narrow diode line, because a cascode cut the followers' drive, so they still move
+       by 7 to 9% at the fast corners.
      - Row ``stage_current`` (``wake``), with design values that follow the reference profile.
    * - R14
      - MOS terminals reached 1.7 to 1.8 V on enable edges.
@@ -151,8 +153,8 @@ run that covers it. A run named as not built yet is on the list of open items in
    * - R17
      - The dbl80 followers were sized at the input frequency.
      - serious
-     - The followers carry 5.7 mA each at typical and the footer generators keep their current
-       at the trough of the swing.
+     - The dbl80 followers carry 3.6 mA each at typical, 4.8 mA at slow and hot, on
+       two-device generators that keep their current at the trough of the swing.
      - Row ``dbl80_drive`` (``doubler.drive_ratio``, at least 0.9).
    * - R18
      - Meeting slow and hot by drive would raise the drive at fast and cold.

@@ -388,7 +388,8 @@ FINGER = {"A": FOLLOWER_STACKS[0], "B": FOLLOWER_STACKS[0], "C": TAIL_STACKS[0],
 DRAIN = {"A": "ef_p", "B": "ef_n", "C": "tail"}
 MIDDLE = {"A": "g1", "B": "g2", "C": "g3"}
 assert FOLLOWER_STACKS[1] % 2 == 0 and TAIL_STACKS[1] % 2 == 0
-outward = ["ABBA"[k % 4] for k in range(FOLLOWER_STACKS[1])]
+# Each follower's stacks sit on its own side, so its emitter bus spans half the row.
+outward = ["A"] * FOLLOWER_STACKS[1]
 centre = ["C"] * (TAIL_STACKS[1] // 2)
 columns = (["X"] + outward[::-1] + centre + ["D", "L"] + centre
            + [{"A": "B", "B": "A"}[u] for u in outward] + ["X"])
@@ -397,12 +398,24 @@ row_left, row_right = xs[0] - 0.66, xs[-1] + 0.66
 cells = {w: pcell("nmos", w=f"{2 * w:g}u", l=GATE_L, ng="2") for w in set(FINGER.values())}
 
 
-def buses(names, first_top, x1, x2):
+def span(net, table):
+    """From the first to the last stack on the net, and to the ef riser on its side."""
+    at = [x for x, kind in zip(xs, columns) if table.get(kind) == net]
+    x1, x2 = min(at) - SLOT / 2, max(at) + SLOT / 2
+    if net == "ef_p":
+        x1 = min(x1, -T_RISER_X - 0.3)
+    if net == "ef_n":
+        x2 = max(x2, T_RISER_X + 0.3)
+    return x1, x2
+
+
+def buses(names, first_top, x1, x2, table=None):
     found = {}
     for j, name in enumerate(names):
         hi = first_top - j * (BUS + BUS_SPACE)
         found[name] = (hi - BUS, hi)
-        box("Metal3", x1, hi - BUS, x2, hi)
+        a, b = span(name, table) if table and name != "tail" else (x1, x2)
+        box("Metal3", a, hi - BUS, b, hi)
     return found
 
 
@@ -412,14 +425,14 @@ place(strip, db.DTrans(snap(row_left), snap(block_top - 1.14)))
 box("Metal5", -RAIL_X - 0.5, block_top - 1.5, RAIL_X + 0.5, block_top)
 for x in (-20, -10, 10, 20):
     stack(x - 0.5, block_top - 1.05, x + 0.5, block_top - 0.45, "Metal1", "Metal5")
-drain_bus = buses(["ef_p", "tail", "ef_n"], block_top - 1.94, row_left, row_right)
+drain_bus = buses(["ef_p", "tail", "ef_n"], block_top - 1.94, row_left, row_right, DRAIN)
 row_top = drain_bus["ef_n"][0] - 1.8
 pin_y = (row_top + 0.9, row_top + 1.5)
 row = []
 for x, kind in zip(xs, columns):
     device = place(cells[FINGER[kind]], db.DTrans(snap(x - 0.66), snap(row_top - FINGER[kind])))
     row.append((stripes(device), sorted(shapes(device, *LAYER["GatPoly"]), key=lambda b: b.left)))
-middle_bus = buses(["g1", "g3", "g2"], row_top - max(FINGER.values()) - 1.2, row_left, row_right)
+middle_bus = buses(["g1", "g3", "g2"], row_top - max(FINGER.values()) - 1.2, row_left, row_right, MIDDLE)
 vss_bus = (middle_bus["g2"][0] - 1.7, middle_bus["g2"][0] - 0.5)
 box("Metal2", -RAIL_X - 0.5, vss_bus[0], RAIL_X + 0.5, vss_bus[1])
 place(strip, db.DTrans(snap(row_left), snap(vss_bus[1] - 0.99)))

@@ -81,10 +81,12 @@ A run at slow and hot at 81 GHz gave -33.8 dBc of spurs, against -79 dBc before.
 Cause: XCc1 was resized to 300 fF and XCc2 left at 150 fF, so the pair's two halves differed and the input frequency leaked to the output.
 Fix: XCc2 matched to XCc1.
 
-## Cascoded follower generators cut the follower drive
-With every generator cascoded on the level-shifted footer line, the chain gave -3.66 dBm at slow and hot at 78.5 GHz and -1.62 dBm at fast and cold at 76 GHz, against -2.1 and above with plain footers. The push-push bases saw 0.40 (dbl40) and 0.57 (dbl80) of the follower drive at slow and hot.
-Cause: the follower emitter sits only 0.52 to 0.64 V above vss, and the three-device generator needs about 0.45 V, so at the trough of a 0.3 V swing the cascode left saturation and the follower could not sink the current that its emitter node needs.
-Fix: each follower generator is its footer under a device with its gate on the rail. Doubling that device to cut its drop made it worse (-12.3 dBm at slow and hot), because its drain added to the emitter node's capacitance and the footers had been trimmed by 17% at the same time, so both are back at 48 (dbl80) and 40 (dbl40) units with the narrow device. The footers sit 0.3 V above the reference footer's drain, so the followers carry 1.19 units a unit at typical and move with the emitter voltage over the corners.
+## Follower generators: accuracy against drive
+Three follower generators were tried in both doublers, each with `signoff sim signoff/pamquad.toml wake` and `chain` at the five corners.
+- Cascoded, on a level-shifted footer line like inbuf and the PA (a device with its gate on the rail over a cascode and a footer): stage currents within 2.7%, but the push-push bases saw 0.40 (dbl40) and 0.57 (dbl80) of the follower drive at slow and hot, and the chain gave -3.66 dBm there at 78.5 GHz. The follower emitter sits 0.52 to 0.64 V above vss, the stack needs about 0.45 V, and at the trough of a 0.3 V swing the cascode left saturation, so the follower could not sink the current its emitter node needs.
+- A footer under a device with its gate on the rail, no cascode: -2.13 dBm at slow and hot, but the footer sits 0.3 V above its reference footer's drain, so the followers ran 19% high at typical and moved by -9 to +14% over the corners. With the rail device doubled and the footers trimmed it fell to -12.3 dBm at slow and hot, since the wider drain loaded the emitter node. On the drawn core this generator left the push-push bases at 0.52 to 0.61 of the follower drive and the chain at -4.40 dBm at slow and hot, 81 GHz.
+- Two devices with both gates on a narrow diode line, as in the first chain: the push-push drive holds, and the chain meets its output row. The doubler stage currents run 7 to 9% high at the fast corners, since the stack copies its diode at another drain voltage.
+The last is kept. The stage-current row is open with its figure.
 
 ## PA: smaller devices and the 5 kOhm cascode feed
 On the PA drive bench (1.5 mA of 80 GHz current into the xfmr80 primary), common-emitter pairs of Nx = 5, 6 and 8, each with xfmr80 rematched, gave -3.42, -3.16 and -2.94 dBm at slow and hot, and an Nx = 6 cascode lost 0.7 dB.
@@ -101,3 +103,8 @@ Fix: 60 pH.
 The first wake runs at five corners gave stage currents 10.5% low at slow and cold and up to 21% high at fast and hot, and a bank bench found 1.66 to 1.72 V across level-shifter loads, leg cascodes and branch pull-ups at fast and cold.
 Cause: every copy worked at a different drain voltage from the device it copied, and floating nodes were kicked past the rails on the enable edges.
 Fix: cascoded copies on a level-shifted footer line in every block and in the bank, 24 fF on the level-shifter outputs and on the inbuf leg node, a 300 fF MIM from the PMOS cascode line to the rail, and no pull-down on nodes that a stack must leave free. A first run with the reference profile still read 1.71 V on the inbuf leg node at fast and cold, which its 24 fF MIM fixed.
+
+## dbl80 push-push VCE overshoot as the tone comes on
+With eight 250 fF bypass cells on the dbl80 tail, the chain at fast and cold reached 1.663 V of VCE in the push-push pair at 76 GHz (`signoff sim signoff/pamquad.toml chain --corner fast_cold --samples 0 --at fin=19.0e9`), 0.14 ns after the tone came on, against 1.40 V once settled.
+Cause: with 2 pF on it the tail node lags the drive, so for the first cycles the pair draws far more than its tail current and the collectors overshoot. A lower xfmr80 primary (52 pH) gave 1.631 V and faster base feeds (1 kOhm) 1.694 V.
+Fix: two cells (500 fF). The same run gave 1.482 V, and slow and hot at 76 GHz gained 0.3 dB (-1.44 against -1.75 dBm). Four cells gave 1.585 V.
