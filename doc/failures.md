@@ -108,3 +108,8 @@ Fix: cascoded copies on a level-shifted footer line in every block and in the ba
 With eight 250 fF bypass cells on the dbl80 tail, the chain at fast and cold reached 1.663 V of VCE in the push-push pair at 76 GHz (`signoff sim signoff/pamquad.toml chain --corner fast_cold --samples 0 --at fin=19.0e9`), 0.14 ns after the tone came on, against 1.40 V once settled.
 Cause: with 2 pF on it the tail node lags the drive, so for the first cycles the pair draws far more than its tail current and the collectors overshoot. A lower xfmr80 primary (52 pH) gave 1.631 V and faster base feeds (1 kOhm) 1.694 V.
 Fix: two cells (500 fF). The same run gave 1.482 V, and slow and hot at 76 GHz gained 0.3 dB (-1.44 against -1.75 dBm). Four cells gave 1.585 V.
+
+## dbl80 follower drive on the drawn core
+On the first drawn core the doubler bench (`signoff run signoff/dbl80.toml`) gave push-push bases at 0.55 to 0.65 of the follower drive over the five corners, against 0.90 at tt on the schematic without wire loads, and the chain at slow and hot, 81 GHz, lost 1.3 dB to the schematic.
+Cause: the follower stacks were interleaved ABBA over the whole generator row, so each emitter bus ran the full row beside the other's and beside the stacks' middle nodes. Magic put 49.5 fF of wiring on each emitter node.
+Fix: each follower's stacks on its own side of the axis, with its emitter and middle buses over that half only: 37.8 and 34.3 fF, and 0.69 at tt (`signoff sim signoff/dbl80.toml doubler --corner tt`). The row `dbl80_drive` stays open with its figure.
