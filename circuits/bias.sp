@@ -36,11 +36,15 @@ XCL6 pa_hi vss cap_cmim w=4u l=4u ; as XCL5
 * 100 uA. XQr2 copies what is left into the PMOS diode leg, so the stage currents rise as VBE
 * falls with temperature and as the resistor rises at the slow corner, where the chain has the
 * least gain, and fall at fast and cold, where it has the most drive.
-* In power-down XMNR opens the emitters and the outside source runs into its rail.
-XQr1 iref iref ref_e vss npn13G2 Nx=2 ; 40 uA at typical, VBE near 0.77 V
+* In power-down XMNR opens the emitters and XMPR lifts them to the rail, so both HBTs are off
+* and the outside source runs into its rail.
+* Self-heating is off in both HBTs: at 40 uA it is negligible, and at zero current and -40 C
+* its thermal node stopped the operating point of the power-down start.
+XQr1 iref iref ref_e vss npn13G2 Nx=2 selft=0 ; 40 uA at typical, VBE near 0.77 V
 XRr iref ref_e vss rppd w=1u l=48u b=0 m=1 ; 12.5 kOhm, takes 60 uA at typical
-XQr2 pcas iref ref_e vss npn13G2 Nx=5 ; 2.5 times XQr1, 100 uA into the diode leg at typical
+XQr2 pcas iref ref_e vss npn13G2 Nx=5 selft=0 ; 2.5 times XQr1, 100 uA into the diode leg at typical
 XMNR ref_e bias_hi vss vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; 0.2 mA at under 30 mV, common to both emitters
+XMPR ref_e bias_hi vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; holds the emitters at the rail in power-down, carries no current
 
 * PMOS MIRROR
 * pgate is the drain of the diode leg's cascode and pcas sits one resistor drop below it, where

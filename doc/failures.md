@@ -113,3 +113,8 @@ Fix: two cells (500 fF). The same run gave 1.482 V, and slow and hot at 76 GHz g
 On the first drawn core the doubler bench (`signoff run signoff/dbl80.toml`) gave push-push bases at 0.55 to 0.65 of the follower drive over the five corners, against 0.90 at tt on the schematic without wire loads, and the chain at slow and hot, 81 GHz, lost 1.3 dB to the schematic.
 Cause: the follower stacks were interleaved ABBA over the whole generator row, so each emitter bus ran the full row beside the other's and beside the stacks' middle nodes. Magic put 49.5 fF of wiring on each emitter node.
 Fix: each follower's stacks on its own side of the axis, with its emitter and middle buses over that half only: 37.8 and 34.3 fF, and 0.69 at tt (`signoff sim signoff/dbl80.toml doubler --corner tt`). The row `dbl80_drive` stays open with its figure.
+
+## Reference HBTs stopped the power-down operating point
+The first clean-clone CI run stopped the wake bench at slow and cold, and a later pdown run at slow and cold (-40 C), with "Transient op failed, timestep too small, trouble with xdut.xbias.xqr1".
+Cause: in power-down the reference HBTs carry no current and their joined emitters floated behind the open XMNR, and at -40 C the HBT's thermal node and the floating node left the operating point undecided.
+Fix: self-heating off in XQr1 and XQr2 (`selft=0`; at 40 and 100 uA it is negligible), and a 0.5 um PMOS that lifts their emitters to the rail in power-down, so both HBTs sit firmly off. The wake and pdown runs then converged at all five corners, with the same figures at the corners that had run before.
