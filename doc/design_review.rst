@@ -118,13 +118,14 @@ run that covers it. A run named as not built yet is on the list of open items in
    * - R11
      - dbl80 converted 0.55 of its core current at slow and hot against 1.0 at typical.
      - serious
-     - More drive from dbl40 and xfmr40 and the current profile. The pair stays at Nx = 4,
-       because smaller, denser pairs converted less (see ``doc/failures.md``).
+     - More drive from dbl40 and xfmr40, the current profile, and two tail bypass cells. The
+       pair stays at Nx = 4, because smaller, denser pairs converted less.
      - Row ``dbl80_conversion`` of ``signoff/dbl80.toml`` on the drawn core.
    * - R12
      - -2.95 dBm at slow and cold on the schematic left no room for the drawn core.
      - serious
-     - -2 dBm or more on the schematic is the target; where it is missed the row stays open.
+     - The target was -2 dBm on the schematic. Slow and hot at 81 GHz gives -1.1 dBm on the
+       schematic without wire loads and -1.45 dBm on the extracted core, 1.55 dB inside the row.
      - Row ``pout`` on the extracted core in ``signoff/pamquad.toml``.
    * - R13
      - Stage currents moved by -11 to +15% over the corners.
@@ -142,8 +143,9 @@ run that covers it. A run named as not built yet is on the list of open items in
      - Forward base-collector voltage reached 0.90 V at fast and cold against the 0.3 V target,
        and the run that shows its cost was owed.
      - minor
-     - The run was made on the first chain: with the push-push and PA collector taps 0.3 V
-       higher the output moved by +0.01 dB at typical and -0.05 dB at fast and cold.
+     - The run was made on the first chain and again on the redesigned one: with the push-push
+       and PA collector taps 0.3 V higher the output moved by under 0.05 dB at typical and at
+       fast and cold both times.
      - The trial runs in ``doc/failures.md`` and the README.
    * - R16
      - The conversion figure counted the reactive collector current and had an ideal drive.
@@ -154,8 +156,9 @@ run that covers it. A run named as not built yet is on the list of open items in
      - The dbl80 followers were sized at the input frequency.
      - serious
      - The dbl80 followers carry 3.6 mA each at typical, 4.8 mA at slow and hot, on
-       two-device generators that keep their current at the trough of the swing.
-     - Row ``dbl80_drive`` (``doubler.drive_ratio``, at least 0.9).
+       two-device generators that keep their current at the trough of the swing. On the drawn
+       core the ratio is still 0.55 to 0.69, so the row is open.
+     - Row ``dbl80_drive`` (``doubler.drive_ratio``, at least 0.9) in ``signoff/dbl80.toml``.
    * - R18
      - Meeting slow and hot by drive would raise the drive at fast and cold.
      - serious

@@ -4,55 +4,81 @@ Pamquad is the times-four LO multiplier of our 76 to 81 GHz FMCW radar sensor ch
 
 ```
  rf_in ->[AC couple, 100R]-> inbuf ==xfmr20==> dbl40 --xfmr40==> dbl80 --xfmr80==> pa ==xfmr_out==> lo_out
- 19-20.25 GHz, 0 dBm          4 mA    20 GHz    5 mA    40 GHz    8 mA    80 GHz  11 mA    80 GHz     100R diff
+ 19-20.25 GHz, 0 dBm         4.1 mA   20 GHz   7.6 mA   40 GHz   10.3 mA  80 GHz  14 mA   80 GHz     100R diff
                                |                 |                 |                |
  iref 100 uA --> bias ------ ib_buf ---------- ib_d40 ---------- ib_d80 --------- ib_pa
                   ^ en_bias en_dbl en_pa <-- pamquad_seq (clk 100 MHz, rst_n, en) --> ready
 ```
 
-`==` is a differential link and `--` a single-ended one. Every stage current is mirrored from a 100 uA branch of the bias bank by sg13_lv NMOS generators, so no stage sits on a bare base voltage.
+`==` is a differential link and `--` a single-ended one. The currents are those at typical. Every stage current is mirrored from a 100 uA branch of the bias bank by sg13_lv NMOS generators, so no stage sits on a bare base voltage, and every one follows the bank's temperature profile (see below). dbl80 is drawn (`layout/dbl80.py`), and every chain run simulates its extracted netlist.
 
 ## Design
 
 Each doubler is a buffered push-push stage. An emitter-follower pair takes the differential drive from the transformer's secondary and drives the push-push bases through RF MIM capacitors. The push-push bases are fed 0.2 V under the rail through rppd resistors, and the joined emitters sit on an NMOS tail generator with a bypass built from small RF MIM cells that resonate near 2f. The tail fixes the average core current whatever the drive, so the emitter node settles where the pair's mean current equals the tail and the conduction angle follows drive, process and temperature. The node impedance is about Vt/I_tail, so it settles in picoseconds and leaves no slow bias node to wake.
 
-The PA is a differential cascode in current switching. Its common-emitter bases ride on the 1.5 V rail through xfmr80 and its cascode bases on the 2.5 V rail through 5 kOhm, so the two VBEs share the 1.1 V between the rails over temperature. The interstage links are lumped doubly tuned transformers with Q = 15, a coupling factor k = (fH^2 - fL^2) / (fH^2 + fL^2) from the band edges and kit `cap_cmim` tuning capacitors, as in "Design of an 80-GHz frequency-multiplier-by-four with power amplification in BiCMOS process", chapter 1.
+The PA is a differential cascode in current switching. Its common-emitter bases ride on the 1.5 V rail through xfmr80 and a 2 kOhm tap, and its cascode bases on the 2.5 V rail through 5 kOhm, so the two VBEs share the 1.1 V between the rails over temperature and both base feeds drop alike with base current. The interstage links are lumped doubly tuned transformers with Q = 15, a coupling factor k = (fH^2 - fL^2) / (fH^2 + fL^2) from the band edges and kit `cap_cmim` tuning capacitors, as in "Design of an 80-GHz frequency-multiplier-by-four with power amplification in BiCMOS process", chapter 1.
 
-The bias bank takes `iref` into an NMOS diode, turns it round in a PMOS mirror and sources four 100 uA branches into each block's diode stack. A generator is the same stack scaled, a device over a footer with both gates on the branch line, so a branch pulled to vss leaves every generator off behind two stacked devices. The sequencer releases `en_bias`, `en_dbl` and `en_pa` one 10 ns clock apart after a two-flop synchroniser and drops them in reverse order.
+The bias bank takes `iref` into a diode-connected HBT with a 12.5 kOhm rppd across it, which takes VBE/R of the 100 uA. A second HBT copies what is left, 2.5 times, into a cascoded PMOS mirror that sources four 100 uA branches at typical. VBE falls with temperature and the resistor rises at the slow corner, so every stage current rises where the chain has the least gain and falls at fast and cold, where it has the most drive:
 
-Two currents differ from the plan, as the plan allows:
+| Corner | tt | slow_cold | slow_hot | fast_cold | fast_hot |
+|---|---|---|---|---|---|
+| Stage currents against typical, by design | 1.000 | 0.976 | 1.323 | 0.683 | 1.131 |
 
-- The dbl80 followers carry 2.4 mA each, so dbl80 draws 7.9 mA. The follower emitter node measures 51 fF, not 20 to 25 fF, and at 2.0 mA the push-push bases saw 0.87 of the follower drive.
-- The PA tail is 11 mA. At 8 mA, with drive and load tuned, the PA gave only -1.0 to -1.5 dBm at 78.5 GHz in its own drive bench. xfmr_out then presents about 50 ohm a side, not 65 ohm, so the collector swing stays near the 0.33 V of the plan and the cascode's peak VCE is 1.29 V at the slow corner.
+The factors are the reference cell's own copy at each corner, and the stage-current row holds the blocks to them. In inbuf and the PA each branch sets a cascode line and, one rppd drop below it, a footer line, so every footer works at its reference footer's drain voltage. The doublers keep the two-device generator, a device over a footer with both gates on a narrow diode line, because the follower emitters sit only 0.5 to 0.65 V above vss and must sink their current at the trough of a 0.3 V swing. A branch pulled to vss leaves every generator off behind two stacked devices. The sequencer releases `en_bias`, `en_dbl` and `en_pa` one 10 ns clock apart after a two-flop synchroniser and drops them in reverse order.
+
+### Stage currents
+
+| Stage | Rail | Typical | Against the plan's 4, 5, 7 and 8 mA |
+|---|---|---|---|
+| inbuf | `vdd_buf` | 4.0 mA tail, 0.1 mA leg | as planned |
+| dbl40 | `vdd_d40` | 2 x 2.0 mA followers, 3.5 mA core, 0.1 mA leg | the followers must slew a 300 fF coupling into the push-push base, and the core current sets the 40 GHz drive that dbl80 needs at slow and hot |
+| dbl80 | `vdd_d80` | 2 x 3.6 mA followers, 3.0 mA core, 0.1 mA leg | the followers carry the push-push bases at 39 GHz with 0.2 V or more of drive, which at 2.4 mA fell to 0.6 of the follower drive |
+| pa | `vdd25` | 14 mA tail | at 11 mA the drive bench gave 2.7 dB less at slow and hot; above 14 mA the 5 kOhm cascode feed drops too much |
+
+### Rules of the plan that did not hold
+
+- Push-push devices near the current density of peak fT converted less, not more: a pulsed pair carries two to three times its mean current at the top of each pulse, which on a small pair is past the Kirk knee at 125 C. Both pairs stay at Nx = 4 (runs in `doc/failures.md`).
+- Smaller PA devices, closer to peak fT, gave less output at slow and hot, because their base resistance takes more of the drive at 80 GHz. The PA keeps Nx = 8 and Nx = 10.
+- The 5 kOhm cascode feed drops 0.34 V of base current at slow and hot, not 0.05 to 0.15 V. It is kept, and the PA bases now take their DC through 2 kOhm so that the common-emitter pair drops with it.
+- Forward base-collector voltage counted inside the device reaches 0.7 to 0.9 V, against the 0.3 V target. The run that the rule asks for shows that it costs little (see the results).
 
 ## Results
 
-The figures come from `signoff run signoff/pamquad.toml` at the commit that carries this table, on the schematic of every block with estimated wire loads. The run ends SIGNOFF OPEN: the rows that are not met, and the parts not built yet, are listed in `signoff/pending`.
+The figures come from `.ci/run` on a clean clone at commit cd48858 (`signoff run signoff/pamquad.toml` and `signoff run signoff/dbl80.toml`), with dbl80 simulated from its extracted layout in every chain and doubler run and the other blocks from their schematics. Both runs end SIGNOFF OPEN: the rows that are not met, and the parts not built yet, are listed in `signoff/pending`.
 
-| Row | Limit | Worst figure | Where | Status |
-|---|---|---|---|---|
-| Output power at 76, 78.5 and 81 GHz, typical (`pout_typ`) | at least -3 dBm | -1.07 dBm | typical, 76 GHz | met |
-| Output power at 76, 78.5 and 81 GHz, every corner (`pout`) | at least -3 dBm | -2.95 dBm | slow, 81 GHz | met on the schematic dbl80 |
-| Output power across 72 to 86 GHz, typical (`pout_wide`, stretch) | at least +3 dBm | -1.94 dBm | typical, 72 GHz | missed, gates nothing |
-| Spurs at f/4, f/2 and 3f/4, every corner (`spur`) | at most -25 dBc | -77.0 dBc | slow, 81 GHz | met |
-| Spurs at 78.5 GHz, 16 mismatch samples (`spur_mismatch`) | at most -20 dBc | -40.1 dBc | typical, sample 14 | met |
-| Peak VCE of every HBT, every corner (`vce`) | at most 1.55 V | 1.29 V | slow, 76 GHz | met |
-| PA Rollet K, 1 to 200 GHz (`pa_k`) | above 1 | 16.6 | fast | met |
-| PA B1, 1 to 200 GHz (`pa_b1`) | above 0 | 0.013 | slow | met |
-| PA common-mode ringing after a kick (`pa_cm_ring`, the project's own row) | at most 0.1 | 0.0007 | slow | met |
-| Stage current error 100 ns after its enable (`settle`) | at most 5% | under 1e-8 % | slow | met |
-| Active power of both rails, 78.5 GHz (`pdc`) | at most 90 mW | 55.7 mW | typical | met |
-| Power-down current of every rail at 125 C (`idd_pd`) | at most 20 uA | 2.1 uA | fast | met, without the logic's clock (see open items) |
-| Model against transistors (`model_pout`, `model_wake`) | at most 1 dB | | | model not built yet |
-| Sequencer bench, reset test and flow (`seq_*`, `flow_*`) | | | | not built yet |
-
-Block figures of the dbl80 bench (`signoff sim signoff/pamquad.toml doubler --corner tt,slow,fast`, 78.5 GHz out, not a row):
-
-| Corner | Follower base (V) | Push-push base (V) | PA base stand-in (V) | 2f current / tail | Stage current (mA) |
+| Row | Limit | Worst figure | Where | Netlist | Status |
 |---|---|---|---|---|---|
-| typical | 0.243 | 0.218 | 0.121 | 1.00 | 7.93 |
-| slow | 0.233 | 0.205 | 0.110 | 0.76 | 7.78 |
-| fast | 0.251 | 0.223 | 0.114 | 1.17 | 8.07 |
+| Output power at 76, 78.5 and 81 GHz, typical (`pout_typ`) | at least -3 dBm | +1.99 dBm | tt, 76 GHz | extracted dbl80 | met |
+| Output power at 76, 78.5 and 81 GHz, every corner (`pout`) | at least -3 dBm | -1.45 dBm | slow_hot, 81 GHz | extracted dbl80 | met |
+| Output power across 72 to 86 GHz, typical (`pout_wide`, stretch) | at least +3 dBm | +1.03 dBm | tt, 72 GHz | extracted dbl80 | missed, gates nothing |
+| Spurs at f/4, f/2 and 3f/4, every corner (`spur`) | at most -25 dBc | -57.7 dBc | slow_hot, 81 GHz | extracted dbl80 | met |
+| Spurs at 78.5 GHz, 16 mismatch samples (`spur_mismatch`) | at most -20 dBc | -39.2 dBc | tt, sample 10 | extracted dbl80 | met |
+| Peak VCE of every HBT, every corner (`vce`) | at most 1.55 V | 1.514 V | slow_hot, 81 GHz | extracted dbl80 | met |
+| PA Rollet K, 1 to 200 GHz (`pa_k`) | above 1 | 9.83 | fast_cold | schematic | met |
+| PA B1, 1 to 200 GHz (`pa_b1`) | above 0 | 0.0126 | slow_cold | schematic | met |
+| PA common-mode ringing after a kick (`pa_cm_ring`, project row) | at most 0.1 | 0.0159 | slow_hot | schematic | met |
+| Stage current error 100 ns after its enable (`settle`) | at most 5% | 0.0003% | slow_hot | extracted dbl80 | met |
+| Stage currents at the end of the wake run against their design values (`stage_current`, project row) | at most 3% | 10.2% | fast_hot (dbl40) | extracted dbl80 | open |
+| Peak lv MOS terminal voltage through the wake-up (`mos_stress_wake`, project row) | at most 1.65 V | 1.649 V | fast_cold | extracted dbl80 | met |
+| Peak lv MOS terminal voltage in power-down (`mos_stress_pdown`, project row) | at most 1.65 V | 1.575 V | fast_cold | extracted dbl80 | met |
+| Active power of both rails, 78.5 GHz (`pdc`) | at most 90 mW | 71.8 mW | tt | extracted dbl80 | met |
+| Power-down current of every rail at 125 C (`idd_pd`) | at most 20 uA | 3.15 uA | fast_cold and fast_hot | extracted dbl80 | met, without the logic's clock |
+| dbl80 in-phase 80 GHz current over its mean current (`dbl80_conversion`) | at least 0.5 | 0.590 | slow_hot | extracted dbl80 | met |
+| dbl80 push-push drive over follower drive (`dbl80_drive`, project row) | at least 0.9 | 0.611 | fast_cold | extracted dbl80 | open |
+| dbl80 DRC and LVS (`signoff/dbl80.toml`) | zero errors, match | 0 errors, 25 devices and 6 ports match | | drawn core | met |
+| Model, sequencer bench and flow (`model_*`, `seq_*`, `flow_*`) | | | | | not built yet |
+
+Output power, worst of 76, 78.5 and 81 GHz at each corner, from the same run:
+
+| Corner | tt | slow_cold | slow_hot | fast_cold | fast_hot |
+|---|---|---|---|---|---|
+| Worst output power (dBm) | +1.99 | +1.76 | -1.45 | -0.94 | +2.22 |
+
+Over the 16 mismatch samples of the same run (typical, 78.5 GHz) `pout_dbm` spreads from -0.26 to +3.81 dBm, against +2.41 dBm without mismatch. On the schematic dbl80, which has no wire loads now that the core is drawn, slow and hot at 81 GHz gave -1.08 dBm at commit 462b4fe (`signoff sim signoff/pamquad.toml chain --schematic --corner slow_hot --samples 0 --at fin=20.25e9`), and the drawn core gives -1.45 dBm, so the -2 dBm target of the plan holds on both.
+
+Forward base-collector voltage counted inside the device reaches 0.89 V. A trial copy whose push-push and PA collector taps sit 0.3 V higher, which takes the junctions out of forward bias, gave 2.158 dBm at typical and -0.564 dBm at fast and cold at 78.5 GHz, against 2.164 and -0.544 dBm as built (`signoff sim signoff/pamquad.toml chain --corner tt,fast_cold --samples 0 --at fin=19.625e9` on both, with the layout of commit 87b26ec). Forward bias costs under 0.05 dB, so it stays inside the 0.5 dB that the rule allows.
+
+One whole `.ci/run` took 20 min 44 s on the 8 cores of this machine (144 CPU minutes): 16.6 minutes for the chain configuration, whose 33 chain runs each simulate the extracted core, and 4 minutes for the core's own DRC, LVS, extraction and five doubler runs. A chain run at typical takes about 3 minutes of one core with the extracted core. The chain is run for 3 ns from the operating point, so a run at slow and hot reads the output while the bias nodes of the doublers are still settling by a few hundredths of a dB per ns; the rows are read at 3 ns.
 
 ## Ports
 
@@ -60,14 +86,14 @@ Block figures of the dbl80 bench (`signoff sim signoff/pamquad.toml doubler --co
 |---|---|---|
 | `rf_in_p`, `rf_in_n` | input | PLL tone, AC-coupled on chip, 100 ohm differential termination |
 | `lo_out_p`, `lo_out_n` | output | LO drive, transformer secondary, centre tap to vss |
-| `iref` | input | 100 uA sourced into the pin by a PMOS source on `vdd_bias`, which must stop in power-down |
+| `iref` | input | 100 uA sourced into the pin by a PMOS source on `vdd_bias`, which must stop in power-down; the pin sits at one VBE, 0.64 to 0.84 V over the corners |
 | `en_bias`, `en_dbl`, `en_pa` | input | 1.2 V enables from the sequencer |
 | `vdd_buf`, `vdd_d40`, `vdd_d80`, `vdd_bias` | supply | 1.5 V +-5%, one a stage |
 | `vdd25` | supply | 2.5 V +-5%, PA cascode |
 | `vdd12` | supply | 1.2 V, enable inverters and level shifters |
 | `vss` | ground | |
 
-The `iref` source must run from `vdd_bias`. With `en_bias` low the bank opens the reference leg, so the source runs into that rail and the pin never stands above it.
+The `iref` source must run from `vdd_bias`. With `en_bias` low the bank opens the emitters of its reference HBTs, so the source runs into that rail and the pin never stands above it.
 
 ## Sequencer
 
@@ -78,28 +104,35 @@ The `iref` source must run from `vdd_bias`. With `en_bias` low the bank opens th
 | `en_pa` | 1 clock after `en_dbl`, at most 50 ns after `en` | 1 clock after `ready` falls |
 | `ready` | 3 clocks after `en_pa` | 1 clock after the synchronised `en` falls |
 
+## Drawn core
+
+`layout/dbl80.py` draws dbl80 from the kit's PCells with `klayout.db` (`make gds` writes `build/gds/dbl80.gds`, `make layout-png` the picture below). The follower pair and the push-push pair are mirrored about one axis with equal routes, the push-push collectors join on the axis, and the two tail bypass cells sit under the pair on a TopMetal1 bar. The generators are one row of two-device stacks on the `ib` gate bar: each follower's stacks on its own side, so its emitter bus spans half the row, the tail stacks around the diode and leg stacks at the centre, and a dummy at each end. The core is 123.0 by 154.6 um.
+
+![dbl80 layout](doc/dbl80_layout.png)
+
 ## Using it
 
-The sign-off command `signoff` is a tool the project needs; it must be on the PATH, with ngspice 45, Icarus Verilog and Python 3. Only a run whose last line is SIGNOFF PASS is signed off.
+The sign-off command `signoff` is a tool the project needs; it must be on the PATH, with ngspice 45, Icarus Verilog, KLayout with its Python module in `PYTHON_EXE`, Magic, Netgen and Python 3. Only a run whose last line is SIGNOFF PASS is signed off.
 
 | Command | What it does |
 |---|---|
-| `make sim` | installs the Python packages where they are missing, builds the sequencer for d_cosim and runs the chain at typical at the frequencies of the output rows (72 to 86 GHz) |
-| `make test` | the same set-up, the unit tests of the bench figures, then `signoff run signoff/pamquad.toml` |
+| `make sim` | installs the Python packages where they are missing, builds the sequencer for d_cosim and the dbl80 GDS, and runs the chain at typical at the frequencies of the output rows (72 to 86 GHz) |
+| `make test` | the same set-up, the unit tests of the bench figures, then `signoff run` on `signoff/pamquad.toml` and `signoff/dbl80.toml` |
+| `make layout-png` | redraws `doc/dbl80_layout.png` from the GDS |
 
-`.ci/run` installs the Python packages, runs `make test` and prints `signoff/pending`. One chain run at typical takes 1 min 47 s on one thread of this machine (`signoff sim signoff/pamquad.toml chain --corner tt --samples 0 --at fin=19.625e9`), and the whole sign-off run about 7 minutes on 8 cores (45 CPU minutes, 27 of the runs being chain runs). The chain is settled within its 3 ns: a 6 ns run at the slow corner at 81 GHz reads 0.01 dB lower than the 3 ns run. Once dbl80 is drawn, it will get its `layout` key, so the same chain runs will simulate its extracted netlist and fail where that netlist is missing. That adds no run, and the drawn block's own configuration adds its DRC, LVS and extraction.
+`.ci/run` installs the Python packages, checks the tools, runs `make test` and prints `signoff/pending`.
 
 ## Benches
 
 | Bench | Circuit | Figures |
 |---|---|---|
 | `chain` | the whole chain, 0 dBm at `fin`, 3 ns from the operating point, 0.2 ps steps | `pout_dbm`, `spur_dbc`, `vce_peak_v`, `vbc_fwd_v`, `pdc_mw` |
-| `stab` | PA between xfmr80 and xfmr_out, S-parameters 1 to 200 GHz | `k_min`, `b1_min` |
-| `pa_cm` | PA with a common-mode kick into its bases | `cm_ring_ratio` |
-| `wake` | the chain with the sequencer in d_cosim, RF off | `settle_pct`, `vce_peak_v` |
-| `pdown` | the chain with every enable low, 300 ns | `idd_ua`, `viref_v`, `vce_peak_v` |
-| `doubler` | dbl80 between xfmr40 and xfmr80, PA bases as a stand-in | `vef_base_v`, `vpp_base_v`, `vpa_base_v`, `i2f_ratio`, `idd_ma` |
+| `doubler` | the same chain, probing dbl80 (`signoff/dbl80.toml`) | `conversion`, `drive_ratio`, `vef_base_v`, `vpp_base_v`, `vpa_base_v`, `idd_ma`, `pout_dbm` |
+| `stab` | the PA stage (xfmr80, its tap, the PA, xfmr_out), S-parameters 1 to 200 GHz | `k_min`, `b1_min` |
+| `pa_cm` | the PA stage with a common-mode kick into its bases | `cm_ring_ratio` |
+| `wake` | the chain with the sequencer in d_cosim, RF off | `settle_pct`, `current_err_pct`, `vce_peak_v`, `mos_peak_v` |
+| `pdown` | the chain with every enable low, 300 ns | `idd_ua`, `viref_v`, `vce_peak_v`, `mos_peak_v` |
 
-Each deck writes its waveforms, and `benches/figures.py` turns them into figures. The spectrum is taken over the last 16 whole input periods, so f/4, f/2, 3f/4 and f are bins of one FFT. `vce_peak_v` is taken at the terminals over the whole run, `vbc_fwd_v` from each device's own base-collector voltage, which counts the drop in its collector resistance. `idd_ua` is the mean over the last 100 ns of every rail of the IP, the bias rail carrying the reference source's output device.
+Each deck writes its waveforms, and `benches/figures.py` turns them into figures. The spectrum is taken over the last 16 whole input periods, so f/4, f/2, 3f/4 and f are bins of one FFT. `vce_peak_v` is taken at the terminals over the whole run, `vbc_fwd_v` from each device's own base-collector voltage, which counts the drop in its collector resistance. `conversion` is the 80 GHz collector current of the dbl80 pair in phase with its collector voltage over its mean current, and `drive_ratio` the push-push base amplitude over the follower base amplitude. `current_err_pct` holds each stage's rail current at the end of the wake run against its typical value times the corner's factor. `mos_peak_v` is the largest voltage between any two terminals of any lv MOS of the IP at any instant, from the flattened deck and every saved node. `idd_ua` is the mean over the last 100 ns of every rail of the IP, the bias rail carrying the reference source's output device. The stab and pa_cm benches instantiate the chain's own PA stage (`pa_stage` in `circuits/pamquad.sp`).
 
-The review of the plan is in `doc/design_review.rst`, and the design failures met on the way in `doc/failures.md`.
+The review of the plan is in `doc/design_review.rst`, the design failures met on the way in `doc/failures.md`, and the runs at the crossings of the specification's ranges in `doc/crossings.md`.

@@ -68,7 +68,7 @@ Cause: at 125 C on the slow HBTs every HBT input loads its interstage harder (xf
 Attempts at the output row, each with `signoff sim signoff/pamquad.toml chain --corner ... --samples 0 --at fin=...`:
 - Doublers (commit 02c10a0): dbl40 followers at 2 mA with 300 fF coupling, dbl40 core at 3.5 mA, dbl80 followers Nx = 3 at 3.6 mA, xfmr40 band edges raised from 34 to 45 GHz to 36 to 48 GHz. Slow and hot gave -6.76, -6.8 and -7.17 dBm at 76, 78.5 and 81 GHz; typical +0.18 dBm, slow and cold -0.86 dBm, fast and hot +0.45 dBm at 78.5 GHz; fast and cold +0.35 and +1.79 dBm at 76 and 81 GHz with 1.539 V of VCE in the dbl40 pair.
 - PA stage added (commit 3a91665): 14 mA PA tail, xfmr80 primary at 60 pH tuned on the mid PA base capacitance, 2 kOhm PA base feed. Slow and hot gave -5.26 dBm at 78.5 GHz, typical +2.22, slow and cold +0.93, fast and hot +2.76 dBm; fast and cold +2.70 and +4.05 dBm at 76 and 81 GHz with 1.547 V of VCE.
-- Reference profile and block mirrors (this commit): the bank takes VBE/R off the reference, so every stage current rises by 1.32 at slow and hot and falls to 0.68 at fast and cold, and the blocks copy their branch through cascodes. Figures in the table of results in the README.
+- Reference profile, the final bank and block mirrors, two dbl80 tail cells and the drawn core: the bank takes VBE/R off the reference, so every stage current rises by 1.32 at slow and hot and falls to 0.68 at fast and cold. At commit f636a2e (footer generators on the followers, eight tail cells, the schematic with estimated wire loads) it gave -1.75, -2.13 and -2.83 dBm at slow and hot at 76, 78.5 and 81 GHz and met every other corner, with 1.66 V of VCE at fast and cold, which the two tail cells fixed (below). With the drawn core, `.ci/run` at commit cd48858 gives -1.45 dBm worst (slow and hot, 81 GHz) and every corner above -3 dBm.
 A stand-in run that scaled the bench reference by T/300 K (probe deck, not kept) had shown -3.4 dBm at slow and hot and -3.6 dBm at slow and cold at 78.5 GHz on the first attempt's doublers, which set the strength of the profile.
 
 ## Push-push devices near peak transit frequency converted less
