@@ -78,7 +78,7 @@ Over the 16 mismatch samples of the same run (typical, 78.5 GHz) `pout_dbm` spre
 
 Forward base-collector voltage counted inside the device reaches 0.89 V. A trial copy whose push-push and PA collector taps sit 0.3 V higher, which takes the junctions out of forward bias, gave 2.158 dBm at typical and -0.564 dBm at fast and cold at 78.5 GHz, against 2.164 and -0.544 dBm as built (`signoff sim signoff/pamquad.toml chain --corner tt,fast_cold --samples 0 --at fin=19.625e9` on both, with the layout of commit 87b26ec). Forward bias costs under 0.05 dB, so it stays inside the 0.5 dB that the rule allows.
 
-One whole `.ci/run` took 20 min 44 s on the 8 cores of this machine (144 CPU minutes): 16.6 minutes for the chain configuration, whose 33 chain runs each simulate the extracted core, and 4 minutes for the core's own DRC, LVS, extraction and five doubler runs. A chain run at typical takes about 3 minutes of one core with the extracted core. The chain is run for 3 ns from the operating point, so a run at slow and hot reads the output while the bias nodes of the doublers are still settling by a few hundredths of a dB per ns; the rows are read at 3 ns.
+One whole `.ci/run` took 20 min 44 s on the 8 cores of this machine (144 CPU minutes): 16.6 minutes for the chain configuration, whose 33 chain runs each simulate the extracted core, and 4 minutes for the core's own DRC, LVS, extraction and five doubler runs. A chain run at typical takes about 3 minutes of one core with the extracted core. The chain runs 3 ns from the operating point. A 6 ns run at slow and hot at 81 GHz, the worst point, reads 0.09 dB lower than the 3 ns run (-1.55 against -1.45 dBm, on the commit of the table, with a copy of the chain deck), so the output of that corner is still settling by that much at 3 ns.
 
 ## Ports
 
