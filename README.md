@@ -32,8 +32,8 @@ The factors are the reference cell's own copy at each corner, and the stage-curr
 |---|---|---|---|
 | inbuf | `vdd_buf` | 4.0 mA tail, 0.1 mA leg | as planned |
 | dbl40 | `vdd_d40` | 2 x 2.0 mA followers, 3.5 mA core, 0.1 mA leg | the followers must slew a 300 fF coupling into the push-push base, and the core current sets the 40 GHz drive that dbl80 needs at slow and hot |
-| dbl80 | `vdd_d80` | 2 x 3.6 mA followers, 3.0 mA core, 0.1 mA leg | the followers carry the push-push bases at 39 GHz with 0.2 V or more of drive, which at 2.4 mA fell to 0.6 of the follower drive |
-| pa | `vdd25` | 14 mA tail | at 11 mA the drive bench gave 2.7 dB less at slow and hot; above 14 mA the 5 kOhm cascode feed drops too much |
+| dbl80 | `vdd_d80` | 2 x 3.6 mA followers, 3.0 mA core, 0.1 mA leg | the followers carry the push-push bases at 39 GHz with 0.2 V or more of drive; at 2.4 mA a block run with 0.3 V a side of ideal drive at slow and hot (a scratch deck, not kept) gave push-push bases at 0.76 of the follower drive |
+| pa | `vdd25` | 14 mA tail | a PA drive bench (1.5 mA of 80 GHz current into the xfmr80 primary, a scratch deck, not kept) gave -5.86 dBm at slow and hot at 78.5 GHz with the first PA stage and -3.66 dBm with this one; above 14 mA the 5 kOhm cascode feed drops too much |
 
 ### Rules of the plan that did not hold
 
