@@ -14,9 +14,23 @@ module pamquad_seq (
 
   logic en_meta, en_sync;
   logic [1:0] ready_delay;
+  logic busy, gate_open, clk_gated;
+
+  // CLOCK GATE
+  // The clock stops once en, the synchroniser and every output are low, so the
+  // logic draws no switching current between frames. The latch is transparent
+  // only while clk is low, so en reopens the gate without a runt pulse and the
+  // first gated edge is the next rising edge of clk.
+  assign busy = en | en_meta | en_sync | en_bias | en_dbl | en_pa | ready | (|ready_delay);
+
+  always_latch begin
+    if (!clk) gate_open = busy;
+  end
+
+  assign clk_gated = clk & gate_open;
 
   // SYNCHRONISER
-  always_ff @(posedge clk or negedge rst_n) begin
+  always_ff @(posedge clk_gated or negedge rst_n) begin
     if (!rst_n) begin
       en_meta <= 1'b0;
       en_sync <= 1'b0;
@@ -30,7 +44,7 @@ module pamquad_seq (
   // Each enable rises only after the one before it and falls only after the one
   // after it. en_pa is held one extra clock on the way down so that the
   // registered ready has already fallen when the PA is switched off.
-  always_ff @(posedge clk or negedge rst_n) begin
+  always_ff @(posedge clk_gated or negedge rst_n) begin
     if (!rst_n) begin
       en_bias <= 1'b0;
       en_dbl  <= 1'b0;
@@ -43,7 +57,7 @@ module pamquad_seq (
   end
 
   // READY
-  always_ff @(posedge clk or negedge rst_n) begin
+  always_ff @(posedge clk_gated or negedge rst_n) begin
     if (!rst_n) begin
       ready_delay <= 2'b00;
       ready       <= 1'b0;
