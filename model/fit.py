@@ -1,0 +1,276 @@
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import figures  # noqa: E402
+
+FitError = figures.FiguresError
+
+STAGES = ("buf", "d40", "d80", "pa")
+ORDERS = (1, 2, 2, 1)  # the doublers follow the square of their drive
+MULTIPLIERS = (1, 2, 4, 4)  # frequency at each stage's output, in input periods
+LEVELS = (1.0, 0.6, 1.5)  # source EMF against 0 dBm, in the order of the block runs
+LEVEL_ENDS = (1.6e-9, 2.5e-9, 3.4e-9)
+WINDOW_PERIODS = 8
+SAMPLES_PER_PERIOD = 256
+EMF_V = 0.8944  # differential EMF of 0 dBm from 100 ohm
+FIT_HZ = 19.625e9
+GRID_HZ = numpy.linspace(17.5e9, 21.5e9, 9)  # must match grid_hz of the model
+ENABLES = {"buf": "en_bias", "d40": "en_dbl", "d80": "en_dbl", "pa": "en_pa"}
+REPLAY_OHMS = 5.0
+SETTLED_NS = 5.0  # a stage current is settled over the end of the wake run
+SAT_SPAN = 50.0  # the largest limiting level tried, over the largest output seen
+SAT_STEPS = 2000
+
+
+# WINDOWS
+
+def level_phasors(columns, name, fin, end, count=4):
+    """Complex amplitudes of harmonics 1 to count of fin in the WINDOW_PERIODS input periods that end at
+    end, a cos(k w t + phi) giving a e^(j phi) with t counted from the start of the run."""
+    time = figures.need(columns, "time")
+    length = WINDOW_PERIODS / fin
+    if end > time[-1] * (1 + 1e-9) or end - length < time[0]:
+        raise FitError(f"the window of {name} ending at {end:.4g} s lies outside the run")
+    samples = WINDOW_PERIODS * SAMPLES_PER_PERIOD
+    grid = end - length + numpy.arange(samples) * (length / samples)
+    spectrum = numpy.fft.rfft(numpy.interp(grid, time, figures.need(columns, name))) * 2 / samples
+    start = grid[0]
+    return [complex(spectrum[WINDOW_PERIODS * k]) * complex(math.cos(-2 * math.pi * k * fin * start),
+                                                            math.sin(-2 * math.pi * k * fin * start))
+            for k in range(1, count + 1)]
+
+
+def level_amplitudes(columns, name, fin, harmonic):
+    """The amplitude of one harmonic of fin at each drive level."""
+    return [abs(level_phasors(columns, name, fin, end)[harmonic - 1]) for end in LEVEL_ENDS]
+
+
+# DRIVE CURVES
+
+def curve(gain, sat, order, drive):
+    return sat * math.tanh(gain * drive ** order / sat)
+
+
+def fit_curve(drive, output, order):
+    """(gain, sat) of sat tanh(gain x^order / sat) through the first point exactly, with the limiting
+    level that fits the other points best in dB."""
+    if len(drive) != len(output) or len(drive) < 2:
+        raise FitError("a drive curve needs at least two points of drive and output")
+    if min(drive) <= 0 or min(output) <= 0:
+        raise FitError("a drive curve has a point with no drive or no output")
+    if not all(math.isfinite(value) for value in (*drive, *output)):
+        raise FitError("a drive curve has a value that is not finite")
+    best = None
+    top = max(output)
+    for sat in top * numpy.geomspace(1.0005, SAT_SPAN, SAT_STEPS):
+        gain = sat * math.atanh(output[0] / sat) / drive[0] ** order
+        error = sum((20 * math.log10(curve(gain, sat, order, x) / y)) ** 2 for x, y in zip(drive[1:], output[1:]))
+        if best is None or error < best[0]:
+            best = (error, gain, float(sat))
+    return best[1], best[2]
+
+
+# FREQUENCY RESPONSE
+
+def response_db(frequency, magnitude, multiplier):
+    """A stage's response on the model's grid of input frequencies, in dB against FIT_HZ."""
+    frequency, magnitude = numpy.asarray(frequency, float), numpy.asarray(magnitude, float)
+    if frequency.size < 2 or numpy.any(numpy.diff(frequency) <= 0) or numpy.any(magnitude <= 0):
+        raise FitError("a response needs rising frequencies and magnitudes above zero")
+    wanted = numpy.append(GRID_HZ, FIT_HZ) * multiplier
+    if wanted.min() < frequency[0] * (1 - 1e-9) or wanted.max() > frequency[-1] * (1 + 1e-9):
+        raise FitError(f"the response runs from {frequency[0]:.4g} to {frequency[-1]:.4g} Hz, short of the grid")
+    level = numpy.interp(wanted, frequency, 20 * numpy.log10(magnitude))
+    # The model interpolates between grid points, so FIT_HZ is set to 0 dB as it sees it.
+    at_fit = numpy.interp(FIT_HZ, GRID_HZ, level[:-1])
+    return [float(value - at_fit) for value in level[:-1]]
+
+
+# WAKE-UP
+
+def first_order(time, current, edge):
+    """(dead, tau) in seconds of a current that rises after its enable edge: tau from its 10 and 90%
+    crossings, and the dead time from the edge to where that exponential starts."""
+    time, current = numpy.asarray(time, float), numpy.asarray(current, float)
+    before = current[time <= edge]
+    settled = current[time >= time[-1] - SETTLED_NS * 1e-9]
+    if not before.size or not settled.size:
+        raise FitError("the wake run does not reach before the edge and past the settling window")
+    start, end = float(before[-1]), float(numpy.mean(settled))
+    if end - start <= 0:
+        raise FitError("a stage current does not rise after its enable")
+    share = (current - start) / (end - start)
+    after = time > edge
+    crossings = []
+    for level in (0.1, 0.9):
+        above = numpy.nonzero(after & (share >= level))[0]
+        if not above.size:
+            raise FitError(f"a stage current never reaches {level:.0%} of its settled value")
+        at = above[0]
+        crossings.append(time[at - 1] + (level - share[at - 1]) * (time[at] - time[at - 1]) / (share[at] - share[at - 1]))
+    tau = (crossings[1] - crossings[0]) / math.log(9)
+    return max(0.0, crossings[0] - edge - tau * math.log(1 / 0.9)), tau
+
+
+# REPLAY
+
+def replay_source(levels):
+    """The B source that gives the dbl40 collector voltage of each drive level in turn, from its
+    harmonic phasors, switched over 20 ps at the level ends."""
+    terms = []
+    for index, phasors in enumerate(levels):
+        gate = [0.0, 1.0 if index == 0 else 0.0]
+        if index > 0:
+            gate += [LEVEL_ENDS[index - 1], 0.0, LEVEL_ENDS[index - 1] + 20e-12, 1.0]
+        if index < len(levels) - 1:
+            gate += [LEVEL_ENDS[index], 1.0, LEVEL_ENDS[index] + 20e-12, 0.0]
+        gate += [LEVEL_ENDS[-1] + 1e-9, gate[-1]]
+        wave = " + ".join(f"{abs(value):.6g}*cos({k * 2 * math.pi:.10g}*{{fin}}*time + {math.atan2(value.imag, value.real):.6g})"
+                          for k, value in enumerate(phasors, start=1))
+        terms.append(f"pwl(time, {', '.join(f'{number:.6g}' for number in gate)}) * ({wave})")
+    return "Bdrv drv vdd_d40 V = " + " + ".join(terms) + "\n"
+
+
+# SIMULATION
+
+def spice(folder, name, body, includes):
+    """Run a deck in the run folder with the corner's header and netlist ahead of it; return its log."""
+    deck = folder / f"{name}.sp"
+    lines = body.split("\n")
+    deck.write_text("\n".join([lines[0], *(f'.include "{path}"' for path in includes), *lines[1:]]))
+    log = folder / f"{name}.log"
+    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True)
+    log.write_text(done.stdout + done.stderr)
+    bad = [line for line in (done.stdout + done.stderr).split("\n")
+           if re.search(r"(?i)^\s*error|simulation\(s\) aborted|timestep too small|singular matrix", line)]
+    if done.returncode or bad:
+        raise FitError(f"ngspice failed on {deck.name}: {(bad or [f'exit {done.returncode}'])[0].strip()}; see {log}")
+    return log
+
+
+def chain_deck():
+    """The chain bench's own deck, without the stress probes, which the comparison does not need."""
+    lines = (ROOT / "benches" / "chain.sp").read_text().split("\n")
+    kept = []
+    for line in lines:
+        if re.match(r"(?i)\.include\s+\S*pamquad\.sp", line) or re.match(r"(?i)\.include\s+stress\.sp", line):
+            continue
+        kept.append(re.sub(r"(?i)^\.include\s+rails\.sp", f'.include "{ROOT / "benches" / "rails.sp"}"', line))
+    return "\n".join(kept)
+
+
+def fixture(name):
+    text = (ROOT / "model" / f"{name}.sp").read_text()
+    return text.replace(".control", f'.include "{ROOT / "benches" / "rails.sp"}"\n.control', 1)
+
+
+def top_level(folder):
+    """The chain's top level without its block includes, since the blocks come from the sign-off netlist."""
+    text = (ROOT / "circuits" / "pamquad.sp").read_text()
+    path = folder / "top.sp"
+    path.write_text("\n".join(line for line in text.split("\n") if not re.match(r"(?i)\s*\.include\b", line)) + "\n")
+    return path
+
+
+def model_run(folder, parameters):
+    """Compile the model with the sequencer and its runner, and read what the runner prints."""
+    path = folder / "params.txt"
+    path.write_text("".join(f"{name} {value:.9g}\n" for name, value in parameters.items()))
+    binary = folder / "model.vvp"
+    sources = [ROOT / "benches" / "model_tb.sv", ROOT / "model" / "pamquad_model.sv", ROOT / "rtl" / "pamquad_seq.sv"]
+    subprocess.run(["iverilog", "-g2012", "-o", str(binary), *map(str, sources)], check=True, capture_output=True, text=True)
+    done = subprocess.run(["vvp", "-n", str(binary), f"+pamquad_params={path}"], capture_output=True, text=True)
+    (folder / "model.log").write_text(done.stdout + done.stderr)
+    values = dict(re.findall(r"(?m)^(\w+) = (\S+)$", done.stdout))
+    wanted = ("model_pout_dbm", "model_wake_dbm", "model_spur_dbc", "model_pout_76_dbm", "model_pout_81_dbm")
+    if done.returncode or any(name not in values for name in wanted):
+        raise FitError(f"the model run failed or printed no {wanted}; see {folder / 'model.log'}")
+    return {name: float(values[name]) for name in wanted}
+
+
+# FIT
+
+def parameters(front, front_buf, front_d40, back, back_ac, wake):
+    """The model's parameters from the block runs, and the measured points that they rest on."""
+    fin = figures.input_frequency(front)
+    if abs(fin - FIT_HZ) > 1e-6 * FIT_HZ or abs(figures.input_frequency(back) - FIT_HZ) > 1e-6 * FIT_HZ:
+        raise FitError("the block runs are not at the fit frequency")
+    emf = [EMF_V * level for level in LEVELS]
+    points = {
+        "buf": (emf, level_amplitudes(front, "in_d40", fin, 1)),
+        "d40": (level_amplitudes(front, "in_d40", fin, 1), level_amplitudes(front, "in_d80", fin, 2)),
+        "d80": (level_amplitudes(back, "in_d80", fin, 2), level_amplitudes(back, "in_pa", fin, 4)),
+        "pa": (level_amplitudes(back, "in_pa", fin, 4), level_amplitudes(back, "out", fin, 4)),
+    }
+    result = {"fit_hz": FIT_HZ}
+    for stage, (index, order) in zip(STAGES, enumerate(ORDERS)):
+        result[f"gain_{index}"], result[f"sat_{index}"] = fit_curve(*points[stage], order)
+    responses = [
+        response_db(figures.need(front_buf, "frequency"), figures.need(front_buf, "h_buf"), 1),
+        response_db(figures.need(front_d40, "frequency"), figures.need(front_d40, "h_d40"), 2),
+        response_db(figures.need(back_ac, "frequency"), figures.need(back_ac, "h_d80"), 4),
+        response_db(figures.need(back_ac, "frequency"), figures.need(back_ac, "h_pa"), 4),
+    ]
+    for index, values in enumerate(responses):
+        result |= {f"response_db_{index}_{point}": value for point, value in enumerate(values)}
+    time = figures.need(wake, "time")
+    for index, stage in enumerate(STAGES):
+        edge = figures.rising_edge(time, figures.need(wake, ENABLES[stage]))
+        dead, tau = first_order(time, figures.need(wake, f"i_{stage}"), edge)
+        result[f"dead_{index}"], result[f"tau_{index}"] = dead * 1e9, tau * 1e9
+    output = level_phasors(back, "out", fin, LEVEL_ENDS[0])
+    for index in range(3):
+        result[f"spur_dbc_{index}"] = 20 * math.log10(max(abs(output[index]), 1e-12) / abs(output[3]))
+    return result, points
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    includes = [os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], top_level(folder)]
+
+    spice(folder, "front", fixture("front"), includes)
+    front = figures.read_columns(folder / "front.dat")
+    fin = figures.input_frequency(front)
+    replay = [level_phasors(front, "col40", fin, end) for end in LEVEL_ENDS]
+    (folder / "replay.sp").write_text(replay_source(replay))
+    spice(folder, "back", fixture("back"), [*includes, folder / "replay.sp"])
+    spice(folder, "wake", fixture("wake"), includes)
+    spice(folder, "chain", chain_deck(), includes)
+
+    fitted, points = parameters(front, figures.read_columns(folder / "front_buf.dat"), figures.read_columns(folder / "front_d40.dat"),
+                                figures.read_columns(folder / "back.dat"), figures.read_columns(folder / "back_ac.dat"),
+                                figures.read_columns(folder / "wake.dat"))
+    model = model_run(folder, fitted)
+
+    chain = figures.read_columns(folder / "chain.dat")
+    _, resample = figures.window(chain, figures.input_frequency(chain))
+    chain_dbm = figures.dbm(figures.harmonics(resample("out"))[3])
+
+    for stage, (drive, output) in points.items():
+        print(f"{stage}_drive_v = {drive[0]:.5g}")
+        print(f"{stage}_out_v = {output[0]:.5g}")
+    for name, value in fitted.items():
+        if not name.startswith("response"):
+            print(f"{name} = {value:.6g}")
+    for name, value in model.items():
+        print(f"{name} = {value:.4f}")
+    print(f"chain_pout_dbm = {chain_dbm:.4f}")
+    print(f"pout_err_db = {abs(model['model_pout_dbm'] - chain_dbm):.4f}")
+    print(f"wake_err_db = {abs(model['model_pout_dbm'] - model['model_wake_dbm']):.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (FitError, OSError, subprocess.CalledProcessError, KeyError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        sys.exit(1)

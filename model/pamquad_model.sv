@@ -1,0 +1,184 @@
+// Real-number model of the Pamquad times-four chain, one stage a block.
+
+`timescale 1ns / 10ps
+
+module pamquad_model (
+    input  logic en_bias,
+    input  logic en_dbl,
+    input  logic en_pa,
+    input  real  pin_dbm,        // available from 100 ohm differential
+    input  real  fin_hz,
+    output real  pout_dbm,       // into 100 ohm differential
+    output real  fout_hz,
+    output real  spur_f4_dbc,
+    output real  spur_f2_dbc,
+    output real  spur_3f4_dbc,
+    output logic usable          // within 1 dB of the settled output
+);
+
+  localparam int STAGES = 4;     // inbuf, dbl40, dbl80, pa
+  localparam int POINTS = 9;     // frequency grid of the transformer responses
+  localparam real STEP_NS = 0.1;
+  localparam real LOAD_OHMS = 100.0;
+  localparam real FLOOR_DBM = -150.0;
+
+  // PARAMETERS
+  // Typical values of the block runs. The model bench replaces every one of them from the file
+  // named by +pamquad_params, fitted at its own corner.
+  real gain [STAGES] = '{2.79, 7.37, 1.63, 2.93};    // small-signal gain, V/V or V/V^2
+  real sat  [STAGES] = '{0.672, 0.335, 0.262, 0.76}; // output amplitude at full limiting, V
+  real dead [STAGES] = '{6.0, 6.0, 6.0, 5.0};        // ns from the stage's enable to its first current
+  real tau  [STAGES] = '{2.0, 2.0, 2.0, 2.0};        // ns, first-order wake-up constant
+  real fit_hz = 19.625e9;                            // input frequency of the drive curves
+  real grid_hz [POINTS] = '{17.5e9, 18.0e9, 18.5e9, 19.0e9, 19.5e9, 20.0e9, 20.5e9, 21.0e9, 21.5e9};
+  real response_db [STAGES][POINTS];                 // transformer response against fit_hz, dB
+  real spur_dbc [3] = '{-60.0, -60.0, -60.0};        // f/4, f/2 and 3f/4 at the output
+
+  // Drive-to-output curve of a stage. The doublers (order 2) follow the square of their drive
+  // until their tail current limits them.
+  function automatic real curve(input int stage, input real drive);
+    real order;
+    order = (stage == 1 || stage == 2) ? 2.0 : 1.0;
+    if (drive <= 0.0) return 0.0;
+    return sat[stage] * tanh_real(gain[stage] * drive ** order / sat[stage]);
+  endfunction
+
+  function automatic real tanh_real(input real x);
+    real e;
+    if (x > 20.0) return 1.0;
+    e = $exp(2.0 * x);
+    return (e - 1.0) / (e + 1.0);
+  endfunction
+
+  // Response of a stage's transformer at input frequency f, linear in dB between grid points
+  // and held at the ends of the grid.
+  function automatic real response(input int stage, input real frequency);
+    int k;
+    real share;
+    if (frequency <= grid_hz[0]) return 10.0 ** (response_db[stage][0] / 20.0);
+    if (frequency >= grid_hz[POINTS-1]) return 10.0 ** (response_db[stage][POINTS-1] / 20.0);
+    k = 0;
+    while (grid_hz[k+1] < frequency) k++;
+    share = (frequency - grid_hz[k]) / (grid_hz[k+1] - grid_hz[k]);
+    return 10.0 ** (((1.0 - share) * response_db[stage][k] + share * response_db[stage][k+1]) / 20.0);
+  endfunction
+
+  // Output amplitude, differential, with each stage's current share applied to its output.
+  function automatic real output_amplitude(input real drive_dbm, input real frequency,
+                                           input real share0, input real share1,
+                                           input real share2, input real share3);
+    real level;
+    level = $sqrt(8.0 * LOAD_OHMS * 1.0e-3 * 10.0 ** (drive_dbm / 10.0));   // source EMF
+    level = share0 * curve(0, level) * response(0, frequency);
+    level = share1 * curve(1, level) * response(1, frequency);
+    level = share2 * curve(2, level) * response(2, frequency);
+    level = share3 * curve(3, level) * response(3, frequency);
+    return level;
+  endfunction
+
+  function automatic real to_dbm(input real amplitude);
+    real power;
+    power = amplitude * amplitude / (2.0 * LOAD_OHMS) / 1.0e-3;
+    if (power <= 10.0 ** (FLOOR_DBM / 10.0)) return FLOOR_DBM;
+    return 10.0 * $log10(power);
+  endfunction
+
+  // PARAMETER FILE
+  // One "name value" pair a line. Names are the arrays above with their indices, for example
+  // gain_2 or response_db_1_4.
+  initial begin
+    string path, name;
+    int file, found, stage, point;
+    real value;
+    for (stage = 0; stage < STAGES; stage++)
+      for (point = 0; point < POINTS; point++) response_db[stage][point] = 0.0;
+    if ($value$plusargs("pamquad_params=%s", path)) begin
+      file = $fopen(path, "r");
+      if (file == 0) $fatal(1, "pamquad_model: can't open %s", path);
+      while (!$feof(file)) begin
+        found = $fscanf(file, "%s %f\n", name, value);
+        if (found == 2) set_parameter(name, value);
+        else if (found > 0) $fatal(1, "pamquad_model: unreadable line in %s", path);
+      end
+      $fclose(file);
+    end
+  end
+
+  task automatic set_parameter(input string name, input real value);
+    int stage, point, matched;
+    matched = 0;
+    for (stage = 0; stage < STAGES; stage++) begin
+      if (name == $sformatf("gain_%0d", stage)) begin gain[stage] = value; matched = 1; end
+      if (name == $sformatf("sat_%0d", stage)) begin sat[stage] = value; matched = 1; end
+      if (name == $sformatf("dead_%0d", stage)) begin dead[stage] = value; matched = 1; end
+      if (name == $sformatf("tau_%0d", stage)) begin tau[stage] = value; matched = 1; end
+      for (point = 0; point < POINTS; point++)
+        if (name == $sformatf("response_db_%0d_%0d", stage, point)) begin
+          response_db[stage][point] = value;
+          matched = 1;
+        end
+    end
+    for (point = 0; point < 3; point++)
+      if (name == $sformatf("spur_dbc_%0d", point)) begin spur_dbc[point] = value; matched = 1; end
+    if (name == "fit_hz") begin fit_hz = value; matched = 1; end
+    if (!matched) $fatal(1, "pamquad_model: unknown parameter %s", name);
+  endtask
+
+  // WAKE-UP
+  // A stage conducts nothing for its dead time after its enable rises and then settles with its
+  // first-order constant. The doublers and the PA also need en_bias, which powers the reference.
+  logic [STAGES-1:0] enable;
+  real share [STAGES];
+  real since [STAGES];
+
+  assign enable = {en_bias & en_pa, en_bias & en_dbl, en_bias & en_dbl, en_bias};
+
+  initial begin
+    for (int stage = 0; stage < STAGES; stage++) begin
+      share[stage] = 0.0;
+      since[stage] = 0.0;
+    end
+    #0 evaluate();
+  end
+
+  // The model steps only while a stage is waking or decaying, and otherwise waits for an enable.
+  always begin
+    if (quiet()) @(enable);
+    #(STEP_NS);
+    for (int stage = 0; stage < STAGES; stage++) begin
+      if (enable[stage] === 1'b1) begin
+        since[stage] += STEP_NS;
+        if (since[stage] > dead[stage])
+          share[stage] = 1.0 - (1.0 - share[stage]) * $exp(-STEP_NS / tau[stage]);
+      end else begin
+        since[stage] = 0.0;
+        share[stage] = share[stage] * $exp(-STEP_NS / tau[stage]);
+      end
+    end
+    evaluate();
+  end
+
+  function automatic logic quiet();
+    for (int stage = 0; stage < STAGES; stage++) begin
+      if (enable[stage] === 1'b1 && (since[stage] <= dead[stage] || share[stage] < 1.0 - 1e-9)) return 1'b0;
+      if (enable[stage] !== 1'b1 && share[stage] > 1e-9) return 1'b0;
+    end
+    return 1'b1;
+  endfunction
+
+  // OUTPUT
+  real settled_dbm;
+
+  always @(pin_dbm or fin_hz or enable) evaluate();
+
+  task automatic evaluate();
+    pout_dbm = to_dbm(output_amplitude(pin_dbm, fin_hz, share[0], share[1], share[2], share[3]));
+    settled_dbm = to_dbm(output_amplitude(pin_dbm, fin_hz, 1.0, 1.0, 1.0, 1.0));
+    fout_hz = 4.0 * fin_hz;
+    usable = (&enable) && (pout_dbm >= settled_dbm - 1.0) && (pout_dbm <= settled_dbm + 1.0);
+    spur_f4_dbc = spur_dbc[0];
+    spur_f2_dbc = spur_dbc[1];
+    spur_3f4_dbc = spur_dbc[2];
+  endtask
+
+endmodule
