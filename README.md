@@ -132,7 +132,19 @@ The sign-off command `signoff` is a tool the project needs; it must be on the PA
 | `pa_cm` | the PA stage with a common-mode kick into its bases | `cm_ring_ratio` |
 | `wake` | the chain with the sequencer in d_cosim, RF off | `settle_pct`, `current_err_pct`, `vce_peak_v`, `mos_peak_v` |
 | `pdown` | the chain with every enable low, 300 ns | `idd_ua`, `viref_v`, `vce_peak_v`, `mos_peak_v` |
+| `seq` | the sequencer and the chain model in Icarus (`benches/seq.sh`), then the sequencer alone through reset | `failures`, `unknown_outputs` |
 
 Each deck writes its waveforms, and `benches/figures.py` turns them into figures. The spectrum is taken over the last 16 whole input periods, so f/4, f/2, 3f/4 and f are bins of one FFT. `vce_peak_v` is taken at the terminals over the whole run, `vbc_fwd_v` from each device's own base-collector voltage, which counts the drop in its collector resistance. `conversion` is the 80 GHz collector current of the dbl80 pair in phase with its collector voltage over its mean current, and `drive_ratio` the push-push base amplitude over the follower base amplitude. `current_err_pct` holds each stage's rail current at the end of the wake run against its typical value times the corner's factor. `mos_peak_v` is the largest voltage between any two terminals of any lv MOS of the IP at any instant, from the flattened deck and every saved node. `idd_ua` is the mean over the last 100 ns of every rail of the IP, the bias rail carrying the reference source's output device. The stab and pa_cm benches instantiate the chain's own PA stage (`pa_stage` in `circuits/pamquad.sp`).
+
+The seq bench drives `en` through clean sequences and through sequences broken by `en` at five phases against the clock, including pulses shorter than a clock, and checks the final state 150 ns after each. The settled output is the model's output after every enable has been high for 1 us. Each of these counts as a failure:
+
+- an enable released or dropped out of order, or in the same clock as its neighbour
+- `en_pa` later than 50 ns after `en`
+- `ready` earlier than three clocks after `en_pa`, or later when `en` stayed high
+- `ready` high with the model's output more than 1 dB from its settled output
+- an edge of the gated clock after `en` and every output have been low for 25 ns, or a gated pulse or gap shorter than 5 ns
+- a sequence that ends in the wrong state
+
+The reset test holds `rst_n` low with `en` and the stopped clock at 0, 1 and x, and counts the outputs that are x or z just after the release and a clock later.
 
 The review of the plan is in `doc/design_review.rst`, the design failures met on the way in `doc/failures.md`, and the runs at the crossings of the specification's ranges in `doc/crossings.md`.
