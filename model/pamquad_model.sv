@@ -18,7 +18,7 @@ module pamquad_model (
 
   localparam int STAGES = 4;     // inbuf, dbl40, dbl80, pa
   localparam int POINTS = 9;     // frequency grid of the transformer responses
-  localparam real STEP_NS = 0.1;
+  localparam real STEP_NS = 0.5;
   localparam real LOAD_OHMS = 100.0;
   localparam real FLOOR_DBM = -150.0;
 
@@ -129,6 +129,7 @@ module pamquad_model (
   // first-order constant. The doublers and the PA also need en_bias, which powers the reference.
   logic [STAGES-1:0] enable;
   real share [STAGES];
+  real settled_dbm;
   real since [STAGES];
 
   assign enable = {en_bias & en_pa, en_bias & en_dbl, en_bias & en_dbl, en_bias};
@@ -138,7 +139,8 @@ module pamquad_model (
       share[stage] = 0.0;
       since[stage] = 0.0;
     end
-    #0 evaluate();
+    #0 settled_dbm = to_dbm(output_amplitude(pin_dbm, fin_hz, 1.0, 1.0, 1.0, 1.0));
+    evaluate();
   end
 
   // The model steps only while a stage is waking or decaying, and otherwise waits for an enable.
@@ -160,20 +162,23 @@ module pamquad_model (
 
   function automatic logic quiet();
     for (int stage = 0; stage < STAGES; stage++) begin
-      if (enable[stage] === 1'b1 && (since[stage] <= dead[stage] || share[stage] < 1.0 - 1e-9)) return 1'b0;
-      if (enable[stage] !== 1'b1 && share[stage] > 1e-9) return 1'b0;
+      if (enable[stage] === 1'b1 && (since[stage] <= dead[stage] || share[stage] < 1.0 - 1e-6)) return 1'b0;
+      if (enable[stage] !== 1'b1 && share[stage] > 1e-6) return 1'b0;
     end
     return 1'b1;
   endfunction
 
   // OUTPUT
-  real settled_dbm;
 
-  always @(pin_dbm or fin_hz or enable) evaluate();
+  always @(pin_dbm or fin_hz) begin
+    settled_dbm = to_dbm(output_amplitude(pin_dbm, fin_hz, 1.0, 1.0, 1.0, 1.0));
+    evaluate();
+  end
+
+  always @(enable) evaluate();
 
   task automatic evaluate();
     pout_dbm = to_dbm(output_amplitude(pin_dbm, fin_hz, share[0], share[1], share[2], share[3]));
-    settled_dbm = to_dbm(output_amplitude(pin_dbm, fin_hz, 1.0, 1.0, 1.0, 1.0));
     fout_hz = 4.0 * fin_hz;
     usable = (&enable) && (pout_dbm >= settled_dbm - 1.0) && (pout_dbm <= settled_dbm + 1.0);
     spur_f4_dbc = spur_dbc[0];
