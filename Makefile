@@ -10,9 +10,9 @@ LAYOUT := $(BUILD)/gds/dbl80.gds
 
 all: deps seq gds
 
-# The bench figures and their tests need numpy and pytest.
+# The bench figures and their tests need numpy and pytest, the datasheet matplotlib.
 deps:
-	@$(PYTHON) -c "import numpy, pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest
+	@$(PYTHON) -c "import numpy, pytest, matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest matplotlib
 
 # The sequencer runs inside the ngspice benches through d_cosim.
 seq: $(BUILD)/pamquad_seq.vvp

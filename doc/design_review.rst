@@ -60,7 +60,8 @@ run that covers it. A run named as not built yet is on the list of open items in
        ``en``, so the output misses 1 dB at 100 ns.
      - serious
      - Under 1.5 pF of gate a branch, latency stated as 50 ns, a dead time in each model stage.
-     - Row ``settle`` (``wake`` bench). Row ``model_wake`` not built yet.
+     - Row ``settle`` (``wake`` bench) and row ``model_wake`` (``model`` bench), whose dead times
+       come from the stage currents after the enables at each corner.
    * - R7
      - k = 0.27 and Q = 15 lose at least 2.1 dB a transformer, not 1.5 dB, so the output margin
        was overstated.
@@ -94,7 +95,9 @@ run that covers it. A run named as not built yet is on the list of open items in
      - serious
      - The sequencer must gate its clock while ``en`` and every enable are low, and ``pdown``
        must run its transistor netlist with the clock running at the pin.
-     - Not built yet: the sequencer's netlist in ``pdown``.
+     - ``pdown`` runs the routed sequencer's gate netlist on the kit's standard-cell SPICE with
+       ``clk`` running at its pin, and the seq bench checks that the gated clock stops and restarts
+       without a runt pulse.
    * - S3
      - A reference source on the 2.5 V rail stops at up to 2.6 V, which then stands across the
        open sg13_lv switch in every gap between frames.
@@ -105,8 +108,8 @@ run that covers it. A run named as not built yet is on the list of open items in
      - ``ready`` could rise with ``en_pa``, 30 ns before the PA current has settled.
      - serious
      - ``ready`` rises three clocks after ``en_pa`` and falls no later than ``en_pa``.
-     - The sequencer RTL. The model-side check that the output is within 1 dB while ``ready`` is
-       high is not built yet.
+     - The seq bench (row ``seq_bench``) fails on any ``ready`` high while the model's output is
+       more than 1 dB from its settled power.
    * - R10
      - The locked corners missed slow and hot: at ss with wcs passives and HBTs, 125 C and
        1.425 V the first chain gave -10.6 to -13.3 dBm while every locked row passed.

@@ -1,5 +1,6 @@
 import math
 import os
+from concurrent.futures import ThreadPoolExecutor
 import re
 import subprocess
 import sys
@@ -236,14 +237,25 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     includes = [os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], top_level(folder)]
 
-    spice(folder, "front", fixture("front"), includes)
+    # The back run needs the front run's dbl40 output, and the wake and chain runs need nothing, so
+    # the two pairs run side by side, each ngspice on one thread.
+    def blocks():
+        spice(folder, "front", fixture("front"), includes)
+        front = figures.read_columns(folder / "front.dat")
+        fin = figures.input_frequency(front)
+        replay = [level_phasors(front, "col40", fin, end) for end in LEVEL_ENDS]
+        (folder / "replay.sp").write_text(replay_source(replay))
+        spice(folder, "back", fixture("back"), [*includes, folder / "replay.sp"])
+
+    def others():
+        spice(folder, "wake", fixture("wake"), includes)
+        spice(folder, "chain", chain_deck(), includes)
+
+    with ThreadPoolExecutor(2) as pool:
+        for job in [pool.submit(blocks), pool.submit(others)]:
+            job.result()
+
     front = figures.read_columns(folder / "front.dat")
-    fin = figures.input_frequency(front)
-    replay = [level_phasors(front, "col40", fin, end) for end in LEVEL_ENDS]
-    (folder / "replay.sp").write_text(replay_source(replay))
-    spice(folder, "back", fixture("back"), [*includes, folder / "replay.sp"])
-    spice(folder, "wake", fixture("wake"), includes)
-    spice(folder, "chain", chain_deck(), includes)
 
     fitted, points = parameters(front, figures.read_columns(folder / "front_buf.dat"), figures.read_columns(folder / "front_d40.dat"),
                                 figures.read_columns(folder / "back.dat"), figures.read_columns(folder / "back_ac.dat"),

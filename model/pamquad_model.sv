@@ -23,16 +23,20 @@ module pamquad_model (
   localparam real FLOOR_DBM = -150.0;
 
   // PARAMETERS
-  // Typical values of the block runs. The model bench replaces every one of them from the file
-  // named by +pamquad_params, fitted at its own corner.
-  real gain [STAGES] = '{2.79, 7.37, 1.63, 2.93};    // small-signal gain, V/V or V/V^2
-  real sat  [STAGES] = '{0.672, 0.335, 0.262, 0.76}; // output amplitude at full limiting, V
-  real dead [STAGES] = '{6.0, 6.0, 6.0, 5.0};        // ns from the stage's enable to its first current
-  real tau  [STAGES] = '{2.0, 2.0, 2.0, 2.0};        // ns, first-order wake-up constant
+  // The typical fit of the model bench (signoff sim signoff/pamquad.toml model --corner tt, on commit
+  // 8e07bba). The model bench replaces every one of them from the file named by +pamquad_params.
+  real gain [STAGES] = '{1.07, 3.001, 1.554, 2.77};    // small-signal gain, V/V or V/V^2
+  real sat  [STAGES] = '{0.7157, 0.7055, 0.4062, 0.6545};  // output amplitude at full limiting, V
+  real dead [STAGES] = '{2.48, 7.72, 5.8, 8.73};        // ns from the stage's enable to its first current
+  real tau  [STAGES] = '{0.348, 4.43, 5.03, 3.49};     // ns, first-order wake-up constant
   real fit_hz = 19.625e9;                            // input frequency of the drive curves
   real grid_hz [POINTS] = '{17.5e9, 18.0e9, 18.5e9, 19.0e9, 19.5e9, 20.0e9, 20.5e9, 21.0e9, 21.5e9};
-  real response_db [STAGES][POINTS];                 // transformer response against fit_hz, dB
-  real spur_dbc [3] = '{-60.0, -60.0, -60.0};        // f/4, f/2 and 3f/4 at the output
+  real response_db [STAGES][POINTS] = '{             // transformer response against fit_hz, dB
+      '{3.085, 2.192, 1.213, 0.471, 0.035, -0.104, 0.024, 0.353, 0.740},
+      '{1.553, 1.124, 0.678, 0.317, 0.053, -0.158, -0.401, -0.795, -1.446},
+      '{1.127, 0.872, 0.596, 0.325, 0.066, -0.198, -0.500, -0.890, -1.412},
+      '{-2.744, -1.906, -1.195, -0.601, -0.104, 0.312, 0.640, 0.825, 0.756}};
+  real spur_dbc [3] = '{-88.9, -63.6, -71.9};        // f/4, f/2 and 3f/4 at the output, dBc
 
   // Drive-to-output curve of a stage. The doublers (order 2) follow the square of their drive
   // until their tail current limits them.
@@ -90,8 +94,6 @@ module pamquad_model (
     string path, name;
     int file, found, stage, point;
     real value;
-    for (stage = 0; stage < STAGES; stage++)
-      for (point = 0; point < POINTS; point++) response_db[stage][point] = 0.0;
     if ($value$plusargs("pamquad_params=%s", path)) begin
       file = $fopen(path, "r");
       if (file == 0) $fatal(1, "pamquad_model: can't open %s", path);

@@ -118,3 +118,8 @@ Fix: each follower's stacks on its own side of the axis, with its emitter and mi
 The first clean-clone CI run stopped the wake bench at slow and cold, and a later pdown run at slow and cold (-40 C), with "Transient op failed, timestep too small, trouble with xdut.xbias.xqr1".
 Cause: in power-down the reference HBTs carry no current and their joined emitters floated behind the open XMNR, and at -40 C the HBT's thermal node and the floating node left the operating point undecided.
 Fix: self-heating off in XQr1 and XQr2 (`selft=0`; at 40 and 100 uA it is negligible), and a 0.5 um PMOS that lifts their emitters to the rail in power-down, so both HBTs sit firmly off. The wake and pdown runs then converged at all five corners, with the same figures at the corners that had run before.
+
+## Chain model too slow for the sequencer bench
+The first model made the seq bench take 49 s, nearly all of it in the model, and it read 0.00 dBm with every enable low until an input moved.
+Cause: the model advanced every stage every 0.1 ns through the whole run, evaluating its output twice a step, and nothing evaluated the output at time zero.
+Fix: the model steps at 0.5 ns, and only while a stage is waking or decaying, waits for an enable otherwise, and evaluates its output at time zero. Each step is the exact first-order update, so the larger step costs no accuracy. The seq bench now takes about 5 s.
