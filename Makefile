@@ -5,10 +5,12 @@ BUILD := build
 CONFIG := signoff/pamquad.toml
 CORE := signoff/dbl80.toml
 LAYOUT := $(BUILD)/gds/dbl80.gds
+FLOW := $(BUILD)/flow
+KIT_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-.PHONY: all deps seq gds layout-png sim test unit signoff clean
+.PHONY: all deps seq flow gds layout-png sim test unit signoff clean
 
-all: deps seq gds
+all: deps seq flow gds
 
 # The bench figures and their tests need numpy and pytest.
 deps:
@@ -20,6 +22,19 @@ seq: $(BUILD)/pamquad_seq.vvp
 $(BUILD)/pamquad_seq.vvp: rtl/pamquad_seq.sv
 	mkdir -p $(BUILD)
 	iverilog -g2012 -o $@ $<
+
+# The routed sequencer as a SPICE subcircuit of kit cells, for the power-down bench.
+flow: $(FLOW)/pamquad_seq.sp
+
+$(FLOW)/pamquad_seq_pg.v: rtl/pamquad_seq.sv $(wildcard flow/*)
+	bash flow/run.sh $(FLOW)
+
+$(FLOW)/pamquad_seq.sp: $(FLOW)/pamquad_seq_pg.v flow/netlist.py
+	$(PYTHON) flow/netlist.py stubs $(KIT_SPICE) $(FLOW)/kit_cells.v
+	yosys -q -l $(FLOW)/spice.log -p "read_verilog -lib $(FLOW)/kit_cells.v; read_verilog $<; \
+		hierarchy -check -top pamquad_seq; setattr -mod -unset top pamquad_seq; write_spice $@.new"
+	$(PYTHON) flow/netlist.py check $@.new $< $(KIT_SPICE)
+	mv $@.new $@
 
 # The kit's PCells load from klayout.db, which PYTHON_EXE must provide.
 gds: $(LAYOUT)

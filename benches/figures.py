@@ -317,7 +317,9 @@ def pdown(columns):
     if time[-1] - time[0] < 2 * QUIET_WINDOW:
         raise FiguresError("the run is too short for a quiet window")
     quiet = time >= time[-1] - QUIET_WINDOW
-    total = sum(float(numpy.mean(columns[name][quiet])) for name in group(columns, "idd_"))
+    # The clock edges crowd the time steps, so the mean is taken over time, not over samples.
+    span = time[quiet][-1] - time[quiet][0]
+    total = sum(float(numpy.trapezoid(columns[name][quiet], time[quiet])) / span for name in group(columns, "idd_"))
     return {"idd_ua": 1e6 * total, "viref_v": float(numpy.max(need(columns, "v_iref")[quiet])), "vce_peak_v": peak(columns, "vce_")}
 
 

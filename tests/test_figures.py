@@ -218,6 +218,19 @@ def test_pdown_sums_the_rails_over_the_quiet_end():
     assert found["viref_v"] == pytest.approx(1.3, abs=0.001)
 
 
+def test_pdown_mean_is_over_time_not_samples():
+    # 100 MHz pulses of 20 uA and 1 ns over 1 uA give 3 uA, though most samples fall in the pulses.
+    starts = numpy.arange(200e-9, 300e-9, 10e-9)
+    quiet = numpy.concatenate([numpy.linspace(0, 200e-9, 400, endpoint=False), *(start + numpy.array([-1e-12, 1.001e-9]) for start in starts)])
+    loud = numpy.concatenate([start + numpy.linspace(0, 1e-9, 200) for start in starts])
+    time = numpy.concatenate([quiet, loud, [300e-9]])
+    current = numpy.concatenate([numpy.full(quiet.size, 1e-6), numpy.full(loud.size, 21e-6), [1e-6]])
+    order = numpy.argsort(time)
+    time, current = time[order], current[order]
+    columns = {"time": time, "v_iref": numpy.full_like(time, 1.3), "vce_q0": numpy.full_like(time, 0.45), "idd_0": current}
+    assert figures.pdown(columns)["idd_ua"] == pytest.approx(3.0, abs=0.05)
+
+
 def test_main_prints_figures(tmp_path, capsys):
     path = write(tmp_path / "chain.dat", chain_waves())
     assert figures.main(["chain", "--data", str(path)]) == 0
