@@ -26,7 +26,7 @@ $(BUILD)/pamquad_seq.vvp: rtl/pamquad_seq.sv
 # The routed sequencer as a SPICE subcircuit of kit cells, for the power-down bench.
 flow: $(FLOW)/pamquad_seq.sp
 
-$(FLOW)/pamquad_seq_pg.v: rtl/pamquad_seq.sv $(wildcard flow/*)
+$(FLOW)/pamquad_seq_pg.v: rtl/pamquad_seq.sv flow/run.sh flow/config.mk flow/constraint.sdc $(wildcard flow/*.tcl) flow/reports.py
 	bash flow/run.sh $(FLOW)
 
 $(FLOW)/pamquad_seq.sp: $(FLOW)/pamquad_seq_pg.v flow/netlist.py
