@@ -8,7 +8,7 @@ LAYOUT := $(BUILD)/gds/dbl80.gds
 FLOW := $(BUILD)/flow
 KIT_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-.PHONY: all deps seq flow gds layout-png sim test unit signoff clean
+.PHONY: all deps seq flow gds layout-png plots sim test unit signoff clean
 
 all: deps seq flow gds
 
@@ -52,9 +52,23 @@ sim: all
 unit: deps
 	$(PYTHON) -m pytest -q tests
 
+# The core's configuration runs beside the chain's, so its DRC, LVS and doubler runs fill the
+# cores that the chain's last planted faults leave idle. Its report follows the chain's.
 signoff: all
-	$(SIGNOFF) run $(CONFIG)
-	$(SIGNOFF) run $(CORE)
+	@$(SIGNOFF) run $(CORE) > $(BUILD)/signoff-core.log 2>&1 & core=$$!; \
+	$(SIGNOFF) run $(CONFIG); chain=$$?; \
+	wait $$core; status=$$?; cat $(BUILD)/signoff-core.log; \
+	test $$chain -eq 0 && test $$status -eq 0
+
+# Datasheet curves and tables from a sign-off run's folder (SIGNOFF_BUILD), with a power-down
+# sweep over temperature made here. RUN names the run in every figure.
+SIGNOFF_BUILD ?= $(BUILD)
+RUN ?= signoff run at $(shell git rev-parse --short HEAD)
+SWEEP := $(BUILD)/signoff/pamquad.sim.pdown/spec
+
+plots: all layout-png
+	$(SIGNOFF) sim $(CONFIG) pdown --corner tt,fast_hot --at temp=-40,27,85,125
+	$(PYTHON) doc/datasheet.py $(SIGNOFF_BUILD) $(SWEEP) "$(RUN)"
 
 test: unit signoff
 
