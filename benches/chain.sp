@@ -26,7 +26,7 @@ Xdut rf_in_p rf_in_n lo_out_p lo_out_n iref en_bias en_dbl en_pa
 .save lo_out_p lo_out_n vdd_buf vdd_d40 vdd_d80 vdd_bias vdd25 vdd12
 .save i(vbuf) i(vd40) i(vd80) i(vbias) i(v25) i(v12)
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 klu
 .tran 0.2p 3n 0 0.2p
 
 .control

@@ -54,14 +54,18 @@ def finish(figure, axes, run, path):
     print(f"wrote {path}")
 
 
+def corner_curves(axes, curves, limit):
+    for corner in CORNERS:
+        if corner in curves:
+            axes.plot(*zip(*curves[corner]), marker="o", markersize=3, label=corner)
+    axes.axhline(limit, color="k", linewidth=0.8, linestyle="--")
+
+
 def power(table, run, path):
     figure, axes = plt.subplots(figsize=SIZE)
     curves = by_corner(table.get("pout", []))
     curves["tt"] = sorted(dict(curves.get("tt", []) + by_corner(table.get("pout_wide", [])).get("tt", [])).items())
-    for corner in CORNERS:
-        if corner in curves:
-            axes.plot(*zip(*curves[corner]), marker="o", markersize=3, label=corner)
-    axes.axhline(-3.0, color="k", linewidth=0.8, linestyle="--")
+    corner_curves(axes, curves, -3.0)
     axes.set_xlabel("output frequency (GHz)")
     axes.set_ylabel("output power (dBm)")
     axes.legend(fontsize=7)
@@ -70,14 +74,10 @@ def power(table, run, path):
 
 def spurs(table, run, path):
     figure, axes = plt.subplots(figsize=SIZE)
-    curves = by_corner(table.get("spur", []))
-    for corner in CORNERS:
-        if corner in curves:
-            axes.plot(*zip(*curves[corner]), marker="o", markersize=3, label=corner)
+    corner_curves(axes, by_corner(table.get("spur", [])), -25.0)
     samples = [value for where, value in table.get("spur_mismatch", [])]
     if samples:
         axes.plot([78.5] * len(samples), samples, "k.", markersize=3, label="mismatch, tt")
-    axes.axhline(-25.0, color="k", linewidth=0.8, linestyle="--")
     axes.set_xlabel("output frequency (GHz)")
     axes.set_ylabel("worst spur at f/4, f/2, 3f/4 (dBc)")
     axes.legend(fontsize=7)
@@ -101,10 +101,7 @@ def standby(table, run, path):
     curves = {}
     for where, value in table.get("idd_pd", []):
         curves.setdefault(where.split()[0], {})[condition(where, "temp")] = value
-    for corner in CORNERS:
-        if corner in curves:
-            axes.plot(*zip(*sorted(curves[corner].items())), marker="o", markersize=3, label=corner)
-    axes.axhline(20.0, color="k", linewidth=0.8, linestyle="--")
+    corner_curves(axes, {corner: sorted(points.items()) for corner, points in curves.items()}, 20.0)
     axes.set_xlabel("temperature (C)")
     axes.set_ylabel("power-down current (uA)")
     axes.set_yscale("log")
@@ -182,6 +179,25 @@ def stage_table(signoff):
     return lines
 
 
+def model_table(signoff, table):
+    """The model's output against the chain's at each corner, from the model bench's own log and the chain rows."""
+    chain = by_corner(table.get("pout", []))
+    lines = ["| Corner | Chain, 76 / 78.5 / 81 GHz (dBm) | Model, 76 / 78.5 / 81 GHz (dBm) | Chain run of the model bench, 78.5 GHz (dBm) |",
+             "|---" * 4 + "|"]
+    for corner in CORNERS:
+        log = (signoff / "model" / corner / "command.log").read_text()
+        found = dict(re.findall(r"(?m)^(\w+) = (\S+)$", log))
+        try:
+            model = [float(found[name]) for name in ("model_pout_76_dbm", "model_pout_dbm", "model_pout_81_dbm")]
+            reference = float(found["chain_pout_dbm"])
+        except KeyError as error:
+            raise SystemExit(f"datasheet: the model run at {corner} printed no {error}")
+        points = dict(chain.get(corner, []))
+        measured = " / ".join(f"{points[frequency]:+.2f}" for frequency in (76.0, 78.5, 81.0))
+        lines.append(f"| {corner} | {measured} | " + " / ".join(f"{value:+.2f}" for value in model) + f" | {reference:+.2f} |")
+    return lines
+
+
 def fill(path, name, lines, run):
     """Replace the block of the document between its markers for name."""
     text = path.read_text()
@@ -204,6 +220,7 @@ def main(build, sweep, run):
     sheet = ROOT / "doc" / "datasheet.md"
     fill(sheet, "rows", corner_table(table | core, bounds), f"signoff run, {run}")
     fill(sheet, "stages", stage_table(signoff), f"signoff run, {run}")
+    fill(sheet, "model", model_table(signoff, table), f"signoff run, {run}")
     return 0
 
 

@@ -25,7 +25,7 @@ Rload lo_out_p lo_out_n 100
 Iac80 vdd_d80 col80 dc 0 ac 1
 
 .save sec40_p sec40_n sec80_p sec80_n lo_out_p lo_out_n
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 klu
 
 .control
 set wr_vecnames
@@ -34,7 +34,7 @@ ac lin 9 70g 86g
 let h_d80 = mag(v(sec80_p) - v(sec80_n))
 let h_pa = mag(v(lo_out_p) - v(lo_out_n)) / h_d80
 wrdata back_ac.dat h_d80 h_pa
-tran 0.2p 3.4n 0 0.2p
+tran 0.2p 2.8n 0 0.2p
 let fin_hz = 0*time + fin
 let in_d80 = v(sec40_p) - v(sec40_n)
 let in_pa = v(sec80_p) - v(sec80_n)

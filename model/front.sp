@@ -5,7 +5,7 @@ Pamquad model block run, inbuf and dbl40 at three drive levels, loaded by dbl80
 * SOURCE, 100 OHM DIFFERENTIAL
 * Level 1 is 0 dBm. Levels 0.6 and 1.5 follow, each held long enough for the links and the
 * bias feeds to settle.
-Bemf_p emf_p 0 V = pwl(time, 0, 1, 1.6e-9, 1, 1.62e-9, 0.6, 2.5e-9, 0.6, 2.52e-9, 1.5, 3.4e-9, 1.5) * 0.4472 * sin(6.283185307 * {fin} * time)
+Bemf_p emf_p 0 V = pwl(time, 0, 1, 1.6e-9, 1, 1.62e-9, 0.6, 2.2e-9, 0.6, 2.22e-9, 1.5, 2.8e-9, 1.5) * 0.4472 * sin(6.283185307 * {fin} * time)
 Bemf_n emf_n 0 V = -v(emf_p)
 Vac_p emf_p drv_p dc 0 ac 0.5
 Vac_n emf_n drv_n dc 0 ac 0.5 180
@@ -34,7 +34,7 @@ XRl80 sec80_p sec80_n 0 rppd w=3u l=1u b=0 m=1
 Iac40 vdd_d40 col40 dc 0 ac 0
 
 .save emf_p emf_n sec20_p sec20_n sec40_p sec40_n col40 vdd_d40
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 klu
 
 .control
 set wr_vecnames
@@ -48,7 +48,7 @@ alter @iac40[acmag] = 1
 ac lin 9 35g 43g
 let h_d40 = mag(v(sec40_p) - v(sec40_n))
 wrdata front_d40.dat h_d40
-tran 0.2p 3.4n 0 0.2p
+tran 0.2p 2.8n 0 0.2p
 let fin_hz = 0*time + fin
 let emf = v(emf_p) - v(emf_n)
 let in_d40 = v(sec20_p) - v(sec20_n)

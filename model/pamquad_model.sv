@@ -44,14 +44,7 @@ module pamquad_model (
     real order;
     order = (stage == 1 || stage == 2) ? 2.0 : 1.0;
     if (drive <= 0.0) return 0.0;
-    return sat[stage] * tanh_real(gain[stage] * drive ** order / sat[stage]);
-  endfunction
-
-  function automatic real tanh_real(input real x);
-    real e;
-    if (x > 20.0) return 1.0;
-    e = $exp(2.0 * x);
-    return (e - 1.0) / (e + 1.0);
+    return sat[stage] * $tanh(gain[stage] * drive ** order / sat[stage]);
   endfunction
 
   // Response of a stage's transformer at input frequency f, linear in dB between grid points
@@ -92,7 +85,7 @@ module pamquad_model (
   // gain_2 or response_db_1_4.
   initial begin
     string path, name;
-    int file, found, stage, point;
+    int file, found;
     real value;
     if ($value$plusargs("pamquad_params=%s", path)) begin
       file = $fopen(path, "r");

@@ -12,35 +12,7 @@ Pamquad is the times-four LO multiplier of our 76 to 81 GHz FMCW radar sensor ch
 
 `==` is a differential link and `--` a single-ended one. The currents are those at typical. Every stage current is mirrored from a 100 uA branch of the bias bank by sg13_lv NMOS generators, so no stage sits on a bare base voltage, and every one follows the bank's temperature profile (see below). dbl80 is drawn (`layout/dbl80.py`), and every chain run simulates its extracted netlist.
 
-## Design
-
-Each doubler is a buffered push-push stage. An emitter-follower pair takes the differential drive from the transformer's secondary and drives the push-push bases through RF MIM capacitors. The push-push bases are fed 0.2 V under the rail through rppd resistors, and the joined emitters sit on an NMOS tail generator with a bypass built from small RF MIM cells that resonate near 2f. The tail fixes the average core current whatever the drive, so the emitter node settles where the pair's mean current equals the tail and the conduction angle follows drive, process and temperature. The node impedance is about Vt/I_tail, so it settles in picoseconds and leaves no slow bias node to wake.
-
-The PA is a differential cascode in current switching. Its common-emitter bases ride on the 1.5 V rail through xfmr80 and a 2 kOhm tap, and its cascode bases on the 2.5 V rail through 5 kOhm, so the two VBEs share the 1.1 V between the rails over temperature and both base feeds drop alike with base current. The interstage links are lumped doubly tuned transformers with Q = 15, a coupling factor k = (fH^2 - fL^2) / (fH^2 + fL^2) from the band edges and kit `cap_cmim` tuning capacitors, as in "Design of an 80-GHz frequency-multiplier-by-four with power amplification in BiCMOS process", chapter 1.
-
-The bias bank takes `iref` into a diode-connected HBT with a 12.5 kOhm rppd across it, which takes VBE/R of the 100 uA. A second HBT copies what is left, 2.5 times, into a cascoded PMOS mirror that sources four 100 uA branches at typical. VBE falls with temperature and the resistor rises at the slow corner, so every stage current rises where the chain has the least gain and falls at fast and cold, where it has the most drive:
-
-| Corner | tt | slow_cold | slow_hot | fast_cold | fast_hot |
-|---|---|---|---|---|---|
-| Stage currents against typical, by design | 1.000 | 0.976 | 1.323 | 0.683 | 1.131 |
-
-The factors are the reference cell's own copy at each corner, and the stage-current row holds the blocks to them. In inbuf and the PA each branch sets a cascode line and, one rppd drop below it, a footer line, so every footer works at its reference footer's drain voltage. The doublers keep the two-device generator, a device over a footer with both gates on a narrow diode line, because the follower emitters sit only 0.5 to 0.65 V above vss and must sink their current at the trough of a 0.3 V swing. A branch pulled to vss leaves every generator off behind two stacked devices. The sequencer releases `en_bias`, `en_dbl` and `en_pa` one 10 ns clock apart after a two-flop synchroniser and drops them in reverse order.
-
-### Stage currents
-
-| Stage | Rail | Typical | Against the plan's 4, 5, 7 and 8 mA |
-|---|---|---|---|
-| inbuf | `vdd_buf` | 4.0 mA tail, 0.1 mA leg | as planned |
-| dbl40 | `vdd_d40` | 2 x 2.0 mA followers, 3.5 mA core, 0.1 mA leg | the followers must slew a 300 fF coupling into the push-push base, and the core current sets the 40 GHz drive that dbl80 needs at slow and hot |
-| dbl80 | `vdd_d80` | 2 x 3.6 mA followers, 3.0 mA core, 0.1 mA leg | the followers carry the push-push bases at 39 GHz with 0.2 V or more of drive; at 2.4 mA a block run with 0.3 V a side of ideal drive at slow and hot (a scratch deck, not kept) gave push-push bases at 0.76 of the follower drive |
-| pa | `vdd25` | 14 mA tail | a PA drive bench (1.5 mA of 80 GHz current into the xfmr80 primary, a scratch deck, not kept) gave -5.86 dBm at slow and hot at 78.5 GHz with the first PA stage and -3.66 dBm with this one; above 14 mA the 5 kOhm cascode feed drops too much |
-
-### Rules of the plan that did not hold
-
-- Push-push devices near the current density of peak fT converted less, not more: a pulsed pair carries two to three times its mean current at the top of each pulse, which on a small pair is past the Kirk knee at 125 C. Both pairs stay at Nx = 4 (runs in `doc/failures.md`).
-- Smaller PA devices, closer to peak fT, gave less output at slow and hot, because their base resistance takes more of the drive at 80 GHz. The PA keeps Nx = 8 and Nx = 10.
-- The 5 kOhm cascode feed drops 0.34 V of base current at slow and hot, not 0.05 to 0.15 V. It is kept, and the PA bases now take their DC through 2 kOhm so that the common-emitter pair drops with it.
-- Forward base-collector voltage counted inside the device reaches 0.7 to 0.9 V, against the 0.3 V target. The run that the rule asks for shows that it costs little (see the results).
+The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the ports, the operating conditions, every row at every corner, the curves, the wake-up and power-down behaviour, the sequencer's timing and the drawn core.
 
 ## Results
 
@@ -80,44 +52,69 @@ Forward base-collector voltage counted inside the device reaches 0.89 V. A trial
 
 One whole `.ci/run` took 20 min 44 s on the 8 cores of this machine (144 CPU minutes): 16.6 minutes for the chain configuration, whose 33 chain runs each simulate the extracted core, and 4 minutes for the core's own DRC, LVS, extraction and five doubler runs. A chain run at typical takes about 3 minutes of one core with the extracted core. The chain runs 3 ns from the operating point. A 6 ns run at slow and hot at 81 GHz, the worst point, reads 0.09 dB lower than the 3 ns run (-1.55 against -1.45 dBm, on the commit of the table, with a copy of the chain deck), so the output of that corner is still settling by that much at 3 ns.
 
-## Ports
+## Design
 
-| Port | Direction | Description |
-|---|---|---|
-| `rf_in_p`, `rf_in_n` | input | PLL tone, AC-coupled on chip, 100 ohm differential termination |
-| `lo_out_p`, `lo_out_n` | output | LO drive, transformer secondary, centre tap to vss |
-| `iref` | input | 100 uA sourced into the pin by a PMOS source on `vdd_bias`, which must stop in power-down; the pin sits at one VBE, 0.64 to 0.84 V over the corners |
-| `en_bias`, `en_dbl`, `en_pa` | input | 1.2 V enables from the sequencer |
-| `vdd_buf`, `vdd_d40`, `vdd_d80`, `vdd_bias` | supply | 1.5 V +-5%, one a stage |
-| `vdd25` | supply | 2.5 V +-5%, PA cascode |
-| `vdd12` | supply | 1.2 V, enable inverters and level shifters |
-| `vss` | ground | |
+Each doubler is a buffered push-push stage. An emitter-follower pair takes the differential drive from the transformer's secondary and drives the push-push bases through RF MIM capacitors. The push-push bases are fed 0.2 V under the rail through rppd resistors, and the joined emitters sit on an NMOS tail generator with a bypass built from small RF MIM cells that resonate near 2f. The tail fixes the average core current whatever the drive, so the emitter node settles where the pair's mean current equals the tail and the conduction angle follows drive, process and temperature. The node impedance is about Vt/I_tail, so it settles in picoseconds and leaves no slow bias node to wake.
 
-The `iref` source must run from `vdd_bias`. With `en_bias` low the bank opens the emitters of its reference HBTs, so the source runs into that rail and the pin never stands above it.
+The PA is a differential cascode in current switching. Its common-emitter bases ride on the 1.5 V rail through xfmr80 and a 2 kOhm tap, and its cascode bases on the 2.5 V rail through 5 kOhm, so the two VBEs share the 1.1 V between the rails over temperature and both base feeds drop alike with base current. The interstage links are lumped doubly tuned transformers with Q = 15, a coupling factor k = (fH^2 - fL^2) / (fH^2 + fL^2) from the band edges and kit `cap_cmim` tuning capacitors, as in "Design of an 80-GHz frequency-multiplier-by-four with power amplification in BiCMOS process", chapter 1.
+
+The bias bank takes `iref` into a diode-connected HBT with a 12.5 kOhm rppd across it, which takes VBE/R of the 100 uA. A second HBT copies what is left, 2.5 times, into a cascoded PMOS mirror that sources four 100 uA branches at typical. VBE falls with temperature and the resistor rises at the slow corner, so every stage current rises where the chain has the least gain and falls at fast and cold, where it has the most drive:
+
+| Corner | tt | slow_cold | slow_hot | fast_cold | fast_hot |
+|---|---|---|---|---|---|
+| Stage currents against typical, by design | 1.000 | 0.976 | 1.323 | 0.683 | 1.131 |
+
+The factors are the reference cell's own copy at each corner, and the stage-current row holds the blocks to them. In inbuf and the PA each branch sets a cascode line and, one rppd drop below it, a footer line, so every footer works at its reference footer's drain voltage. The doublers keep the two-device generator, a device over a footer with both gates on a narrow diode line, because the follower emitters sit only 0.5 to 0.65 V above vss and must sink their current at the trough of a 0.3 V swing. A branch pulled to vss leaves every generator off behind two stacked devices. The sequencer releases `en_bias`, `en_dbl` and `en_pa` one 10 ns clock apart after a two-flop synchroniser and drops them in reverse order.
+
+### Stage currents
+
+| Stage | Rail | Typical | Against the plan's 4, 5, 7 and 8 mA |
+|---|---|---|---|
+| inbuf | `vdd_buf` | 4.0 mA tail, 0.1 mA leg | as planned |
+| dbl40 | `vdd_d40` | 2 x 2.0 mA followers, 3.5 mA core, 0.1 mA leg | the followers must slew a 300 fF coupling into the push-push base, and the core current sets the 40 GHz drive that dbl80 needs at slow and hot |
+| dbl80 | `vdd_d80` | 2 x 3.6 mA followers, 3.0 mA core, 0.1 mA leg | the followers carry the push-push bases at 39 GHz with 0.2 V or more of drive; at 2.4 mA a block run with 0.3 V a side of ideal drive at slow and hot (a scratch deck, not kept) gave push-push bases at 0.76 of the follower drive |
+| pa | `vdd25` | 14 mA tail | a PA drive bench (1.5 mA of 80 GHz current into the xfmr80 primary, a scratch deck, not kept) gave -5.86 dBm at slow and hot at 78.5 GHz with the first PA stage and -3.66 dBm with this one; above 14 mA the 5 kOhm cascode feed drops too much |
+
+### Rules of the plan that did not hold
+
+- Push-push devices near the current density of peak fT converted less, not more: a pulsed pair carries two to three times its mean current at the top of each pulse, which on a small pair is past the Kirk knee at 125 C. Both pairs stay at Nx = 4 (runs in `doc/failures.md`).
+- Smaller PA devices, closer to peak fT, gave less output at slow and hot, because their base resistance takes more of the drive at 80 GHz. The PA keeps Nx = 8 and Nx = 10.
+- The 5 kOhm cascode feed drops 0.34 V of base current at slow and hot, not 0.05 to 0.15 V. It is kept, and the PA bases now take their DC through 2 kOhm so that the common-emitter pair drops with it.
+- Forward base-collector voltage counted inside the device reaches 0.7 to 0.9 V, against the 0.3 V target. The run that the rule asks for shows that it costs little (see the results).
+
+## Model
+
+`model/pamquad_model.sv` is the real-number model of the chain for chip simulations, and runs in Icarus Verilog. It chains four stages, each a drive-to-output curve `sat tanh(gain x^n / sat)` (n = 2 for the doublers, which follow the square of their drive until the tail limits them), a transformer response in dB against the input frequency, a dead time after its enable and a first-order constant. The output scales with each stage's share of its settled current. The datasheet lists its ports. Its defaults are the typical fit, and `+pamquad_params=FILE` replaces them.
+
+The `model` bench (`model/fit.py`) makes its own block runs at the corner from the sign-off netlist, in which dbl80 is the extracted core:
+
+- `model/front.sp` drives inbuf from the chain's source at 1.0, 0.6 and 1.5 times the 0 dBm EMF (1.6 ns at the first level, 0.6 ns at each of the others, measured over the last six input periods of each), through xfmr20 into dbl40, whose xfmr40 is loaded by dbl80. dbl80 sits there only as that load, with xfmr80 into 107 ohm of rppd. Two AC runs give the response of inbuf with xfmr20, and of xfmr40 into the dbl80 bases.
+- `model/back.sp` drives the xfmr40 primary through 5 ohm with the dbl40 collector voltage that the front run measured at each level (its first four harmonics), so dbl80 sees what it sees behind dbl40, and loads dbl80 with the chain's own PA stage into 100 ohm. An AC run gives the responses of xfmr80 into the PA bases and of the PA with xfmr_out.
+- `model/wake.sp` is the chain with RF off and the enables one 10 ns clock apart. Each stage's constant comes from the 10 and 90% crossings of its rail current, and its dead time from its enable edge to the start of that exponential.
+- The chain bench's own deck at 78.5 GHz, without its stress probes.
+
+Each stage's curve passes through its measured point at 0 dBm and takes the limiting level that fits the other two points best. The model then runs with the sequencer RTL (`benches/model_tb.sv`), `en` rising just after a clock edge. `pout_err_db` is the model's settled output against the chain run at 78.5 GHz, and `wake_err_db` the model's output 100 ns after `en` against its settled output. The front and back runs depend on each other, the wake and chain runs on nothing, so the two pairs run side by side and the bench holds two cores for about 3.5 minutes at slow_hot.
+
+The model is built from the blocks, so a slip in the chain's own wiring is what sets it apart from the transistors. The planted fault `dbl40_on_d80_branch` wires dbl40 to the dbl80 branch of the bank, so both doublers share one 100 uA branch. Its command runs the model bench at slow_hot alone, the shortest corner, where the chain loses 13 dB against the model.
 
 ## Sequencer
 
-| Signal | Rises | Falls |
-|---|---|---|
-| `en_bias` | 3 clocks after `en` rises (synchroniser and register) | 1 clock after `en_dbl` falls |
-| `en_dbl` | 1 clock after `en_bias` | 1 clock after `en_pa` falls |
-| `en_pa` | 1 clock after `en_dbl`, at most 50 ns after `en` | 1 clock after `ready` falls |
-| `ready` | 3 clocks after `en_pa` | 1 clock after the synchronised `en` falls |
+`rtl/pamquad_seq.sv` synchronises `en` in two flops and releases `en_bias`, `en_dbl` and `en_pa` one clock apart from registered outputs, with `ready` three clocks after `en_pa` (the datasheet has the timing). A latch that is transparent while `clk` is low gates the clock while `en`, the synchroniser and every output are low, so the logic draws only leakage between frames.
 
-## Drawn core
+`flow/run.sh` takes it through the stock OpenROAD flow for ihp-sg13g2 with the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty, builds the clock tree behind the gate alone, and then times the routed database one corner at a time with a 5% derate. Every port is asynchronous, so each has a 5 ns bound and no hold check. `make flow` writes the routed netlist as a SPICE subcircuit of kit cells through Yosys `write_spice`, and `flow/netlist.py` checks every instance against the routed Verilog in the kit's port order. The `pdown` bench runs that netlist on `vdd12` with `clk` at its pin, so `idd_pd` counts the logic.
 
-`layout/dbl80.py` draws dbl80 from the kit's PCells with `klayout.db` (`make gds` writes `build/gds/dbl80.gds`, `make layout-png` the picture below). The follower pair and the push-push pair are mirrored about one axis with equal routes, the push-push collectors join on the axis, and the two tail bypass cells sit under the pair on a TopMetal1 bar. The generators are one row of two-device stacks on the `ib` gate bar: each follower's stacks on its own side, so its emitter bus spans half the row, the tail stacks around the diode and leg stacks at the centre, and a dummy at each end. The core is 123.0 by 154.6 um.
-
-![dbl80 layout](doc/dbl80_layout.png)
+The design is 30 cells and 909 fill cells. With the gate closed nothing behind it switches, and the logic draws 2.56 uA at fast_hot, 125 C (1.15 uA of leakage, and 1.41 uA from the gate's own latch and AND input, which the running clock still toggles), over the 2 uA that the plan gave the logic and level shifters. With the gate open it would draw 30 uA. These figures come from a one-off run of the `pdown` deck at fast_hot with the logic on its own supply, outside CI.
 
 ## Using it
 
-The sign-off command `signoff` is a tool the project needs; it must be on the PATH, with ngspice 45, Icarus Verilog, KLayout with its Python module in `PYTHON_EXE`, Magic, Netgen and Python 3. Only a run whose last line is SIGNOFF PASS is signed off.
+The sign-off command `signoff` is a tool the project needs; it must be on the PATH, with ngspice 45, Icarus Verilog, KLayout with its Python module in `PYTHON_EXE`, Magic, Netgen, Yosys, OpenROAD, OpenROAD-flow-scripts in `FLOW_HOME` and Python 3. Only a run whose last line is SIGNOFF PASS is signed off. The model runs in Icarus Verilog.
 
 | Command | What it does |
 |---|---|
-| `make sim` | installs the Python packages where they are missing, builds the sequencer for d_cosim and the dbl80 GDS, and runs the chain at typical at the frequencies of the output rows (72 to 86 GHz) |
-| `make test` | the same set-up, the unit tests of the bench figures, then `signoff run` on `signoff/pamquad.toml` and `signoff/dbl80.toml` |
+| `make sim` | installs the Python packages where they are missing, builds the sequencer for d_cosim, its routed netlist and the dbl80 GDS, and runs the chain at typical at the frequencies of the output rows (72 to 86 GHz) |
+| `make flow` | runs `flow/run.sh` into `build/flow` and writes the routed sequencer as `build/flow/pamquad_seq.sp` |
+| `make test` | the same set-up, the unit tests, then `signoff run` on `signoff/pamquad.toml` and, beside it, `signoff/dbl80.toml` |
+| `make plots` | redraws the datasheet's curves and tables from a sign-off run's folder (`SIGNOFF_BUILD`, named by `RUN`), with a `pdown` sweep over temperature at tt and fast_hot |
 | `make layout-png` | redraws `doc/dbl80_layout.png` from the GDS |
 
 `.ci/run` installs the Python packages, checks the tools, runs `make test` and prints `signoff/pending`.
@@ -131,10 +128,12 @@ The sign-off command `signoff` is a tool the project needs; it must be on the PA
 | `stab` | the PA stage (xfmr80, its tap, the PA, xfmr_out), S-parameters 1 to 200 GHz | `k_min`, `b1_min` |
 | `pa_cm` | the PA stage with a common-mode kick into its bases | `cm_ring_ratio` |
 | `wake` | the chain with the sequencer in d_cosim, RF off | `settle_pct`, `current_err_pct`, `vce_peak_v`, `mos_peak_v` |
-| `pdown` | the chain with every enable low, 300 ns | `idd_ua`, `viref_v`, `vce_peak_v`, `mos_peak_v` |
+| `pdown` | the chain and the routed sequencer, `en` low and `clk` running from 175 ns, rails rising from zero over 10 ns, 300 ns | `idd_ua`, `viref_v`, `vce_peak_v`, `mos_peak_v` |
+| `model` | block runs, the model fitted to them and one chain run at 78.5 GHz (`model/fit.py`) | `pout_err_db`, `wake_err_db`, the fitted parameters |
+| `flow` | the sequencer through the stock OpenROAD flow (`flow/run.sh`), once | `setup_slack_ns`, `hold_slack_ns`, `violations` |
 | `seq` | the sequencer and the chain model in Icarus (`benches/seq.sh`), then the sequencer alone through reset | `failures`, `unknown_outputs` |
 
-Each deck writes its waveforms, and `benches/figures.py` turns them into figures. The spectrum is taken over the last 16 whole input periods, so f/4, f/2, 3f/4 and f are bins of one FFT. `vce_peak_v` is taken at the terminals over the whole run, `vbc_fwd_v` from each device's own base-collector voltage, which counts the drop in its collector resistance. `conversion` is the 80 GHz collector current of the dbl80 pair in phase with its collector voltage over its mean current, and `drive_ratio` the push-push base amplitude over the follower base amplitude. `current_err_pct` holds each stage's rail current at the end of the wake run against its typical value times the corner's factor. `mos_peak_v` is the largest voltage between any two terminals of any lv MOS of the IP at any instant, from the flattened deck and every saved node. `idd_ua` is the mean over the last 100 ns of every rail of the IP, the bias rail carrying the reference source's output device. The stab and pa_cm benches instantiate the chain's own PA stage (`pa_stage` in `circuits/pamquad.sp`).
+Each deck writes its waveforms, and `benches/figures.py` turns them into figures. The RF decks (`chain`, `doubler` and the model's block runs) use ngspice's KLU solver, which gave the same figures to the last digit at slow_hot and 78.5 GHz in 96 s against 138 s (`signoff sim` of the chain at commit 44691b5, with and without it). The `wake` and `pdown` decks keep the default solver, because with KLU their operating point at -40 C fails. The spectrum is taken over the last 16 whole input periods, so f/4, f/2, 3f/4 and f are bins of one FFT. `vce_peak_v` is taken at the terminals over the whole run, `vbc_fwd_v` from each device's own base-collector voltage, which counts the drop in its collector resistance. `conversion` is the 80 GHz collector current of the dbl80 pair in phase with its collector voltage over its mean current, and `drive_ratio` the push-push base amplitude over the follower base amplitude. `current_err_pct` holds each stage's rail current at the end of the wake run against its typical value times the corner's factor. `mos_peak_v` is the largest voltage between any two terminals of any lv MOS of the IP at any instant, from the flattened deck and every saved node. `idd_ua` is the time average over the last 100 ns of every rail of the IP, the bias rail carrying the reference source's output device and `vdd12` the logic. The rails of the pdown bench rise from zero, because with the rails held up the HBTs at zero current at -40 C stop every operating-point method once the logic is in the deck. Nodes that only leakage charges are still settling at 300 ns, so the figure reads high: 6.09 uA at fast_hot against 5.71 uA from a held-up start (`signoff sim signoff/pamquad.toml pdown --corner fast_hot`, on commits 44691b5 and 61016f6). The stab and pa_cm benches instantiate the chain's own PA stage (`pa_stage` in `circuits/pamquad.sp`).
 
 The seq bench drives `en` through clean sequences and through sequences broken by `en` at five phases against the clock, including pulses shorter than a clock, and checks the final state 150 ns after each. The settled output is the model's output after every enable has been high for 1 us. Each of these counts as a failure:
 

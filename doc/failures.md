@@ -123,3 +123,18 @@ Fix: self-heating off in XQr1 and XQr2 (`selft=0`; at 40 and 100 uA it is neglig
 The first model made the seq bench take 49 s, nearly all of it in the model, and it read 0.00 dBm with every enable low until an input moved.
 Cause: the model advanced every stage every 0.1 ns through the whole run, evaluating its output twice a step, and nothing evaluated the output at time zero.
 Fix: the model steps at 0.5 ns, and only while a stage is waking or decaying, waits for an enable otherwise, and evaluates its output at time zero. Each step is the exact first-order update, so the larger step costs no accuracy. The seq bench now takes about 5 s.
+
+## Clock buffers ahead of the clock gate
+The first routed sequencer had five clock-tree buffers between the `clk` pin and the gate, which would switch at 100 MHz in power-down whatever the gate did.
+Cause: the stock flow builds the tree from the clock pin.
+Fix: the tree is built behind the gate alone (`-clk_nets clk_gated`), so `clk` drives the latch and the AND gate straight from its pin.
+
+## Power-down current counted the clock edges many times
+With the clock running in the `pdown` deck the figure read 18.4 uA at fast_hot, against 5.7 uA.
+Cause: `idd_ua` was the mean over the samples of the quiet window, and the simulator crowds its time steps around every clock edge, where the current peaks.
+Fix: the mean is taken over time. A unit test holds a current whose samples crowd at its peaks.
+
+## Power-down operating point at slow_cold with the logic in the deck
+Once the routed sequencer was in the `pdown` deck, the run at slow_cold stopped with "Transient op failed" (trouble in the reference HBT of the bank), and `mos_stress_pdown` could not be measured there. Without the logic the operating point had already failed every method but the simulator's transient fallback.
+Cause: HBTs at zero current at -40 C with self-heating stall the gmin and source stepping, and the logic's latches now stop the transient fallback too. Nodesets on the reference, larger gmin factors, more iterations and a later logic supply did not help.
+Fix: the bench's rails rise from zero over 10 ns, so the operating point is the trivial one and the circuit powers up in the transient. The figure then still carries the charging of nodes that only leakage feeds, 6.09 uA against 5.71 uA at fast_hot.
