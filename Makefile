@@ -52,11 +52,12 @@ sim: all
 unit: deps
 	$(PYTHON) -m pytest -q tests
 
-# The core's configuration runs beside the chain's, so its DRC, LVS and doubler runs fill the
-# cores that the chain's last planted faults leave idle. Its report follows the chain's.
-signoff: all
+# The core's configuration starts first and runs beside the routed sequencer's flow and then the
+# chain's configuration, so its DRC, LVS and doubler runs fill cores that would wait. Its report
+# follows the chain's.
+signoff: deps seq gds
 	@$(SIGNOFF) run $(CORE) > $(BUILD)/signoff-core.log 2>&1 & core=$$!; \
-	$(SIGNOFF) run $(CONFIG); chain=$$?; \
+	$(MAKE) --no-print-directory flow && $(SIGNOFF) run $(CONFIG); chain=$$?; \
 	wait $$core; status=$$?; cat $(BUILD)/signoff-core.log; \
 	test $$chain -eq 0 && test $$status -eq 0
 

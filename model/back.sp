@@ -1,10 +1,13 @@
-Pamquad model block run, dbl80 and PA driven at the xfmr40 primary with the measured dbl40 output
+Pamquad model block run, dbl80 and PA driven at the xfmr40 primary at three levels
 .param fin=19.625e9
 .csparam fin={fin}
 
-* DRIVE
-* Bdrv replays the dbl40 collector voltage of the front run, level by level, through a low
-* impedance, so the dbl80 bases see what they see behind dbl40.
+* DRIVE, THREE LEVELS AT THE XFMR40 PRIMARY
+* 0.33, 0.24 and 0.42 V of 2 fin through a low impedance span the dbl40 collector swing of every
+* corner at 0 dBm in. A 1% tone at fin stands for the input frequency that leaks through dbl40,
+* so the runs give its transfer to the output.
+Bdrv drv vdd_d40 V = pwl(time, 0, 0.33, 1.6e-9, 0.33, 1.62e-9, 0.24, 2.2e-9, 0.24, 2.22e-9, 0.42, 2.8e-9, 0.42)
++ * (cos(12.56637061 * {fin} * time) + 0.01 * cos(6.283185307 * {fin} * time))
 Rdrv drv col40 5
 
 * ENABLES

@@ -25,7 +25,6 @@ EMF_V = 0.8944  # differential EMF of 0 dBm from 100 ohm
 FIT_HZ = 19.625e9
 GRID_HZ = numpy.linspace(17.5e9, 21.5e9, 9)  # must match grid_hz of the model
 ENABLES = {"buf": "en_bias", "d40": "en_dbl", "d80": "en_dbl", "pa": "en_pa"}
-REPLAY_OHMS = 5.0
 SETTLED_NS = 5.0  # a stage current is settled over the end of the wake run
 SAT_SPAN = 50.0  # the largest limiting level tried, over the largest output seen
 SAT_STEPS = 2000
@@ -121,23 +120,24 @@ def first_order(time, current, edge):
     return max(0.0, crossings[0] - edge - tau * math.log(1 / 0.9)), tau
 
 
-# REPLAY
+# SPURS
 
-def replay_source(levels):
-    """The B source that gives the dbl40 collector voltage of each drive level in turn, from its
-    harmonic phasors, switched over 20 ps at the level ends."""
-    terms = []
-    for index, phasors in enumerate(levels):
-        gate = [0.0, 1.0 if index == 0 else 0.0]
-        if index > 0:
-            gate += [LEVEL_ENDS[index - 1], 0.0, LEVEL_ENDS[index - 1] + 20e-12, 1.0]
-        if index < len(levels) - 1:
-            gate += [LEVEL_ENDS[index], 1.0, LEVEL_ENDS[index] + 20e-12, 0.0]
-        gate += [LEVEL_ENDS[-1] + 1e-9, gate[-1]]
-        wave = " + ".join(f"{abs(value):.6g}*cos({k * 2 * math.pi:.10g}*{{fin}}*time + {math.atan2(value.imag, value.real):.6g})"
-                          for k, value in enumerate(phasors, start=1))
-        terms.append(f"pwl(time, {', '.join(f'{number:.6g}' for number in gate)}) * ({wave})")
-    return "Bdrv drv vdd_d40 V = " + " + ".join(terms) + "\n"
+def spurs(front_bases, back_bases, output):
+    """Spurs at f/4, f/2 and 3f/4 in dBc from harmonic phasors of fin (1 to 4): the fin content that dbl40
+    leaves on the dbl80 bases, times its transfer to f/4 and to 3f/4 (a mixing product with the drive) in
+    the back run, and the back run's own leakage of its drive at f/2."""
+    def ratio(values, harmonic, carrier):
+        if abs(values[carrier - 1]) <= 0:
+            raise FitError("a spur has no carrier to be taken against")
+        return max(abs(values[harmonic - 1]), 1e-15) / abs(values[carrier - 1])
+
+    leak = ratio(front_bases, 1, 2)
+    injected = ratio(back_bases, 1, 2)
+    return {
+        "spur_dbc_0": 20 * math.log10(leak * ratio(output, 1, 4) / injected),
+        "spur_dbc_1": 20 * math.log10(ratio(output, 2, 4)),
+        "spur_dbc_2": 20 * math.log10(leak * ratio(output, 3, 4) / injected),
+    }
 
 
 # SIMULATION
@@ -227,9 +227,8 @@ def parameters(front, front_buf, front_d40, back, back_ac, wake):
         edge = figures.rising_edge(time, figures.need(wake, ENABLES[stage]))
         dead, tau = first_order(time, figures.need(wake, f"i_{stage}"), edge)
         result[f"dead_{index}"], result[f"tau_{index}"] = dead * 1e9, tau * 1e9
-    output = level_phasors(back, "out", fin, LEVEL_ENDS[0])
-    for index in range(3):
-        result[f"spur_dbc_{index}"] = 20 * math.log10(max(abs(output[index]), 1e-12) / abs(output[3]))
+    result |= spurs(level_phasors(front, "in_d80", fin, LEVEL_ENDS[0]), level_phasors(back, "in_d80", fin, LEVEL_ENDS[0]),
+                    level_phasors(back, "out", fin, LEVEL_ENDS[0]))
     return result, points
 
 
@@ -237,22 +236,10 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     includes = [os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], top_level(folder)]
 
-    # The back run needs the front run's dbl40 output, and the wake and chain runs need nothing, so
-    # the two pairs run side by side, each ngspice on one thread.
-    def blocks():
-        spice(folder, "front", fixture("front"), includes)
-        front = figures.read_columns(folder / "front.dat")
-        fin = figures.input_frequency(front)
-        replay = [level_phasors(front, "col40", fin, end) for end in LEVEL_ENDS]
-        (folder / "replay.sp").write_text(replay_source(replay))
-        spice(folder, "back", fixture("back"), [*includes, folder / "replay.sp"])
-
-    def others():
-        spice(folder, "wake", fixture("wake"), includes)
-        spice(folder, "chain", chain_deck(), includes)
-
-    with ThreadPoolExecutor(2) as pool:
-        for job in [pool.submit(blocks), pool.submit(others)]:
+    # The four decks share nothing, so they run side by side, each ngspice on one thread.
+    decks = {"front": fixture("front"), "back": fixture("back"), "wake": fixture("wake"), "chain": chain_deck()}
+    with ThreadPoolExecutor(len(decks)) as pool:
+        for job in [pool.submit(spice, folder, name, body, includes) for name, body in decks.items()]:
             job.result()
 
     front = figures.read_columns(folder / "front.dat")

@@ -17,7 +17,7 @@ Xdut rf_in_p rf_in_n lo_out_p lo_out_n iref en_bias en_dbl en_pa
 .control
 set wr_vecnames
 set wr_singlescale
-tran 0.05n 120n
+tran 0.05n 100n
 let i_buf = -i(vbuf)
 let i_d40 = -i(vd40)
 let i_d80 = -i(vd80)

@@ -114,18 +114,26 @@ def test_first_order_of_a_falling_current_fails():
         fit.first_order(time, numpy.where(time > 20e-9, 0.0, 5e-3), 20e-9)
 
 
-# REPLAY
+# SPURS
 
-def test_replay_reproduces_its_phasors():
-    levels = [[0.1 + 0.2j, 0.05j, 0.0, 0.01] for _ in range(3)]
-    levels[1] = [0.5 * value for value in levels[0]]
-    text = fit.replay_source(levels)
-    assert text.startswith("Bdrv drv vdd_d40 V = ")
-    assert text.count("pwl(time") == 3
-    # evaluate the first level at one instant
-    t = 1.0e-9
-    expected = sum(abs(value) * math.cos(k * 2 * math.pi * FIN * t + math.atan2(value.imag, value.real))
-                   for k, value in enumerate(levels[0], start=1))
-    term = text.split(" = ", 1)[1].split(" + pwl")[0]
-    wave = term.split(" * (", 1)[1].rstrip("\n")[:-1].replace("{fin}", repr(FIN)).replace("time", repr(t))
-    assert eval(wave, {"cos": math.cos}) == pytest.approx(expected, rel=1e-4)
+def test_spurs_from_leak_and_transfer():
+    front = [1e-3, 1.0, 0.0, 0.0]
+    back = [0.5e-2, 0.5, 0.0, 0.0]
+    output = [2e-5, 3e-3, 1e-4, 0.2]
+    found = fit.spurs(front, back, output)
+    assert found["spur_dbc_0"] == pytest.approx(20 * math.log10(1e-3 * 1e-4 / 1e-2), abs=1e-9)
+    assert found["spur_dbc_1"] == pytest.approx(20 * math.log10(3e-3 / 0.2), abs=1e-9)
+    assert found["spur_dbc_2"] == pytest.approx(20 * math.log10(1e-3 * 5e-4 / 1e-2), abs=1e-9)
+    assert found["spur_dbc_2"] > found["spur_dbc_0"]
+
+
+def test_spurs_grow_with_the_leak():
+    output = [2e-5, 3e-3, 1e-4, 0.2]
+    low = fit.spurs([1e-4, 1.0, 0, 0], [1e-2, 1.0, 0, 0], output)["spur_dbc_0"]
+    high = fit.spurs([1e-3, 1.0, 0, 0], [1e-2, 1.0, 0, 0], output)["spur_dbc_0"]
+    assert high - low == pytest.approx(20.0, abs=1e-9)
+
+
+def test_spurs_without_a_carrier_fail():
+    with pytest.raises(fit.FitError):
+        fit.spurs([1e-3, 1.0, 0, 0], [1e-2, 1.0, 0, 0], [1e-5, 1e-3, 1e-4, 0.0])

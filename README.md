@@ -89,13 +89,13 @@ The factors are the reference cell's own copy at each corner, and the stage-curr
 The `model` bench (`model/fit.py`) makes its own block runs at the corner from the sign-off netlist, in which dbl80 is the extracted core:
 
 - `model/front.sp` drives inbuf from the chain's source at 1.0, 0.6 and 1.5 times the 0 dBm EMF (1.6 ns at the first level, 0.6 ns at each of the others, measured over the last six input periods of each), through xfmr20 into dbl40, whose xfmr40 is loaded by dbl80. dbl80 sits there only as that load, with xfmr80 into 107 ohm of rppd. Two AC runs give the response of inbuf with xfmr20, and of xfmr40 into the dbl80 bases.
-- `model/back.sp` drives the xfmr40 primary through 5 ohm with the dbl40 collector voltage that the front run measured at each level (its first four harmonics), so dbl80 sees what it sees behind dbl40, and loads dbl80 with the chain's own PA stage into 100 ohm. An AC run gives the responses of xfmr80 into the PA bases and of the PA with xfmr_out.
+- `model/back.sp` drives the xfmr40 primary through 5 ohm at 0.33, 0.24 and 0.42 V of 2 fin, which spans the dbl40 collector swing of every corner at 0 dBm (0.27 to 0.40 V), with a 1% tone at fin, and loads dbl80 with the chain's own PA stage into 100 ohm. An AC run gives the responses of xfmr80 into the PA bases and of the PA with xfmr_out.
 - `model/wake.sp` is the chain with RF off and the enables one 10 ns clock apart. Each stage's constant comes from the 10 and 90% crossings of its rail current, and its dead time from its enable edge to the start of that exponential.
 - The chain bench's own deck at 78.5 GHz, without its stress probes.
 
-Each stage's curve passes through its measured point at 0 dBm and takes the limiting level that fits the other two points best. The model then runs with the sequencer RTL (`benches/model_tb.sv`), `en` rising just after a clock edge. `pout_err_db` is the model's settled output against the chain run at 78.5 GHz, and `wake_err_db` the model's output 100 ns after `en` against its settled output. The front and back runs depend on each other, the wake and chain runs on nothing, so the two pairs run side by side and the bench holds two cores for about 3.5 minutes at slow_hot.
+Each stage's curve passes through its measured point at the first level and takes the limiting level that fits the other two points best. The spur at f/4 is the fin content that the front run leaves on the dbl80 bases times its transfer to the output in the back run, the spur at 3f/4 the same content times its mixing product with the drive, and the spur at f/2 the back run's own leakage of its drive. The model then runs with the sequencer RTL (`benches/model_tb.sv`), `en` rising just after a clock edge. `pout_err_db` is the model's settled output against the chain run at 78.5 GHz, and `wake_err_db` the model's output 100 ns after `en` against its settled output. The four decks share nothing, so they run side by side, each ngspice on one thread.
 
-The model is built from the blocks, so a slip in the chain's own wiring is what sets it apart from the transistors. The planted fault `dbl40_on_d80_branch` wires dbl40 to the dbl80 branch of the bank, so both doublers share one 100 uA branch. Its command runs the model bench at slow_hot alone, the shortest corner, where the chain loses 13 dB against the model.
+The model is built from the blocks, so a slip in the chain's own wiring is what sets it apart from the transistors. The planted fault `dbl40_on_d80_branch` wires dbl40 to the dbl80 branch of the bank, so both doublers share one 100 uA branch. Its command runs the model bench at slow_hot alone, the corner whose chain run is shortest, where the chain loses 13 dB against the model.
 
 ## Sequencer
 
