@@ -124,6 +124,12 @@ SOURCES = {
 }
 
 
+ROW_SOURCES = {  # rows whose bench holds more, or less, than its others
+    "model_wake": "model",
+    "idd_pd": "transistors, extracted dbl80, routed sequencer",
+}
+
+
 def limits(*paths):
     """{row: (min, max, unit, bench)} of every [[spec]] in these configurations and the files that they include."""
     found = {}
@@ -160,7 +166,8 @@ def corner_table(table, bounds):
             values = [value for where, value in entries if where.split()[0] == corner]
             cells.append(f"{worst(values, low, high):.4g}" if values else "")
         limit = f"at least {low:g}" if low is not None else f"at most {high:g}"
-        lines.append(f"| `{name}` | {limit} {unit} | " + " | ".join(cells) + f" | {SOURCES.get(bench, bench)} |")
+        source = ROW_SOURCES.get(name, SOURCES.get(bench, bench))
+        lines.append(f"| `{name}` | {limit} {unit} | ".replace("  |", " |") + " | ".join(cells) + f" | {source} |")
     return lines
 
 
@@ -213,14 +220,14 @@ def main(build, sweep, run):
     table = rows(signoff / "values.csv")
     core = rows(Path(build) / "signoff" / "dbl80" / "spec" / "values.csv")
     bounds = limits(ROOT / "signoff" / "pamquad.toml", ROOT / "signoff" / "dbl80.toml")
-    power(table, f"signoff run, {run}", ROOT / "doc" / "pout.png")
-    spurs(table, f"signoff run, {run}", ROOT / "doc" / "spurs.png")
-    wake(signoff / "wake" / "tt" / "wake.raw", f"signoff run, wake at tt, {run}", ROOT / "doc" / "wake.png")
-    standby(rows(Path(sweep) / "values.csv"), f"pdown sweep, {run}", ROOT / "doc" / "pdown.png")
+    power(table, run, ROOT / "doc" / "pout.png")
+    spurs(table, run, ROOT / "doc" / "spurs.png")
+    wake(signoff / "wake" / "tt" / "wake.raw", f"wake at tt, {run}", ROOT / "doc" / "wake.png")
+    standby(rows(Path(sweep) / "values.csv"), f"pdown sweep by make plots on the commit of the {run}", ROOT / "doc" / "pdown.png")
     sheet = ROOT / "doc" / "datasheet.md"
-    fill(sheet, "rows", corner_table(table | core, bounds), f"signoff run, {run}")
-    fill(sheet, "stages", stage_table(signoff), f"signoff run, {run}")
-    fill(sheet, "model", model_table(signoff, table), f"signoff run, {run}")
+    fill(sheet, "rows", corner_table(table | core, bounds), run)
+    fill(sheet, "stages", stage_table(signoff), run)
+    fill(sheet, "model", model_table(signoff, table), run)
     return 0
 
 

@@ -16,41 +16,56 @@ The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the ports, the operat
 
 ## Results
 
-The figures come from `.ci/run` on a clean clone at commit cd48858 (`signoff run signoff/pamquad.toml` and `signoff run signoff/dbl80.toml`), with dbl80 simulated from its extracted layout in every chain and doubler run and the other blocks from their schematics. Both runs end SIGNOFF OPEN: the rows that are not met, and the parts not built yet, are listed in `signoff/pending`.
+The figures come from `.ci/run` on a clean clone at commit 04b6e90 (`signoff run signoff/pamquad.toml` and `signoff run signoff/dbl80.toml`), with dbl80 simulated from its extracted layout in every chain, doubler and model run and the other blocks from their schematics. Both runs end SIGNOFF OPEN: the two rows that are not met are listed in `signoff/pending` with their figures, and every planted fault is caught.
 
-| Row | Limit | Worst figure | Where | Netlist | Status |
+| Row | Limit | Worst figure | Where | From | Status |
 |---|---|---|---|---|---|
-| Output power at 76, 78.5 and 81 GHz, typical (`pout_typ`) | at least -3 dBm | +1.99 dBm | tt, 76 GHz | extracted dbl80 | met |
-| Output power at 76, 78.5 and 81 GHz, every corner (`pout`) | at least -3 dBm | -1.45 dBm | slow_hot, 81 GHz | extracted dbl80 | met |
-| Output power across 72 to 86 GHz, typical (`pout_wide`, stretch) | at least +3 dBm | +1.03 dBm | tt, 72 GHz | extracted dbl80 | missed, gates nothing |
-| Spurs at f/4, f/2 and 3f/4, every corner (`spur`) | at most -25 dBc | -57.7 dBc | slow_hot, 81 GHz | extracted dbl80 | met |
-| Spurs at 78.5 GHz, 16 mismatch samples (`spur_mismatch`) | at most -20 dBc | -39.2 dBc | tt, sample 10 | extracted dbl80 | met |
-| Peak VCE of every HBT, every corner (`vce`) | at most 1.55 V | 1.514 V | slow_hot, 81 GHz | extracted dbl80 | met |
+| Output power at 76, 78.5 and 81 GHz, typical (`pout_typ`) | at least -3 dBm | +1.99 dBm | tt, 76 GHz | transistors, extracted dbl80 | met |
+| Output power at 76, 78.5 and 81 GHz, every corner (`pout`) | at least -3 dBm | -1.45 dBm | slow_hot, 81 GHz | transistors, extracted dbl80 | met |
+| Output power across 72 to 86 GHz, typical (`pout_wide`, stretch) | at least +3 dBm | +1.03 dBm | tt, 72 GHz | transistors, extracted dbl80 | missed, gates nothing |
+| Spurs at f/4, f/2 and 3f/4, every corner (`spur`) | at most -25 dBc | -57.7 dBc | slow_hot, 81 GHz | transistors, extracted dbl80 | met |
+| Spurs at 78.5 GHz, 16 mismatch samples (`spur_mismatch`) | at most -20 dBc | -39.3 dBc | tt, sample 10 | transistors, extracted dbl80 | met |
+| Peak VCE of every HBT, every corner (`vce`) | at most 1.55 V | 1.514 V | slow_hot, 81 GHz | transistors, extracted dbl80 | met |
 | PA Rollet K, 1 to 200 GHz (`pa_k`) | above 1 | 9.83 | fast_cold | schematic | met |
 | PA B1, 1 to 200 GHz (`pa_b1`) | above 0 | 0.0126 | slow_cold | schematic | met |
 | PA common-mode ringing after a kick (`pa_cm_ring`, project row) | at most 0.1 | 0.0159 | slow_hot | schematic | met |
-| Stage current error 100 ns after its enable (`settle`) | at most 5% | 0.0003% | slow_hot | extracted dbl80 | met |
-| Stage currents at the end of the wake run against their design values (`stage_current`, project row) | at most 3% | 10.2% | fast_hot (dbl40) | extracted dbl80 | open |
-| Peak lv MOS terminal voltage through the wake-up (`mos_stress_wake`, project row) | at most 1.65 V | 1.649 V | fast_cold | extracted dbl80 | met |
-| Peak lv MOS terminal voltage in power-down (`mos_stress_pdown`, project row) | at most 1.65 V | 1.575 V | fast_cold | extracted dbl80 | met |
-| Active power of both rails, 78.5 GHz (`pdc`) | at most 90 mW | 71.8 mW | tt | extracted dbl80 | met |
-| Power-down current of every rail at 125 C (`idd_pd`) | at most 20 uA | 3.15 uA | fast_cold and fast_hot | extracted dbl80 | met, without the logic's clock |
+| Stage current error 100 ns after its enable (`settle`) | at most 5% | 0.0003% | slow_hot | transistors, extracted dbl80 | met |
+| Stage currents at the end of the wake run against their design values (`stage_current`, project row) | at most 3% | 10.2% | fast_hot (dbl40) | transistors, extracted dbl80 | open |
+| Peak lv MOS terminal voltage through the wake-up (`mos_stress_wake`, project row) | at most 1.65 V | 1.649 V | fast_cold | transistors, extracted dbl80 | met |
+| Peak lv MOS terminal voltage in power-down (`mos_stress_pdown`, project row) | at most 1.65 V | 1.575 V | fast_cold | transistors, extracted dbl80 | met |
+| Active power of both rails, 78.5 GHz (`pdc`) | at most 90 mW | 71.8 mW | tt | transistors, extracted dbl80 | met |
+| Power-down current of every rail at 125 C, logic with its clock running (`idd_pd`) | at most 20 uA | 6.09 uA | fast_hot | transistors, extracted dbl80, routed sequencer | met |
+| Model against the chain, output power at 78.5 GHz (`model_pout`) | at most 1 dB | 0.29 dB | fast_cold | model against transistors | met |
+| Model output 100 ns after `en` against its settled power (`model_wake`) | at most 1 dB | 0.0001 dB | slow_hot | model | met |
+| Sequencer bench failures (`seq_bench`) | 0 | 0 | | RTL with the model | met |
+| Unknown sequencer outputs after reset (`seq_reset`) | 0 | 0 | | RTL | met |
+| Setup slack at the slow and fast corners, 5% derate (`flow_setup`) | at least 0 ns | 3.82 ns | slow | routed sequencer | met |
+| Hold slack at the slow and fast corners, 5% derate (`flow_hold`) | at least 0 ns | 0.108 ns | fast | routed sequencer | met |
+| Routing, DRC and antenna violations (`flow_drc`) | 0 | 0 | | routed sequencer | met |
 | dbl80 in-phase 80 GHz current over its mean current (`dbl80_conversion`) | at least 0.5 | 0.590 | slow_hot | extracted dbl80 | met |
 | dbl80 push-push drive over follower drive (`dbl80_drive`, project row) | at least 0.9 | 0.611 | fast_cold | extracted dbl80 | open |
 | dbl80 DRC and LVS (`signoff/dbl80.toml`) | zero errors, match | 0 errors, 25 devices and 6 ports match | | drawn core | met |
-| Model, sequencer bench and flow (`model_*`, `seq_*`, `flow_*`) | | | | | not built yet |
 
-Output power, worst of 76, 78.5 and 81 GHz at each corner, from the same run:
+| Planted fault | What it is | Caught by |
+|---|---|---|
+| `pa_tail_one_mim` | the PA tail bypass as one 1 pF MIM | `pa_cm_ring` |
+| `dbl40_on_d80_branch` | dbl40 wired to the dbl80 branch of the bank | `model_pout` at slow_hot |
+| `seq_pa_before_dbl` | `en_pa` set from the first synchroniser flop | `seq_bench` |
+| `open_base_feed` | the via stacks from the push-push base-feed resistors to their lines left out of the layout | LVS of the drawn core |
+
+Output power, worst of 76, 78.5 and 81 GHz at each corner, and the model against the chain at 78.5 GHz, from the same run:
 
 | Corner | tt | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|
 | Worst output power (dBm) | +1.99 | +1.76 | -1.45 | -0.94 | +2.22 |
+| Chain at 78.5 GHz, model bench (dBm) | +2.41 | +1.93 | -0.54 | -0.32 | +2.95 |
+| Model at 78.5 GHz (dBm) | +2.57 | +2.00 | -0.44 | -0.03 | +3.09 |
 
 Over the 16 mismatch samples of the same run (typical, 78.5 GHz) `pout_dbm` spreads from -0.26 to +3.81 dBm, against +2.41 dBm without mismatch. On the schematic dbl80, which has no wire loads now that the core is drawn, slow and hot at 81 GHz gave -1.08 dBm at commit 462b4fe (`signoff sim signoff/pamquad.toml chain --schematic --corner slow_hot --samples 0 --at fin=20.25e9`), and the drawn core gives -1.45 dBm, so the -2 dBm target of the plan holds on both.
 
 Forward base-collector voltage counted inside the device reaches 0.89 V. A trial copy whose push-push and PA collector taps sit 0.3 V higher, which takes the junctions out of forward bias, gave 2.158 dBm at typical and -0.564 dBm at fast and cold at 78.5 GHz, against 2.164 and -0.544 dBm as built (`signoff sim signoff/pamquad.toml chain --corner tt,fast_cold --samples 0 --at fin=19.625e9` on both, with the layout of commit 87b26ec). Forward bias costs under 0.05 dB, so it stays inside the 0.5 dB that the rule allows.
 
-One whole `.ci/run` took 20 min 44 s on the 8 cores of this machine (144 CPU minutes): 16.6 minutes for the chain configuration, whose 33 chain runs each simulate the extracted core, and 4 minutes for the core's own DRC, LVS, extraction and five doubler runs. A chain run at typical takes about 3 minutes of one core with the extracted core. The chain runs 3 ns from the operating point. A 6 ns run at slow and hot at 81 GHz, the worst point, reads 0.09 dB lower than the 3 ns run (-1.55 against -1.45 dBm, on the commit of the table, with a copy of the chain deck), so the output of that corner is still settling by that much at 3 ns.
+The whole `.ci/run` took 28 min 33 s on the 8 cores of this machine: about 2 minutes of set-up and unit tests, 22.6 minutes for the chain configuration's rows, with the core's configuration and the sequencer's flow beside them, and 3.9 minutes for the planted faults. The chain runs 3 ns from the operating point with a 0.2 ps maximum step. A 6 ns run at slow and hot at 81 GHz, the worst point, reads 0.09 dB lower than the 3 ns run (-1.55 against -1.45 dBm, at commit cd48858, with a copy of the chain deck), so the output of that corner is still settling by that much at 3 ns. A 0.4 ps maximum step reads 0.16 to 0.34 dB lower at slow_hot and changes nothing at typical (`signoff sim` of a copy of the chain deck at 78.5 and 81 GHz, at commit 8e07bba), so the 0.2 ps step is kept.
 
 ## Design
 
