@@ -72,8 +72,10 @@ run that covers it. A run named as not built yet is on the list of open items in
      - Without ``at`` the ``pdc`` row makes 28 chain runs, and the CPU table left out the faults
        and the drawn block.
      - minor
-     - ``pdc`` reads the 78.5 GHz run, the chain transient is 3 ns with 0.2 ps steps.
-     - The timed chain run in the README.
+     - ``pdc`` reads the 78.5 GHz run, the chain transient is 3 ns with 0.2 ps steps. The RF decks
+       use KLU, the model bench runs its four decks side by side, and the model fault runs one
+       corner.
+     - The timed ``.ci/run`` in the README (25.5 to 28.6 min with the model, sequencer and flow).
    * - R9
      - A single 2 to 4 pF bypass MIM resonates at 13 to 21 GHz in ``cap_rfcmim`` and is 12 to
        16 ohm at 80 GHz, costing 1.6 dB, and ``cap_cmim`` would not show it.

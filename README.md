@@ -65,7 +65,7 @@ Over the 16 mismatch samples of the same run (typical, 78.5 GHz) `pout_dbm` spre
 
 Forward base-collector voltage counted inside the device reaches 0.89 V. A trial copy whose push-push and PA collector taps sit 0.3 V higher, which takes the junctions out of forward bias, gave 2.158 dBm at typical and -0.564 dBm at fast and cold at 78.5 GHz, against 2.164 and -0.544 dBm as built (`signoff sim signoff/pamquad.toml chain --corner tt,fast_cold --samples 0 --at fin=19.625e9` on both, with the layout of commit 87b26ec). Forward bias costs under 0.05 dB, so it stays inside the 0.5 dB that the rule allows.
 
-The whole `.ci/run` took 28 min 33 s on the 8 cores of this machine: about 2 minutes of set-up and unit tests, 22.6 minutes for the chain configuration's rows, with the core's configuration and the sequencer's flow beside them, and 3.9 minutes for the planted faults. The chain runs 3 ns from the operating point with a 0.2 ps maximum step. A 6 ns run at slow and hot at 81 GHz, the worst point, reads 0.09 dB lower than the 3 ns run (-1.55 against -1.45 dBm, at commit cd48858, with a copy of the chain deck), so the output of that corner is still settling by that much at 3 ns. A 0.4 ps maximum step reads 0.16 to 0.34 dB lower at slow_hot and changes nothing at typical (`signoff sim` of a copy of the chain deck at 78.5 and 81 GHz, at commit 8e07bba), so the 0.2 ps step is kept.
+The whole `.ci/run` took 28 min 33 s on the 8 cores of this machine: about 2 minutes of set-up and unit tests, 22.6 minutes for the chain configuration's rows, with the core's configuration and the sequencer's flow beside them, and 3.9 minutes for the planted faults. A second clean-clone run at commit 116b83f, which changes only the documents and the datasheet's generator, gave the same figures in 25 min 28 s (rows 20.0 minutes, faults 3.5 minutes), with nothing else running on the machine. The chain runs 3 ns from the operating point with a 0.2 ps maximum step. A 6 ns run at slow and hot at 81 GHz, the worst point, reads 0.09 dB lower than the 3 ns run (-1.55 against -1.45 dBm, at commit cd48858, with a copy of the chain deck), so the output of that corner is still settling by that much at 3 ns. A 0.4 ps maximum step reads 0.16 to 0.34 dB lower at slow_hot and changes nothing at typical (`signoff sim` of a copy of the chain deck at 78.5 and 81 GHz, at commit 8e07bba), so the 0.2 ps step is kept.
 
 ## Design
 
@@ -104,13 +104,13 @@ The factors are the reference cell's own copy at each corner, and the stage-curr
 The `model` bench (`model/fit.py`) makes its own block runs at the corner from the sign-off netlist, in which dbl80 is the extracted core:
 
 - `model/front.sp` drives inbuf from the chain's source at 1.0, 0.6 and 1.5 times the 0 dBm EMF (1.6 ns at the first level, 0.6 ns at each of the others, measured over the last six input periods of each), through xfmr20 into dbl40, whose xfmr40 is loaded by dbl80. dbl80 sits there only as that load, with xfmr80 into 107 ohm of rppd. Two AC runs give the response of inbuf with xfmr20, and of xfmr40 into the dbl80 bases.
-- `model/back.sp` drives the xfmr40 primary through 5 ohm at 0.33, 0.24 and 0.42 V of 2 fin, which spans the dbl40 collector swing of every corner at 0 dBm (0.27 to 0.40 V), with a 1% tone at fin, and loads dbl80 with the chain's own PA stage into 100 ohm. An AC run gives the responses of xfmr80 into the PA bases and of the PA with xfmr_out.
+- `model/back.sp` drives the xfmr40 primary through 5 ohm at 0.33, 0.24 and 0.42 V of 2 fin, which spans the dbl40 collector swing of every corner at 0 dBm (0.27 to 0.40 V in the front runs of the clean-clone run at 44691b5), with a 1% tone at fin, and loads dbl80 with the chain's own PA stage into 100 ohm. An AC run gives the responses of xfmr80 into the PA bases and of the PA with xfmr_out.
 - `model/wake.sp` is the chain with RF off and the enables one 10 ns clock apart. Each stage's constant comes from the 10 and 90% crossings of its rail current, and its dead time from its enable edge to the start of that exponential.
 - The chain bench's own deck at 78.5 GHz, without its stress probes.
 
 Each stage's curve passes through its measured point at the first level and takes the limiting level that fits the other two points best. The spur at f/4 is the fin content that the front run leaves on the dbl80 bases times its transfer to the output in the back run, the spur at 3f/4 the same content times its mixing product with the drive, and the spur at f/2 the back run's own leakage of its drive. The model then runs with the sequencer RTL (`benches/model_tb.sv`), `en` rising just after a clock edge. `pout_err_db` is the model's settled output against the chain run at 78.5 GHz, and `wake_err_db` the model's output 100 ns after `en` against its settled output. The four decks share nothing, so they run side by side, each ngspice on one thread.
 
-The model is built from the blocks, so a slip in the chain's own wiring is what sets it apart from the transistors. The planted fault `dbl40_on_d80_branch` wires dbl40 to the dbl80 branch of the bank, so both doublers share one 100 uA branch. Its command runs the model bench at slow_hot alone, the corner whose chain run is shortest, where the chain loses 13 dB against the model.
+The model is built from the blocks, so a slip in the chain's own wiring is what sets it apart from the transistors. The planted fault `dbl40_on_d80_branch` wires dbl40 to the dbl80 branch of the bank, so both doublers share one 100 uA branch. Its command runs the model bench at slow_hot alone, the corner whose chain run is shortest, where the model stood 13.2 dB above the chain, against 0.10 dB without the fault, in the clean-clone run at 04b6e90.
 
 ## Sequencer
 
