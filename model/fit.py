@@ -16,7 +16,6 @@ FitError = figures.FiguresError
 
 STAGES = ("buf", "d40", "d80", "pa")
 ORDERS = (1, 2, 2, 1)  # the doublers follow the square of their drive
-MULTIPLIERS = (1, 2, 4, 4)  # frequency at each stage's output, in input periods
 LEVELS = (1.0, 0.6, 1.5)  # source EMF against 0 dBm, in the order of the block runs
 LEVEL_ENDS = (1.6e-9, 2.2e-9, 2.8e-9)
 WINDOW_PERIODS = 6
@@ -158,14 +157,11 @@ def spice(folder, name, body, includes):
 
 
 def chain_deck():
-    """The chain bench's own deck, without the stress probes, which the comparison does not need."""
+    """The chain bench's own deck, its benches' includes made absolute and its chain include dropped."""
     lines = (ROOT / "benches" / "chain.sp").read_text().split("\n")
-    kept = []
-    for line in lines:
-        if re.match(r"(?i)\.include\s+\S*pamquad\.sp", line) or re.match(r"(?i)\.include\s+stress\.sp", line):
-            continue
-        kept.append(re.sub(r"(?i)^\.include\s+rails\.sp", f'.include "{ROOT / "benches" / "rails.sp"}"', line))
-    return "\n".join(kept)
+    kept = [line for line in lines if not re.match(r"(?i)\.include\s+\S*pamquad\.sp", line)]
+    return "\n".join(re.sub(r"(?i)^\.include\s+(\w+\.sp)$", lambda match: f'.include "{ROOT / "benches" / match[1]}"', line)
+                     for line in kept)
 
 
 def fixture(name):
@@ -205,11 +201,12 @@ def parameters(front, front_buf, front_d40, back, back_ac, wake):
     if abs(fin - FIT_HZ) > 1e-6 * FIT_HZ or abs(figures.input_frequency(back) - FIT_HZ) > 1e-6 * FIT_HZ:
         raise FitError("the block runs are not at the fit frequency")
     emf = [EMF_V * level for level in LEVELS]
+    d40_bases, pa_bases = level_amplitudes(front, "in_d40", fin, 1), level_amplitudes(back, "in_pa", fin, 4)
     points = {
-        "buf": (emf, level_amplitudes(front, "in_d40", fin, 1)),
-        "d40": (level_amplitudes(front, "in_d40", fin, 1), level_amplitudes(front, "in_d80", fin, 2)),
-        "d80": (level_amplitudes(back, "in_d80", fin, 2), level_amplitudes(back, "in_pa", fin, 4)),
-        "pa": (level_amplitudes(back, "in_pa", fin, 4), level_amplitudes(back, "out", fin, 4)),
+        "buf": (emf, d40_bases),
+        "d40": (d40_bases, level_amplitudes(front, "in_d80", fin, 2)),
+        "d80": (level_amplitudes(back, "in_d80", fin, 2), pa_bases),
+        "pa": (pa_bases, level_amplitudes(back, "out", fin, 4)),
     }
     result = {"fit_hz": FIT_HZ}
     for stage, (index, order) in zip(STAGES, enumerate(ORDERS)):
@@ -249,9 +246,7 @@ def main():
                                 figures.read_columns(folder / "wake.dat"))
     model = model_run(folder, fitted)
 
-    chain = figures.read_columns(folder / "chain.dat")
-    _, resample = figures.window(chain, figures.input_frequency(chain))
-    chain_dbm = figures.dbm(figures.harmonics(resample("out"))[3])
+    chain_dbm = figures.chain(figures.read_columns(folder / "chain.dat"))["pout_dbm"]
 
     for stage, (drive, output) in points.items():
         print(f"{stage}_drive_v = {drive[0]:.5g}")

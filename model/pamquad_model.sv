@@ -134,8 +134,7 @@ module pamquad_model (
       share[stage] = 0.0;
       since[stage] = 0.0;
     end
-    #0 settled_dbm = to_dbm(output_amplitude(pin_dbm, fin_hz, 1.0, 1.0, 1.0, 1.0));
-    evaluate();
+    #0 drive_changed();
   end
 
   // The model steps only while a stage is waking or decaying, and otherwise waits for an enable.
@@ -165,12 +164,14 @@ module pamquad_model (
 
   // OUTPUT
 
-  always @(pin_dbm or fin_hz) begin
-    settled_dbm = to_dbm(output_amplitude(pin_dbm, fin_hz, 1.0, 1.0, 1.0, 1.0));
-    evaluate();
-  end
+  always @(pin_dbm or fin_hz) drive_changed();
 
   always @(enable) evaluate();
+
+  task automatic drive_changed();
+    settled_dbm = to_dbm(output_amplitude(pin_dbm, fin_hz, 1.0, 1.0, 1.0, 1.0));
+    evaluate();
+  endtask
 
   task automatic evaluate();
     pout_dbm = to_dbm(output_amplitude(pin_dbm, fin_hz, share[0], share[1], share[2], share[3]));
