@@ -118,7 +118,7 @@ The model is built from the blocks, so a slip in the chain's own wiring is what 
 
 `flow/run.sh` takes it through the stock OpenROAD flow for ihp-sg13g2 with the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty, builds the clock tree behind the gate alone, and then times the routed database one corner at a time with a 5% derate. Every port is asynchronous, so each has a 5 ns bound and no hold check. `make flow` writes the routed netlist as a SPICE subcircuit of kit cells through Yosys `write_spice`, and `flow/netlist.py` checks every instance against the routed Verilog in the kit's port order. The `pdown` bench runs that netlist on `vdd12` with `clk` at its pin, so `idd_pd` counts the logic.
 
-The design is 30 cells and 909 fill cells. With the gate closed nothing behind it switches, and the logic draws 2.56 uA at fast_hot, 125 C (1.15 uA of leakage, and 1.41 uA from the gate's own latch and AND input, which the running clock still toggles), over the 2 uA that the plan gave the logic and level shifters. With the gate open it would draw 30 uA. These figures come from a one-off run of the `pdown` deck at fast_hot with the logic on its own supply, outside CI.
+The routed design is 30 cells and 909 fill cells (`make flow` at commit 04c47e3). With the gate closed nothing behind it switches, and the logic draws 2.56 uA at fast_hot, 125 C (1.15 uA of leakage, and 1.41 uA from the gate's own latch and AND input, which the running clock still toggles), over the 2 uA that the plan gave the logic and level shifters. With the gate open it would draw 30 uA. These figures come from a one-off run of the `pdown` deck at fast_hot with the logic on its own supply, at commit 04c47e3 and outside CI.
 
 ## Using it
 

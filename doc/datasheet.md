@@ -98,7 +98,7 @@ When `en` rises, the sequencer synchronises it in two flops and releases `en_bia
 
 ![Stage currents after en](wake.png)
 
-In power-down every enable is low, each branch line is pulled to vss, every generator sits off behind its footer switch, and the bank opens its reference leg. The sequencer stops its own clock once `en`, its synchroniser and every output are low, so nothing behind the gate switches while the clock runs at its pin. The `idd_pd` row sums every rail of the IP and the reference source's rail at 125 C, so the cold and hot corners of each process read alike. The bench's rails rise from zero, and nodes that only leakage charges still settle at the end of its 300 ns, so the figure reads high: 6.09 uA at fast_hot against 5.71 uA from a held-up start (`signoff sim signoff/pamquad.toml pdown --corner fast_hot` at commits 44691b5 and 61016f6). The plot comes from a sweep of the `pdown` bench over temperature at two corners, made by `make plots`. The gate's own latch and AND input, which the running clock still toggles, drew 1.41 uA at fast_hot and 125 C in a one-off run of the deck with the logic on its own supply, outside CI. That switching current hardly moves with temperature, so it makes most of the 1.7 to 1.8 uA at -40 C.
+In power-down every enable is low, each branch line is pulled to vss, every generator sits off behind its footer switch, and the bank opens its reference leg. The sequencer stops its own clock once `en`, its synchroniser and every output are low, so nothing behind the gate switches while the clock runs at its pin. The `idd_pd` row sums every rail of the IP and the reference source's rail at 125 C, so the cold and hot corners of each process read alike. The bench's rails rise from zero, and nodes that only leakage charges still settle at the end of its 300 ns, so the figure reads high: 6.09 uA at fast_hot against 5.71 uA from a held-up start (`signoff sim signoff/pamquad.toml pdown --corner fast_hot` at commits 44691b5 and 61016f6). The plot comes from a sweep of the `pdown` bench over temperature at two corners, made by `make plots`. The gate's own latch and AND input, which the running clock still toggles, drew 1.41 uA at fast_hot and 125 C in a one-off run of the deck with the logic on its own supply, at commit 04c47e3 and outside CI. That switching current hardly moves with temperature, so it makes most of the 1.7 to 1.8 uA at -40 C.
 
 ![Power-down current](pdown.png)
 

@@ -138,3 +138,8 @@ Fix: the mean is taken over time. A unit test holds a current whose samples crow
 Once the routed sequencer was in the `pdown` deck, the run at slow_cold stopped with "Transient op failed" (trouble in the reference HBT of the bank), and `mos_stress_pdown` could not be measured there. Without the logic the operating point had already failed every method but the simulator's transient fallback.
 Cause: HBTs at zero current at -40 C with self-heating stall the gmin and source stepping, and the logic's latches now stop the transient fallback too. Nodesets on the reference, larger gmin factors, more iterations and a later logic supply did not help.
 Fix: the bench's rails rise from zero over 10 ns, so the operating point is the trivial one and the circuit powers up in the transient. The figure then still carries the charging of nodes that only leakage feeds, 6.09 uA against 5.71 uA at fast_hot.
+
+## KLU in the power-down and wake decks
+With ngspice's KLU solver in every transient deck, the `pdown` run at slow_cold and the model's wake run at slow_hot stopped in their operating point, while the RF decks gave the same figures to the last digit in about 30% less time.
+Cause: with the enables low the HBTs sit at zero current, and the KLU path of the operating point does not recover there as the default solver does.
+Fix: KLU stays in the RF decks only (`chain`, `doubler` and the model's front and back runs). The `wake`, `pdown`, `pa_cm` and model wake decks keep the default solver.
