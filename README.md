@@ -65,7 +65,7 @@ Over the 16 mismatch samples of the same run (typical, 78.5 GHz) `pout_dbm` spre
 
 Forward base-collector voltage counted inside the device reaches 0.89 V. A trial copy whose push-push and PA collector taps sit 0.3 V higher, which takes the junctions out of forward bias, gave 2.158 dBm at typical and -0.564 dBm at fast and cold at 78.5 GHz, against 2.164 and -0.544 dBm as built (`signoff sim signoff/pamquad.toml chain --corner tt,fast_cold --samples 0 --at fin=19.625e9` on both, with the layout of commit 87b26ec). Forward bias costs under 0.05 dB, so it stays inside the 0.5 dB that the rule allows.
 
-The whole `.ci/run` took 28 min 33 s on the 8 cores of this machine: about 2 minutes of set-up and unit tests, 22.6 minutes for the chain configuration's rows, with the core's configuration and the sequencer's flow beside them, and 3.9 minutes for the planted faults. A second clean-clone run at commit 116b83f, which changes only the documents and the datasheet's generator, gave the same figures in 25 min 28 s (rows 20.0 minutes, faults 3.5 minutes), with nothing else running on the machine. The chain runs 3 ns from the operating point with a 0.2 ps maximum step. A 6 ns run at slow and hot at 81 GHz, the worst point, reads 0.09 dB lower than the 3 ns run (-1.55 against -1.45 dBm, at commit cd48858, with a copy of the chain deck), so the output of that corner is still settling by that much at 3 ns. A 0.4 ps maximum step reads 0.16 to 0.34 dB lower at slow_hot and changes nothing at typical (`signoff sim` of a copy of the chain deck at 78.5 and 81 GHz, at commit 8e07bba), so the 0.2 ps step is kept.
+The whole `.ci/run` took 28 min 33 s on the 8 cores of this machine: about 2 minutes of set-up and unit tests, 22.6 minutes for the chain configuration's rows, with the core's configuration and the sequencer's flow beside them, and 3.9 minutes for the planted faults. A second clean-clone run at commit 116b83f, which changes only the documents and the datasheet's generator, gave the same figures in 25 min 28 s (rows 20.0 minutes, faults 3.5 minutes), with nothing else running on the machine. A third at commit a1ba334, after a clean-up of the model bench's script, gave the same figures again in 27 min 52 s. The chain runs 3 ns from the operating point with a 0.2 ps maximum step. A 6 ns run at slow and hot at 81 GHz, the worst point, reads 0.09 dB lower than the 3 ns run (-1.55 against -1.45 dBm, at commit cd48858, with a copy of the chain deck), so the output of that corner is still settling by that much at 3 ns. A 0.4 ps maximum step reads 0.16 to 0.34 dB lower at slow_hot and changes nothing at typical (`signoff sim` of a copy of the chain deck at 78.5 and 81 GHz, at commit 8e07bba), so the 0.2 ps step is kept.
 
 ## Design
 
