@@ -32,26 +32,33 @@ XCL5 pa_hi_n vss cap_cmim w=4u l=4u ; 24 fF keeps the kick under 0.05 V
 XCL6 pa_hi vss cap_cmim w=4u l=4u ; as XCL5
 
 * REFERENCE AND TEMPERATURE PROFILE
-* The reference feeds a diode-connected HBT with a resistor across it, which takes VBE/R of the
-* 100 uA. XQr2 copies what is left into the PMOS diode leg, so the stage currents rise as VBE
-* falls with temperature and as the resistor rises at the slow corner, where the chain has the
-* least gain, and fall at fast and cold, where it has the most drive.
-* In power-down XMNR opens the emitters and XMPR lifts them to the rail, so both HBTs are off
-* and the outside source runs into its rail.
-* Self-heating is off in both HBTs: at 40 uA it is negligible, and at zero current and -40 C
-* its thermal node stopped the operating point of the power-down start.
-XQr1 iref iref ref_e vss npn13G2 Nx=2 selft=0 ; 40 uA at typical, VBE near 0.77 V
-XRr iref ref_e vss rppd w=1u l=48u b=0 m=1 ; 12.5 kOhm, takes 60 uA at typical
-XQr2 pcas iref ref_e vss npn13G2 Nx=5 selft=0 ; 2.5 times XQr1, 100 uA into the diode leg at typical
-XMNR ref_e bias_hi vss vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; 0.2 mA at under 30 mV, common to both emitters
-XMPR ref_e bias_hi vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; holds the emitters at the rail in power-down, carries no current
+* Two degenerated HBT quads copy the reference at the ratio of their emitter resistors. rsil rises
+* by 3100 ppm/K against 170 ppm/K for rppd, so the copy, and every stage current with it, rises
+* with temperature where the chain has the least gain, at a gain of one on the reference.
+* The 0.29 V across each resistor divides the HBTs' own Is spread by twelve.
+* In power-down XMNR opens both resistors and XMPR lifts them to the rail, so the quads are off
+* and the outside source runs into its rail. XMNR's drop is common to both sides and cancels.
+* Self-heating is off in every HBT here: at 25 uA a device it is negligible, and at zero current and
+* -40 C its thermal node stopped the operating point of the power-down start.
+XQr1 iref iref ref_e1 vss npn13G2 Nx=1 selft=0 ; four instances a side average the Is draw
+XQr2 iref iref ref_e1 vss npn13G2 Nx=1 selft=0 ; as XQr1
+XQr3 iref iref ref_e1 vss npn13G2 Nx=1 selft=0 ; as XQr1
+XQr4 iref iref ref_e1 vss npn13G2 Nx=1 selft=0 ; as XQr1
+XRr1 ref_e1 ref_e vss rsil w=1u l=290u b=0 m=1 ; 2.0 kOhm, 0.2 V at 100 uA
+XQo1 pcas iref ref_e2 vss npn13G2 Nx=4 selft=0 ; output quad, four times the reference quad at its density
+XQo2 pcas iref ref_e2 vss npn13G2 Nx=4 selft=0 ; as XQo1
+XQo3 pcas iref ref_e2 vss npn13G2 Nx=4 selft=0 ; as XQo1
+XQo4 pcas iref ref_e2 vss npn13G2 Nx=4 selft=0 ; as XQo1
+XRr2 ref_e2 ref_e vss rppd w=8u l=15u b=0 m=1 ; 500 ohm, 400 uA into the diode leg
+XMNR ref_e bias_hi vss vss sg13_lv_nmos w=32u l=0.13u ng=8 as=5.92p ad=5.92p ps=40.96u pd=40.96u ; 0.5 mA at under 30 mV
+XMPR ref_e bias_hi vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; holds the resistors at the rail in power-down, carries no current
 
 * PMOS MIRROR
 * pgate is the drain of the diode leg's cascode and pcas sits one resistor drop below it, where
-* XQr2 pulls, so every header works near 0.2 V of source-drain voltage.
-XMPF0 p_x0 pgate vdd vdd sg13_lv_pmos w=32u l=0.5u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u ; long for a flat output, small for a fast gate line
-XMPC0 pgate pcas p_x0 vdd sg13_lv_pmos w=64u l=0.26u ng=8 as=14.56p ad=12.16p ps=83.64u pd=67.04u ; wide, so the branches reach 0.97 V at the slow corner
-XRp pgate pcas vss rppd w=1u l=7.692u b=0 m=1 ; 2 kOhm level shift
+* the output quad pulls, so every header works near 0.2 V of source-drain voltage.
+XMPF0 p_x0 pgate vdd vdd sg13_lv_pmos w=128u l=0.5u ng=16 as=23.68p ad=23.68p ps=163.84u pd=163.84u ; 400 uA, long for a flat output
+XMPC0 pgate pcas p_x0 vdd sg13_lv_pmos w=256u l=0.26u ng=32 as=46.24p ad=46.24p ps=311.68u pd=311.68u ; wide, so the branches reach 0.97 V at the slow corner
+XRp pgate pcas vss rppd w=4u l=3.846u b=0 m=1 ; 250 ohm level shift, leaves the output quad out of saturation
 XCp pcas vdd cap_cmim w=14u l=14u ; 300 fF to the rail, holds pcas as the reference turns on
 XMPU1 pgate bias_hi vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; holds the line at the rail, carries no current
 XMPU2 pcas bias_hi vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; holds the line at the rail, carries no current
@@ -60,41 +67,41 @@ XMPU3 p_x0 bias_hi vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4
 * GATE SWITCHES
 * The doubler and PA branches are switched in their gate lines rather than in series
 * with the current, so the switches cost the branches no headroom.
-XMNW1 pgate dbl_hi pgate_dbl vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; carries only gate charge
-XMPW1 pgate dbl_hi_n pgate_dbl vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; carries only gate charge
+XMNW1 pgate dbl_hi pgate_dbl vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; carries only gate charge
+XMPW1 pgate dbl_hi_n pgate_dbl vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; carries only gate charge
 XMPU4 pgate_dbl dbl_hi vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; holds the line at the rail, carries no current
-XMNW2 pcas dbl_hi pcas_dbl vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; carries only gate charge
-XMPW2 pcas dbl_hi_n pcas_dbl vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; carries only gate charge
+XMNW2 pcas dbl_hi pcas_dbl vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; carries only gate charge
+XMPW2 pcas dbl_hi_n pcas_dbl vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; carries only gate charge
 XMPU5 pcas_dbl dbl_hi vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; holds the line at the rail, carries no current
-XMNW3 pgate pa_hi pgate_pa vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; carries only gate charge
-XMPW3 pgate pa_hi_n pgate_pa vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; carries only gate charge
+XMNW3 pgate pa_hi pgate_pa vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; carries only gate charge
+XMPW3 pgate pa_hi_n pgate_pa vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; carries only gate charge
 XMPU6 pgate_pa pa_hi vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; holds the line at the rail, carries no current
-XMNW4 pcas pa_hi pcas_pa vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; carries only gate charge
-XMPW4 pcas pa_hi_n pcas_pa vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; carries only gate charge
+XMNW4 pcas pa_hi pcas_pa vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; carries only gate charge
+XMPW4 pcas pa_hi_n pcas_pa vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; carries only gate charge
 XMPU7 pcas_pa pa_hi vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; holds the line at the rail, carries no current
 
 * BRANCHES
 * The middle of a disabled branch is held at the rail. Left floating, or held by a small device,
 * it is pushed 0.1 to 0.2 V over the rail as the gate lines rise.
-XMPF1 buf_x pgate vdd vdd sg13_lv_pmos w=32u l=0.5u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u ; matched to XMPF0
-XMPC1 ib_buf pcas buf_x vdd sg13_lv_pmos w=64u l=0.26u ng=8 as=14.56p ad=12.16p ps=83.64u pd=67.04u ; matched to XMPC0
+XMPF1 buf_x pgate vdd vdd sg13_lv_pmos w=128u l=0.5u ng=16 as=23.68p ad=23.68p ps=163.84u pd=163.84u ; matched to XMPF0
+XMPC1 ib_buf pcas buf_x vdd sg13_lv_pmos w=256u l=0.26u ng=32 as=46.24p ad=46.24p ps=311.68u pd=311.68u ; matched to XMPC0
 XMPU8 buf_x bias_hi vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; holds the stack at the rail, carries no current
 XMNP3 ib_buf en_bias_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; holds the line at vss, carries no current
 
-XMPF2 d40_x pgate_dbl vdd vdd sg13_lv_pmos w=32u l=0.5u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u ; matched to XMPF0
-XMPC2 ib_d40 pcas_dbl d40_x vdd sg13_lv_pmos w=64u l=0.26u ng=8 as=14.56p ad=12.16p ps=83.64u pd=67.04u ; matched to XMPC0
+XMPF2 d40_x pgate_dbl vdd vdd sg13_lv_pmos w=128u l=0.5u ng=16 as=23.68p ad=23.68p ps=163.84u pd=163.84u ; matched to XMPF0
+XMPC2 ib_d40 pcas_dbl d40_x vdd sg13_lv_pmos w=256u l=0.26u ng=32 as=46.24p ad=46.24p ps=311.68u pd=311.68u ; matched to XMPC0
 XMPU9 d40_x dbl_hi vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; holds the stack at the rail, carries no current
 XMNP4 ib_d40 en_dbl_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; holds the line at vss, carries no current
 XCB2 ib_d40 vss cap_cmim w=11u l=11u ; 180 fF, the doubler lines carry little gate and are kicked under vss as the switches close
 
-XMPF3 d80_x pgate_dbl vdd vdd sg13_lv_pmos w=32u l=0.5u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u ; matched to XMPF0
-XMPC3 ib_d80 pcas_dbl d80_x vdd sg13_lv_pmos w=64u l=0.26u ng=8 as=14.56p ad=12.16p ps=83.64u pd=67.04u ; matched to XMPC0
+XMPF3 d80_x pgate_dbl vdd vdd sg13_lv_pmos w=128u l=0.5u ng=16 as=23.68p ad=23.68p ps=163.84u pd=163.84u ; matched to XMPF0
+XMPC3 ib_d80 pcas_dbl d80_x vdd sg13_lv_pmos w=256u l=0.26u ng=32 as=46.24p ad=46.24p ps=311.68u pd=311.68u ; matched to XMPC0
 XMPU10 d80_x dbl_hi vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; holds the stack at the rail, carries no current
 XMNP5 ib_d80 en_dbl_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; holds the line at vss, carries no current
 XCB3 ib_d80 vss cap_cmim w=11u l=11u ; 180 fF, the doubler lines carry little gate and are kicked under vss as the switches close
 
-XMPF4 pa_x pgate_pa vdd vdd sg13_lv_pmos w=32u l=0.5u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u ; matched to XMPF0
-XMPC4 ib_pa pcas_pa pa_x vdd sg13_lv_pmos w=64u l=0.26u ng=8 as=14.56p ad=12.16p ps=83.64u pd=67.04u ; matched to XMPC0
+XMPF4 pa_x pgate_pa vdd vdd sg13_lv_pmos w=128u l=0.5u ng=16 as=23.68p ad=23.68p ps=163.84u pd=163.84u ; matched to XMPF0
+XMPC4 ib_pa pcas_pa pa_x vdd sg13_lv_pmos w=256u l=0.26u ng=32 as=46.24p ad=46.24p ps=311.68u pd=311.68u ; matched to XMPC0
 XMPU11 pa_x pa_hi vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; holds the stack at the rail, carries no current
 XMNP6 ib_pa en_pa_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; holds the line at vss, carries no current
 

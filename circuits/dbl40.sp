@@ -28,9 +28,9 @@ XCe1 common vss vss cap_rfcmim w=26u l=26u wfeed=5u ; 1 pF
 XCe2 common vss vss cap_rfcmim w=26u l=26u wfeed=5u ; matched to XCe1
 XCe3 common vss vss cap_rfcmim w=26u l=26u wfeed=5u ; matched to XCe1
 
-* MIRROR, 4 um over 4 um unit stack at 100 uA
-XMd ib ib diode vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; unit diode
-XMdf diode ib vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; unit footer
+* MIRROR, 4 um over 4 um unit stacks at 100 uA, 400 uA branch
+XMd ib ib diode vss sg13_lv_nmos w=16u l=0.13u ng=4 as=3.4p ad=2.72p ps=22.72u pd=17.36u ; four unit diodes
+XMdf diode ib vss vss sg13_lv_nmos w=16u l=0.13u ng=4 as=3.4p ad=2.72p ps=22.72u pd=17.36u ; four unit footers
 XMlt bias vdd leg_top vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; keeps the leg under 1.65 V in power-down, when the bias node sits at the rail
 XMl leg_top ib leg vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; one unit, 100 uA leg
 XMlf leg ib vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; footer of the leg

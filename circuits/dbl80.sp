@@ -1,8 +1,14 @@
 .subckt dbl80 in_p in_n out vdd vss ib
 
-* MIRROR STACK
-XMd ib ib nd vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; unit diode, narrow so the line sits high and the generators stay small
-XMf nd ib vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; unit footer
+* MIRROR STACKS, 400 uA BRANCH
+XMd1 ib ib nd1 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; unit diode, narrow so the line sits high and the generators stay small
+XMf1 nd1 ib vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; unit footer
+XMd2 ib ib nd2 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; four unit stacks take the 400 uA branch
+XMf2 nd2 ib vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; as XMf1
+XMd3 ib ib nd3 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; as XMd2
+XMf3 nd3 ib vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; as XMf1
+XMd4 ib ib nd4 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; as XMd2
+XMf4 nd4 ib vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; as XMf1
 
 * PUSH-PUSH BIAS
 XRbias vdd bias vss rppd w=1u l=7.45u b=0 m=1 ; 2 kOhm, 0.2 V under vdd at 100 uA

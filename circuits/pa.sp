@@ -1,15 +1,15 @@
 .subckt pa in_p in_n out_p out_n vcc vss ib
 
-* BIAS STACK, 100 uA UNITS
+* BIAS STACK, 100 uA UNITS, 400 uA BRANCH
 * ib is the cascode line and mirror the footer line one resistor drop below it, so every
 * footer works at the drain voltage of the reference footer whatever its own drain does.
-XRm ib mirror vss rppd w=1u l=5.769u b=0 m=1 ; 1.5 kOhm, puts the footer drains near 0.37 V, the tail has room
-XMd mirror ib sd vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u ; unit cascode
-XMf sd mirror vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; unit footer, narrow and short for low leakage
+XRm ib mirror vss rppd w=4u l=5.769u b=0 m=1 ; 375 ohm, puts the footer drains near 0.37 V, the tail has room
+XMd mirror ib sd vss sg13_lv_nmos w=24u l=0.13u ng=8 as=4.56p ad=4.08p ps=36.56u pd=32.64u ; four unit cascodes
+XMf sd mirror vss vss sg13_lv_nmos w=16u l=0.26u ng=4 as=3.4p ad=2.72p ps=22.72u pd=17.36u ; four unit footers of 4 by 0.26 um, 1 um2 each for the match
 
 * TAIL GENERATOR
 XMt tail ib st vss sg13_lv_nmos w=840u l=0.13u ng=280 as=160.7p ad=159.6p ps=954.8u pd=946.4u ; 140 units, 14 mA
-XMtf st mirror vss vss sg13_lv_nmos w=280u l=0.13u ng=140 as=54p ad=53.2p ps=339u pd=333.2u ; 140 footer units
+XMtf st mirror vss vss sg13_lv_nmos w=560u l=0.26u ng=140 as=96.2p ad=95.2p ps=751u pd=747.2u ; 140 footer units
 
 * TAIL BYPASS
 * With only the generator's drain capacitance on the tail, the common mode of the
@@ -39,7 +39,7 @@ XQ3 out_p cb x_p vss npn13G2 Nx=10 ; 14 mA peak drops 0.15 V in rcx+rci, least V
 XQ4 out_n cb x_n vss npn13G2 Nx=10 ; matches XQ3
 
 * CASCODE BASE FEED
-XRb vcc cb vss rppd w=1u l=19u b=0 m=1 ; 5 kOhm, base current drops 0.03 V at fast and cold, 0.34 V at slow and hot
+XRb vcc cb vss rppd w=1u l=7.45u b=0 m=1 ; 2 kOhm, as XRt80, so the base current drops 0.14 V at slow and hot and the cascode keeps its room
 XCb1 cb vss vss cap_rfcmim w=7u l=7u wfeed=2u ; 150 fF with XCb2 keeps the feed tau at 0.75 ns
 XCb2 cb vss vss cap_rfcmim w=7u l=7u wfeed=2u ; matches XCb1
 

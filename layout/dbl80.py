@@ -382,7 +382,7 @@ stack(source.center().x - 0.25, leg_y - 1.1, source.center().x + 0.25, leg_y - 0
 
 # GENERATOR BLOCK
 # One row of two-finger stacks, drain outer stripe, middle node, source on vss:
-# A = XM1/XM1f, B = XM2/XM2f, C = XM3/XM3f, D = XMd/XMf, L = XMl/XMlf, X = dummy.
+# A = XM1/XM1f, B = XM2/XM2f, C = XM3/XM3f, D = XMd1/XMf1 to XMd4/XMf4, L = XMl/XMlf, X = dummy.
 FINGER = {"A": FOLLOWER_STACKS[0], "B": FOLLOWER_STACKS[0], "C": TAIL_STACKS[0], "D": UNIT_FINGER,
           "L": UNIT_FINGER, "X": FOLLOWER_STACKS[0]}
 DRAIN = {"A": "ef_p", "B": "ef_n", "C": "tail"}
@@ -391,7 +391,7 @@ assert FOLLOWER_STACKS[1] % 2 == 0 and TAIL_STACKS[1] % 2 == 0
 # Each follower's stacks sit on its own side, so its emitter bus spans half the row.
 outward = ["A"] * FOLLOWER_STACKS[1]
 centre = ["C"] * (TAIL_STACKS[1] // 2)
-columns = (["X"] + outward[::-1] + centre + ["D", "L"] + centre
+columns = (["X"] + outward[::-1] + centre + ["D", "D", "L", "D", "D"] + centre
            + [{"A": "B", "B": "A"}[u] for u in outward] + ["X"])
 xs = [(k - (len(columns) - 1) / 2) * SLOT for k in range(len(columns))]
 row_left, row_right = xs[0] - 0.66, xs[-1] + 0.66
@@ -443,6 +443,7 @@ live = [g for (_, gates), kind in zip(row, columns) if kind != "X" for g in gate
 ib_bar = gate_strap(live, row_top, below=False)
 box("Metal1", live[0].left, ib_bar[0], live[-1].right, ib_bar[1])
 
+labelled = False
 for ((s0, s1, s2), gates), kind in zip(row, columns):
     down(s2, vss_bus[0])
     if kind in DRAIN:
@@ -464,7 +465,9 @@ for ((s0, s1, s2), gates), kind in zip(row, columns):
         x = s0.center().x
         stack(x - 0.15, pin_y[0], x + 0.15, pin_y[1], "Metal2", "Metal4")
         if kind == "D":
-            label("Metal4", "ib", x, (pin_y[0] + pin_y[1]) / 2)
+            if not labelled:
+                label("Metal4", "ib", x, (pin_y[0] + pin_y[1]) / 2)
+                labelled = True
         else:
             box("Metal4", x - 0.15, pin_y[0], x + 0.15, leg_y - 0.8)
             box("Metal4", x - 0.15, leg_y - 1.1, source.center().x + 0.25, leg_y - 0.5)
