@@ -19,12 +19,12 @@ SETTLED_WINDOW = 5e-9  # a stage current is settled over the end of the wake run
 KICK_EARLY = (40e-12, 90e-12)  # common-mode ringing just after the kick of the pa_cm bench
 KICK_LATE = 50e-12  # and over the end of its run
 STAGES = {"buf": "en_bias", "d40": "en_dbl", "d80": "en_dbl", "pa": "en_pa"}
-STAGE_CURRENTS = {"buf": 4.1e-3, "d40": 7.6e-3, "d80": 10.3e-3, "pa": 14.0e-3}  # design values at each stage's rail, typical
+STAGE_CURRENTS = {"buf": 4.4e-3, "d40": 8.2e-3, "d80": 11.1e-3, "pa": 15.0e-3}  # design values at each stage's rail, typical
 # The bank copies the reference at the ratio of an rsil to an rppd resistor, so every stage current
 # follows this profile by design. Each factor is the reference quads' own copy at the corner over
 # their copy at typical.
 STAGE_PROFILE = {
-    "tt": 1.0, "slow_cold": 0.847, "slow_hot": 1.264, "fast_cold": 0.796, "fast_hot": 1.191,
+    "tt": 1.0, "slow_cold": 0.848, "slow_hot": 1.264, "fast_cold": 0.796, "fast_hot": 1.188,
     # crossings of doc/crossings.toml
     "fast_hot_low": 1.190, "split_low_high_cold": 0.824, "split_low_high_hot": 1.235, "split_high_low_cold": 0.825,
     "split_high_low_hot": 1.235, "sf": 1.0, "fs": 1.0, "wcs_passives_ff": 1.037, "bcs_passives_ss": 0.956,

@@ -44,12 +44,12 @@ XQr1 iref iref ref_e1 vss npn13G2 Nx=1 selft=0 ; four instances a side average t
 XQr2 iref iref ref_e1 vss npn13G2 Nx=1 selft=0 ; as XQr1
 XQr3 iref iref ref_e1 vss npn13G2 Nx=1 selft=0 ; as XQr1
 XQr4 iref iref ref_e1 vss npn13G2 Nx=1 selft=0 ; as XQr1
-XRr1 ref_e1 ref_e vss rsil w=1u l=290u b=0 m=1 ; 2.0 kOhm, 0.2 V at 100 uA
+XRr1 ref_e1 ref_e vss rsil w=2u l=580u b=0 m=1 ; 2.0 kOhm, 0.2 V at 100 uA; at 1 um wide the power-down start stopped at slow and cold
 XQo1 pcas iref ref_e2 vss npn13G2 Nx=4 selft=0 ; output quad, four times the reference quad at its density
 XQo2 pcas iref ref_e2 vss npn13G2 Nx=4 selft=0 ; as XQo1
 XQo3 pcas iref ref_e2 vss npn13G2 Nx=4 selft=0 ; as XQo1
 XQo4 pcas iref ref_e2 vss npn13G2 Nx=4 selft=0 ; as XQo1
-XRr2 ref_e2 ref_e vss rppd w=8u l=15u b=0 m=1 ; 500 ohm, 400 uA into the diode leg
+XRr2 ref_e2 ref_e vss rppd w=8.6u l=15u b=0 m=1 ; 465 ohm, 430 uA into the diode leg
 XMNR ref_e bias_hi vss vss sg13_lv_nmos w=32u l=0.13u ng=8 as=5.92p ad=5.92p ps=40.96u pd=40.96u ; 0.5 mA at under 30 mV
 XMPR ref_e bias_hi vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; holds the resistors at the rail in power-down, carries no current
 
@@ -88,8 +88,8 @@ XMPC1 ib_buf pcas buf_x vdd sg13_lv_pmos w=256u l=0.26u ng=32 as=46.24p ad=46.24
 XMPU8 buf_x bias_hi vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; holds the stack at the rail, carries no current
 XMNP3 ib_buf en_bias_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; holds the line at vss, carries no current
 
-XMPF2 d40_x pgate_dbl vdd vdd sg13_lv_pmos w=128u l=0.5u ng=16 as=23.68p ad=23.68p ps=163.84u pd=163.84u ; matched to XMPF0
-XMPC2 ib_d40 pcas_dbl d40_x vdd sg13_lv_pmos w=256u l=0.26u ng=32 as=46.24p ad=46.24p ps=311.68u pd=311.68u ; matched to XMPC0
+XMPF2 d40_x pgate_dbl vdd vdd sg13_lv_pmos w=256u l=0.5u ng=32 as=46.24p ad=46.24p ps=311.68u pd=311.68u ; twice XMPF0, the dbl40 diode needs the area
+XMPC2 ib_d40 pcas_dbl d40_x vdd sg13_lv_pmos w=512u l=0.26u ng=64 as=91.36p ad=91.36p ps=607.36u pd=607.36u ; twice XMPC0
 XMPU9 d40_x dbl_hi vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; holds the stack at the rail, carries no current
 XMNP4 ib_d40 en_dbl_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; holds the line at vss, carries no current
 XCB2 ib_d40 vss cap_cmim w=11u l=11u ; 180 fF, the doubler lines carry little gate and are kicked under vss as the switches close

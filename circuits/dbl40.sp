@@ -9,7 +9,7 @@ XCw1 emit_p vss cparasitic c=4f ; wire estimate
 XCw2 emit_n vss cparasitic c=4f ; wire estimate
 
 * PUSH-PUSH BASE BIAS, 0.2 V UNDER THE RAIL
-XRb vdd bias vss rppd w=1u l=7.45u b=0 m=1 ; 2 kOhm carrying the 100 uA leg
+XRb vdd bias vss rppd w=1u l=7.45u b=0 m=1 ; 2 kOhm carrying the leg
 XCb bias vss cap_cmim w=16u l=16u ; 380 fF, tau 0.8 ns with XRb
 XRf1 bias base_p vss rppd w=1u l=7.45u b=0 m=1 ; 2 kOhm feed, tau 0.6 ns with XCc1
 XRf2 bias base_n vss rppd w=1u l=7.45u b=0 m=1 ; matched to XRf1
@@ -28,16 +28,16 @@ XCe1 common vss vss cap_rfcmim w=26u l=26u wfeed=5u ; 1 pF
 XCe2 common vss vss cap_rfcmim w=26u l=26u wfeed=5u ; matched to XCe1
 XCe3 common vss vss cap_rfcmim w=26u l=26u wfeed=5u ; matched to XCe1
 
-* MIRROR, 4 um over 4 um unit stacks at 100 uA, 400 uA branch
-XMd ib ib diode vss sg13_lv_nmos w=16u l=0.13u ng=4 as=3.4p ad=2.72p ps=22.72u pd=17.36u ; four unit diodes
-XMdf diode ib vss vss sg13_lv_nmos w=16u l=0.13u ng=4 as=3.4p ad=2.72p ps=22.72u pd=17.36u ; four unit footers
+* MIRROR, 4 um over 4 um unit stacks at 107.5 uA, 860 uA branch
+XMd ib ib diode vss sg13_lv_nmos w=32u l=0.13u ng=8 as=6.12p ad=5.44p ps=40.16u pd=34.72u ; eight unit diodes
+XMdf diode ib vss vss sg13_lv_nmos w=32u l=0.13u ng=8 as=6.12p ad=5.44p ps=40.16u pd=34.72u ; eight unit footers
 XMlt bias vdd leg_top vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; keeps the leg under 1.65 V in power-down, when the bias node sits at the rail
-XMl leg_top ib leg vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; one unit, 100 uA leg
+XMl leg_top ib leg vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; one unit, 107.5 uA leg
 XMlf leg ib vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; footer of the leg
-XMg1 emit_p ib foot_p vss sg13_lv_nmos w=84u l=0.13u ng=21 as=16p ad=16p ps=92u pd=92u ; 21 units, 2 mA slews the 300 fF coupling into the push-push base
+XMg1 emit_p ib foot_p vss sg13_lv_nmos w=84u l=0.13u ng=21 as=16p ad=16p ps=92u pd=92u ; 21 units, 2.2 mA slews the 300 fF coupling into the push-push base
 XMg1f foot_p ib vss vss sg13_lv_nmos w=84u l=0.13u ng=21 as=16p ad=16p ps=92u pd=92u ; footer, 21 units
 XMg2 emit_n ib foot_n vss sg13_lv_nmos w=84u l=0.13u ng=21 as=16p ad=16p ps=92u pd=92u ; matched to XMg1
 XMg2f foot_n ib vss vss sg13_lv_nmos w=84u l=0.13u ng=21 as=16p ad=16p ps=92u pd=92u ; matched to XMg1f
-XMt common ib foot_t vss sg13_lv_nmos w=152u l=0.13u ng=38 as=28.9p ad=28.9p ps=166u pd=166u ; 38 units, 3.5 mA lifts the 40 GHz current at slow and hot
-XMtf foot_t ib vss vss sg13_lv_nmos w=152u l=0.13u ng=38 as=28.9p ad=28.9p ps=166u pd=166u ; footer, 38 units
+XMt common ib foot_t vss sg13_lv_nmos w=148u l=0.13u ng=37 as=28.1p ad=28.1p ps=161.7u pd=161.7u ; 37 units, 3.7 mA lifts the 40 GHz current at slow and hot
+XMtf foot_t ib vss vss sg13_lv_nmos w=148u l=0.13u ng=37 as=28.1p ad=28.1p ps=161.7u pd=161.7u ; footer, 37 units
 .ends dbl40

@@ -1,9 +1,9 @@
 .subckt dbl80 in_p in_n out vdd vss ib
 
-* MIRROR STACKS, 400 uA BRANCH
+* MIRROR STACKS, 430 uA BRANCH
 XMd1 ib ib nd1 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; unit diode, narrow so the line sits high and the generators stay small
 XMf1 nd1 ib vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; unit footer
-XMd2 ib ib nd2 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; four unit stacks take the 400 uA branch
+XMd2 ib ib nd2 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; four unit stacks take the branch
 XMf2 nd2 ib vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; as XMf1
 XMd3 ib ib nd3 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; as XMd2
 XMf3 nd3 ib vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; as XMf1
@@ -11,9 +11,9 @@ XMd4 ib ib nd4 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=
 XMf4 nd4 ib vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; as XMf1
 
 * PUSH-PUSH BIAS
-XRbias vdd bias vss rppd w=1u l=7.45u b=0 m=1 ; 2 kOhm, 0.2 V under vdd at 100 uA
+XRbias vdd bias vss rppd w=1u l=7.45u b=0 m=1 ; 2 kOhm, 0.2 V under vdd at one unit
 XMlt bias vdd leg_top vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; keeps the leg under 1.65 V in power-down
-XMl leg_top ib nl vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 1x, 100 uA leg
+XMl leg_top ib nl vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 1x, one unit of leg
 XMlf nl ib vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 1x footer
 XCbias bias vss vss cap_rfcmim w=13u l=13u wfeed=2u ; 250 fF, tau 0.5 ns with XRbias
 
@@ -25,7 +25,7 @@ XRs1 in_p fb_p vss rppd w=2u l=0.9u b=0 m=1 ; 150 ohm, input resistance positive
 XRs2 in_n fb_n vss rppd w=2u l=0.9u b=0 m=1 ; matches XRs1
 XQ1 vdd fb_p ef_p vss npn13G2 Nx=3 ; 1.2 mA a unit for fT at 125 C, light load on xfmr40
 XQ2 vdd fb_n ef_n vss npn13G2 Nx=3 ; matches XQ1
-XM1 ef_p ib g1 vss sg13_lv_nmos w=35u l=0.13u ng=14 as=6.65p ad=6.65p ps=42u pd=42u ; 35x, 3.6 mA, slews the emitter node at 39 GHz and 0.2 V
+XM1 ef_p ib g1 vss sg13_lv_nmos w=35u l=0.13u ng=14 as=6.65p ad=6.65p ps=42u pd=42u ; 35x, 3.9 mA, slews the emitter node at 39 GHz and 0.2 V
 XM1f g1 ib vss vss sg13_lv_nmos w=35u l=0.13u ng=14 as=6.65p ad=6.65p ps=42u pd=42u ; 35x footer
 XM2 ef_n ib g2 vss sg13_lv_nmos w=35u l=0.13u ng=14 as=6.65p ad=6.65p ps=42u pd=42u ; matches XM1
 XM2f g2 ib vss vss sg13_lv_nmos w=35u l=0.13u ng=14 as=6.65p ad=6.65p ps=42u pd=42u ; matches XM1f
@@ -41,7 +41,7 @@ XQ3 out pb_p tail vss npn13G2 Nx=4 ; smallest base load, 26 ohm collector at a 5
 XQ4 out pb_n tail vss npn13G2 Nx=4 ; matches XQ3
 
 * TAIL
-XM3 tail ib g3 vss sg13_lv_nmos w=29u l=0.13u ng=10 as=5.51p ad=5.51p ps=35.8u pd=35.8u ; 29x, 3.0 mA at the driven tail voltage
+XM3 tail ib g3 vss sg13_lv_nmos w=29u l=0.13u ng=10 as=5.51p ad=5.51p ps=35.8u pd=35.8u ; 29x, 3.2 mA at the driven tail voltage
 XM3f g3 ib vss vss sg13_lv_nmos w=29u l=0.13u ng=10 as=5.51p ad=5.51p ps=35.8u pd=35.8u ; 29x footer
 
 * TAIL BYPASS

@@ -1,6 +1,6 @@
 .subckt pa in_p in_n out_p out_n vcc vss ib
 
-* BIAS STACK, 100 uA UNITS, 400 uA BRANCH
+* BIAS STACK, 107.5 uA UNITS, 430 uA BRANCH
 * ib is the cascode line and mirror the footer line one resistor drop below it, so every
 * footer works at the drain voltage of the reference footer whatever its own drain does.
 XRm ib mirror vss rppd w=4u l=5.769u b=0 m=1 ; 375 ohm, puts the footer drains near 0.37 V, the tail has room
@@ -8,7 +8,7 @@ XMd mirror ib sd vss sg13_lv_nmos w=24u l=0.13u ng=8 as=4.56p ad=4.08p ps=36.56u
 XMf sd mirror vss vss sg13_lv_nmos w=16u l=0.26u ng=4 as=3.4p ad=2.72p ps=22.72u pd=17.36u ; four unit footers of 4 by 0.26 um, 1 um2 each for the match
 
 * TAIL GENERATOR
-XMt tail ib st vss sg13_lv_nmos w=840u l=0.13u ng=280 as=160.7p ad=159.6p ps=954.8u pd=946.4u ; 140 units, 14 mA
+XMt tail ib st vss sg13_lv_nmos w=840u l=0.13u ng=280 as=160.7p ad=159.6p ps=954.8u pd=946.4u ; 140 units, 15 mA
 XMtf st mirror vss vss sg13_lv_nmos w=560u l=0.26u ng=140 as=96.2p ad=95.2p ps=751u pd=747.2u ; 140 footer units
 
 * TAIL BYPASS
