@@ -8,7 +8,7 @@ LAYOUT := $(BUILD)/gds/dbl80.gds
 FLOW := $(BUILD)/flow
 KIT_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-.PHONY: all deps seq flow gds layout-png plots sim test unit signoff clean
+.PHONY: all deps seq flow gds layout-png plots sim test unit signoff yield clean
 
 all: deps seq flow gds
 
@@ -70,6 +70,13 @@ SWEEP := $(BUILD)/signoff/pamquad.sim.pdown/spec
 plots: all layout-png
 	$(SIGNOFF) sim $(CONFIG) pdown --corner tt,fast_hot --at temp=-40,27,85,125
 	$(PYTHON) doc/datasheet.py $(SIGNOFF_BUILD) $(SWEEP) "$(RUN)"
+
+# The chain at slow and hot, 81 GHz, over the 16 fixed seeds, outside CI for its time.
+YIELD := $(BUILD)/yield
+
+yield: all
+	$(SIGNOFF) sim $(CONFIG) chain --corner slow_hot --at fin=20.25e9 --at iref=100e-6 --samples 16 --out $(YIELD)
+	$(PYTHON) benches/yield.py $(YIELD)/spec/chain --samples 16
 
 test: unit signoff
 

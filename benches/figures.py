@@ -19,7 +19,7 @@ SETTLED_WINDOW = 5e-9  # a stage current is settled over the end of the wake run
 KICK_EARLY = (40e-12, 90e-12)  # common-mode ringing just after the kick of the pa_cm bench
 KICK_LATE = 50e-12  # and over the end of its run
 STAGES = {"buf": "en_bias", "d40": "en_dbl", "d80": "en_dbl", "pa": "en_pa"}
-STAGE_CURRENTS = {"buf": 4.4e-3, "d40": 8.2e-3, "d80": 11.1e-3, "pa": 15.0e-3}  # design values at each stage's rail, typical
+STAGE_CURRENTS = {"buf": 4.4e-3, "d40": 8.2e-3, "d80": 10.7e-3, "pa": 15.0e-3}  # design values at each stage's rail, typical
 # The bank copies the reference at the ratio of an rsil to an rppd resistor, so every stage current
 # follows this profile by design. Each factor is the reference quads' own copy at the corner over
 # their copy at typical.

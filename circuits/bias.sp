@@ -35,20 +35,21 @@ XCL6 pa_hi vss cap_cmim w=4u l=4u ; as XCL5
 * Two degenerated HBT quads copy the reference at the ratio of their emitter resistors. rsil rises
 * by 3100 ppm/K against 170 ppm/K for rppd, so the copy, and every stage current with it, rises
 * with temperature where the chain has the least gain, at a gain of one on the reference.
-* The 0.29 V across each resistor divides the HBTs' own Is spread by twelve.
+* Eight thermal voltages across each resistor and four instances a side hold the quads' ratio to
+* under 1% of the HBTs' Is spread.
 * In power-down XMNR opens both resistors and XMPR lifts them to the rail, so the quads are off
 * and the outside source runs into its rail. XMNR's drop is common to both sides and cancels.
-* Self-heating is off in every HBT here: at 25 uA a device it is negligible, and at zero current and
-* -40 C its thermal node stopped the operating point of the power-down start.
-XQr1 iref iref ref_e1 vss npn13G2 Nx=1 selft=0 ; four instances a side average the Is draw
-XQr2 iref iref ref_e1 vss npn13G2 Nx=1 selft=0 ; as XQr1
-XQr3 iref iref ref_e1 vss npn13G2 Nx=1 selft=0 ; as XQr1
-XQr4 iref iref ref_e1 vss npn13G2 Nx=1 selft=0 ; as XQr1
+* Self-heating stays on in the quads. With it off, the operating point stopped on XQr1 in some
+* mismatch samples and in the power-down start at slow and cold.
+XQr1 iref iref ref_e1 vss npn13G2 Nx=1 ; four instances a side average the Is draw
+XQr2 iref iref ref_e1 vss npn13G2 Nx=1 ; as XQr1
+XQr3 iref iref ref_e1 vss npn13G2 Nx=1 ; as XQr1
+XQr4 iref iref ref_e1 vss npn13G2 Nx=1 ; as XQr1
 XRr1 ref_e1 ref_e vss rsil w=2u l=580u b=0 m=1 ; 2.0 kOhm, 0.2 V at 100 uA; at 1 um wide the power-down start stopped at slow and cold
-XQo1 pcas iref ref_e2 vss npn13G2 Nx=4 selft=0 ; output quad, four times the reference quad at its density
-XQo2 pcas iref ref_e2 vss npn13G2 Nx=4 selft=0 ; as XQo1
-XQo3 pcas iref ref_e2 vss npn13G2 Nx=4 selft=0 ; as XQo1
-XQo4 pcas iref ref_e2 vss npn13G2 Nx=4 selft=0 ; as XQo1
+XQo1 pcas iref ref_e2 vss npn13G2 Nx=4 ; output quad, four times the reference quad at its density
+XQo2 pcas iref ref_e2 vss npn13G2 Nx=4 ; as XQo1
+XQo3 pcas iref ref_e2 vss npn13G2 Nx=4 ; as XQo1
+XQo4 pcas iref ref_e2 vss npn13G2 Nx=4 ; as XQo1
 XRr2 ref_e2 ref_e vss rppd w=8.6u l=15u b=0 m=1 ; 465 ohm, 430 uA into the diode leg
 XMNR ref_e bias_hi vss vss sg13_lv_nmos w=32u l=0.13u ng=8 as=5.92p ad=5.92p ps=40.96u pd=40.96u ; 0.5 mA at under 30 mV
 XMPR ref_e bias_hi vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; holds the resistors at the rail in power-down, carries no current
@@ -67,17 +68,17 @@ XMPU3 p_x0 bias_hi vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4
 * GATE SWITCHES
 * The doubler and PA branches are switched in their gate lines rather than in series
 * with the current, so the switches cost the branches no headroom.
-XMNW1 pgate dbl_hi pgate_dbl vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; carries only gate charge
-XMPW1 pgate dbl_hi_n pgate_dbl vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; carries only gate charge
+XMNW1 pgate dbl_hi pgate_dbl vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; carries only gate charge
+XMPW1 pgate dbl_hi_n pgate_dbl vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; carries only gate charge
 XMPU4 pgate_dbl dbl_hi vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; holds the line at the rail, carries no current
-XMNW2 pcas dbl_hi pcas_dbl vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; carries only gate charge
-XMPW2 pcas dbl_hi_n pcas_dbl vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; carries only gate charge
+XMNW2 pcas dbl_hi pcas_dbl vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; carries only gate charge
+XMPW2 pcas dbl_hi_n pcas_dbl vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; carries only gate charge
 XMPU5 pcas_dbl dbl_hi vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; holds the line at the rail, carries no current
-XMNW3 pgate pa_hi pgate_pa vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; carries only gate charge
-XMPW3 pgate pa_hi_n pgate_pa vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; carries only gate charge
+XMNW3 pgate pa_hi pgate_pa vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; carries only gate charge
+XMPW3 pgate pa_hi_n pgate_pa vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; carries only gate charge
 XMPU6 pgate_pa pa_hi vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; holds the line at the rail, carries no current
-XMNW4 pcas pa_hi pcas_pa vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; carries only gate charge
-XMPW4 pcas pa_hi_n pcas_pa vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; carries only gate charge
+XMNW4 pcas pa_hi pcas_pa vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; carries only gate charge
+XMPW4 pcas pa_hi_n pcas_pa vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; carries only gate charge
 XMPU7 pcas_pa pa_hi vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; holds the line at the rail, carries no current
 
 * BRANCHES
@@ -87,22 +88,24 @@ XMPF1 buf_x pgate vdd vdd sg13_lv_pmos w=128u l=0.5u ng=16 as=23.68p ad=23.68p p
 XMPC1 ib_buf pcas buf_x vdd sg13_lv_pmos w=256u l=0.26u ng=32 as=46.24p ad=46.24p ps=311.68u pd=311.68u ; matched to XMPC0
 XMPU8 buf_x bias_hi vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; holds the stack at the rail, carries no current
 XMNP3 ib_buf en_bias_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; holds the line at vss, carries no current
+XCB1 ib_buf vss cap_cmim w=32u l=32u ; 1.5 pF, as XCB2
 
 XMPF2 d40_x pgate_dbl vdd vdd sg13_lv_pmos w=256u l=0.5u ng=32 as=46.24p ad=46.24p ps=311.68u pd=311.68u ; twice XMPF0, the dbl40 diode needs the area
 XMPC2 ib_d40 pcas_dbl d40_x vdd sg13_lv_pmos w=512u l=0.26u ng=64 as=91.36p ad=91.36p ps=607.36u pd=607.36u ; twice XMPC0
 XMPU9 d40_x dbl_hi vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; holds the stack at the rail, carries no current
 XMNP4 ib_d40 en_dbl_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; holds the line at vss, carries no current
-XCB2 ib_d40 vss cap_cmim w=11u l=11u ; 180 fF, the doubler lines carry little gate and are kicked under vss as the switches close
+XCB2 ib_d40 vss cap_cmim w=45u l=45u ; 3 pF, holds the line against the kick of XMPC2's gate as the branch turns on
 
 XMPF3 d80_x pgate_dbl vdd vdd sg13_lv_pmos w=128u l=0.5u ng=16 as=23.68p ad=23.68p ps=163.84u pd=163.84u ; matched to XMPF0
 XMPC3 ib_d80 pcas_dbl d80_x vdd sg13_lv_pmos w=256u l=0.26u ng=32 as=46.24p ad=46.24p ps=311.68u pd=311.68u ; matched to XMPC0
 XMPU10 d80_x dbl_hi vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; holds the stack at the rail, carries no current
 XMNP5 ib_d80 en_dbl_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; holds the line at vss, carries no current
-XCB3 ib_d80 vss cap_cmim w=11u l=11u ; 180 fF, the doubler lines carry little gate and are kicked under vss as the switches close
+XCB3 ib_d80 vss cap_cmim w=32u l=32u ; 1.5 pF, as XCB2
 
 XMPF4 pa_x pgate_pa vdd vdd sg13_lv_pmos w=128u l=0.5u ng=16 as=23.68p ad=23.68p ps=163.84u pd=163.84u ; matched to XMPF0
 XMPC4 ib_pa pcas_pa pa_x vdd sg13_lv_pmos w=256u l=0.26u ng=32 as=46.24p ad=46.24p ps=311.68u pd=311.68u ; matched to XMPC0
 XMPU11 pa_x pa_hi vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; holds the stack at the rail, carries no current
 XMNP6 ib_pa en_pa_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; holds the line at vss, carries no current
+XCB4 ib_pa vss cap_cmim w=18u l=18u ; 0.5 pF, as XCB2
 
 .ends bias

@@ -22,7 +22,7 @@ BIAS_DROP = ("1u", "7.45u")
 LEG_TOP = ("2u", 1)
 GATE_L = "0.13u"
 FOLLOWER_STACKS = (2.5, 14)  # finger um, stacks
-TAIL_STACKS = (2.9, 10)
+TAIL_STACKS = (2.5, 10)
 UNIT_FINGER = 1.0
 
 # FLOORPLAN, UM
