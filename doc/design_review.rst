@@ -186,3 +186,48 @@ run that covers it. A run named as not built yet is on the list of open items in
      - minor
      - ``ef_p``, ``ef_n``, ``pb_p``, ``pb_n`` and ``tail`` are labelled in the drawn top cell.
      - The layout fault of ``signoff/dbl80.toml``.
+   * - R22
+     - The bank took VBE/R off the reference and copied the rest, so a reference error reached
+       every stage multiplied by 2.3 to 3.3. At 90 uA the chain gave -3.92 dBm at slow_hot and
+       81 GHz and -5.10 dBm at fast_cold and 76 GHz; at 110 uA 1.627 V of VCE at slow_hot.
+     - serious
+     - Two degenerated HBT quads copy the reference at the ratio of an rsil to an rppd resistor,
+       so every stage follows the reference at a gain of 0.65 to 0.99 and the temperature
+       profile comes from the resistors' temperature coefficients.
+     - Rows ``pout_iref_slow``, ``vce_iref`` and ``pout_iref_fast``.
+   * - R23
+     - The ratio of the two undegenerated reference HBTs and the minimum-size block diodes moved
+       every stage current together by 10 to 24% over the 16 fixed seeds.
+     - serious
+     - Quads of four instances a side with 0.2 V of degeneration, 430 uA branches (860 uA for
+       dbl40) into diodes of four to eight units, and the inbuf and PA footers at four times
+       their area.
+     - Row ``stage_current_mismatch``, and ``make yield`` at slow_hot and 81 GHz, recorded in
+       the README.
+   * - R28
+     - Long footers of 8 um2 units would put about 14 pF on the PA line and break the wake-up,
+       and cannot give the followers 2%.
+     - serious
+     - The area comes from the branch current, not from long units. Each diode has four to
+       eight units, only the inbuf and PA footers double their length, and the follower
+       generators keep their two-device stacks. Each branch line carries 0.5 to 3 pF of MIM
+       against enable kicks. ``idd_pd`` at fast_hot is rerun.
+     - Rows ``settle``, ``model_wake``, ``stage_current_mismatch`` and ``idd_pd``.
+   * - R29
+     - A 10% high reference takes the PA cascode over 1.55 V at slow_hot.
+     - serious
+     - The cascode bases take their DC through 2 kOhm, as the common-emitter bases do, so the
+       base current drops 0.14 V instead of 0.34 V at slow_hot.
+     - Row ``vce_iref`` at 110 uA, slow_hot and 81 GHz.
+   * - R30
+     - A profile as wide as the old one cannot come from an added term at a gain near one.
+     - serious
+     - The profile is a ratio at a gain near one, 0.796 at fast_cold to 1.264 at slow_hot.
+       fast_cold runs at a higher current than before, so the dbl80 tail was cut to 25 units
+       to hold its VCE, and ``vbc_fwd_v`` and the spurs at fast_cold were rerun.
+     - Rows ``vce``, ``spur`` and ``pout_iref_fast`` at fast_cold.
+   * - R33
+     - Four thermal voltages of degeneration leave the reference pair at 2.8%.
+     - minor
+     - Eight thermal voltages with four instances a side, under 1% from the quads.
+     - Row ``stage_current_mismatch``.

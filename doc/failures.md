@@ -143,3 +143,58 @@ Fix: the bench's rails rise from zero over 10 ns, so the operating point is the 
 With ngspice's KLU solver in every transient deck, the `pdown` run at slow_cold and the model's wake run at slow_hot stopped in their operating point, while the RF decks gave the same figures to the last digit in about 30% less time.
 Cause: with the enables low the HBTs sit at zero current, and the KLU path of the operating point does not recover there as the default solver does.
 Fix: KLU stays in the RF decks only (`chain`, `doubler` and the model's front and back runs). The `wake`, `pdown`, `pa_cm` and model wake decks keep the default solver.
+
+## Reference output quad in saturation at slow and hot
+The first reference cell had 0.29 V across each emitter resistor and the 2 kOhm level shift of the old PMOS diode leg. At slow_hot the PA branch ran at 1.222 of typical against the cell's own 1.28, and 110 uA of reference raised the stage currents by only 3% (a DC deck of the chain with the enables held high, outside CI).
+Cause: the output quad's collector sits one level shift under the PMOS diode gate, 0.53 V at slow_hot, while its base sits at VBE plus the degeneration, 1.08 V, so its base-collector junction was forward by 0.55 V.
+Fix: 0.2 V across the resistors with four instances a side, which keeps the quads' ratio under 1% of the HBTs' Is spread, and a 250 ohm level shift at 430 uA. The junction then stays within 0.36 V of forward bias at slow_hot.
+
+## dbl80 diode drawn as one wide finger
+With the branch at 400 uA and the dbl80 diode as one 4 um stack, dbl80 fell from 10.59 to 8.98 mA at tt (the same DC deck).
+Cause: the 1 um fingers of the unit diode sit at a higher threshold than a 4 um finger, and the generators were sized against the narrow unit.
+Fix: four separate 1 um stacks, drawn two a side of the leg stack at the centre of the generator row.
+
+## Block copies over the mismatch samples
+With the new reference in place, the same DC deck over 16 fixed seeds at tt (outside CI) spread the stage currents by 6.1% (inbuf), 3.4% (dbl40), 4.1% (dbl80) and 4.5% (PA), one sigma, against the 2% that the tails need.
+Cause: each block's diode was one 100 uA unit of the generator's own density, 0.13 to 0.72 um2 of gate, and its threshold spread set every copy.
+Fix: branches four times larger with diodes of four units, and the inbuf and PA footers at twice their length and width. That gave 1.7, 2.2, 1.8 and 1.2%, with dbl40 reaching 8.7% against its design value in one sample, so its branch and diode were doubled again: 1.8% and 6.3% at worst.
+
+## Output at slow and hot with the reference 10% low
+With the stage currents of the plan, the chain at slow_hot and 81 GHz gave -3.005 dBm at 90 uA of reference on the extracted core (`signoff sim signoff/pamquad.toml chain --corner slow_hot --at fin=20.25e9 --at iref=90e-6,100e-6,110e-6`).
+Cause: the resistor ratio gives slow_hot 1.264 of typical, under the 1.323 of the old cell, and the extracted core costs 0.8 dB there against its schematic.
+Fix: one branch at a time 10% higher gave +0.42 dB (dbl40), +0.32 dB (PA) and +0.22 dB (dbl80), and every stage 7% higher +0.94 dB for about 5 mW at tt, so every stage current was raised by 7.5% through the reference ratio. The same run then gave -2.02 dBm at 90 uA and 1.478 V of VCE at 110 uA.
+
+## Operating point on the reference quads
+The wake run at slow_cold stopped in its power-down start with a 1 um wide rsil, and later four of the 16 mismatch samples of the chain at tt and the model's back deck at fast_hot stopped with "Timestep too small; trouble with xdut.xbias.xqr1".
+Cause: not found. The same decks converged without KLU, with a 2 um wide or split rsil, or with self-heating on in the quads, so the operating point of the quads is close to the edge of what the solver recovers from.
+Fix: a 2 um wide rsil, and self-heating on in both quads. The failing samples and the back deck then converged.
+
+## Branch lines kicked under vss on enable
+`mos_stress_wake` read 1.655 V at fast_cold, drain to bulk of XMPC2 (`signoff run signoff/pamquad.toml`).
+Cause: the dbl40 line dipped 78 mV under vss, and the others 34 to 71 mV, as the cascode gates of the enlarged branch stacks fell from the rail and coupled through their gate-drain capacitance. The old 180 fF MIMs were small against the wider stacks. The original 1 um gate switches alone gave 1.653 V.
+Fix: 1 um switches and MIMs of 3 pF (dbl40), 1.5 pF (inbuf, dbl80) and 0.5 pF (PA) on the lines: 1.608 V.
+
+## dbl80 push-push VCE at fast and cold with the flatter profile
+The chain at fast_cold and 76 GHz reached 1.542 V of VCE in the dbl80 push-push pair at 100 uA and 1.584 V at 110 uA, still rising at the end of the 3 ns run.
+Cause: the resistor ratio gives fast_cold 0.796 of typical against the 0.683 of the old cell, and with the 7.5% raise dbl80 carried 25% more core current there.
+Fix: the dbl80 tail at 25 units (2.8 mA) instead of 29: 1.490 and 1.539 V, for 0.06 dB less at slow_hot, 81 GHz and 90 uA.
+
+## Stage currents against the resistor-ratio profile
+With the new bank the stage currents read 1.5% off their design values at tt, 3.6% at slow_cold, 7.3% at slow_hot, 5.1% at fast_cold and 6.3% at fast_hot (`signoff run signoff/pamquad.toml`, before the final clean-clone run), against 3%.
+Cause: the bank's branches follow the reference within 0.5%, but each block's copy moves with process (3.4% under at ss, 3.4% over at ff for inbuf, in the DC deck), and at slow_hot 110 uA the dbl80 branch reaches its PMOS compliance. This is the fourth attempt on the row.
+Fix: none yet; the row stays open with its figure.
+
+## dbl80 drive on the new core
+With the dbl80 diode as four 1 um stacks at 430 uA, the tail at 25 units and the followers at 3.9 mA, the doubler bench gave push-push bases at 0.60 (fast_cold) to 0.73 of the follower drive (`signoff run signoff/dbl80.toml`, before the final clean-clone run), the fourth attempt on `dbl80_drive`, against 0.9.
+Cause: as before, the wiring of the drawn emitter nodes.
+Fix: none; the row stays open with its figure.
+
+## PA tail fault no longer caught
+The planted fault `pa_tail_one_mim` (the PA tail bypass as one 1 pF MIM) left `pa_cm_ring` at 0.0081 at worst, against 0.0089 without it.
+Cause: the cascode bases now take their DC through 2 kOhm instead of 5 kOhm, which damps the common mode that the single MIM used to leave ringing.
+Fix: none to the design. The fault stays as a listed miss, and `reference_rppd_for_rsil` is the second circuit fault.
+
+## Leg stack shorted to ib in the drawn core
+The first layout with four diode stacks failed LVS with the leg net merged into `ib`.
+Cause: the script labelled `ib` on the first diode stack only and sent every other stack that was not labelled down the leg's route.
+Fix: the label and the leg route are decided separately.
