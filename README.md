@@ -71,30 +71,35 @@ The whole `.ci/run` took 28 min 33 s on the 8 cores of this machine: about 2 min
 
 Each doubler is a buffered push-push stage. An emitter-follower pair takes the differential drive from the transformer's secondary and drives the push-push bases through RF MIM capacitors. The push-push bases are fed 0.2 V under the rail through rppd resistors, and the joined emitters sit on an NMOS tail generator with a bypass built from small RF MIM cells that resonate near 2f. The tail fixes the average core current whatever the drive, so the emitter node settles where the pair's mean current equals the tail and the conduction angle follows drive, process and temperature. The node impedance is about Vt/I_tail, so it settles in picoseconds and leaves no slow bias node to wake.
 
-The PA is a differential cascode in current switching. Its common-emitter bases ride on the 1.5 V rail through xfmr80 and a 2 kOhm tap, and its cascode bases on the 2.5 V rail through 5 kOhm, so the two VBEs share the 1.1 V between the rails over temperature and both base feeds drop alike with base current. The interstage links are lumped doubly tuned transformers with Q = 15, a coupling factor k = (fH^2 - fL^2) / (fH^2 + fL^2) from the band edges and kit `cap_cmim` tuning capacitors, as in "Design of an 80-GHz frequency-multiplier-by-four with power amplification in BiCMOS process", chapter 1.
+The PA is a differential cascode in current switching. Its common-emitter bases ride on the 1.5 V rail through xfmr80 and a 2 kOhm tap, and its cascode bases on the 2.5 V rail through another 2 kOhm, so the two VBEs share the 1.1 V between the rails over temperature and both base feeds drop alike with base current. The interstage links are lumped doubly tuned transformers with Q = 15, a coupling factor k = (fH^2 - fL^2) / (fH^2 + fL^2) from the band edges and kit `cap_cmim` tuning capacitors, as in "Design of an 80-GHz frequency-multiplier-by-four with power amplification in BiCMOS process", chapter 1.
 
-The bias bank takes `iref` into a diode-connected HBT with a 12.5 kOhm rppd across it, which takes VBE/R of the 100 uA. A second HBT copies what is left, 2.5 times, into a cascoded PMOS mirror that sources four 100 uA branches at typical. VBE falls with temperature and the resistor rises at the slow corner, so every stage current rises where the chain has the least gain and falls at fast and cold, where it has the most drive:
+The bias bank sinks `iref` in a quad of diode-connected HBTs over a 2 kOhm rsil resistor. A second quad, four times the area, copies it over a 465 ohm rppd resistor into a cascoded PMOS mirror that sources a 430 uA branch for inbuf, dbl80 and the PA and an 860 uA branch for dbl40. The copy is the ratio of the two resistors, so every stage follows the reference at a gain near one. rsil rises by 3100 ppm/K and rppd by 170 ppm/K, so the ratio, and every stage current with it, rises with temperature where the chain has the least gain. The 0.2 V across each resistor and the four instances a side hold the quads' own ratio to under 1% of the HBTs' saturation-current spread.
 
 | Corner | tt | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|
-| Stage currents against typical, by design | 1.000 | 0.976 | 1.323 | 0.683 | 1.131 |
+| Stage currents against typical, by design | 1.000 | 0.848 | 1.264 | 0.796 | 1.188 |
+| Stage current gain on `iref`, inbuf / dbl40 / dbl80 / PA | 0.95 / 0.94 / 0.90 / 0.97 | 0.99 / 0.93 / 0.87 / 0.99 | 0.65 / 0.88 / 0.67 / 0.91 | 0.88 / 0.92 / 0.90 / 0.92 | 0.94 / 0.94 / 0.92 / 0.96 |
 
-The factors are the reference cell's own copy at each corner, and the stage-current row holds the blocks to them. In inbuf and the PA each branch sets a cascode line and, one rppd drop below it, a footer line, so every footer works at its reference footer's drain voltage. The doublers keep the two-device generator, a device over a footer with both gates on a narrow diode line, because the follower emitters sit only 0.5 to 0.65 V above vss and must sink their current at the trough of a 0.3 V swing. A branch pulled to vss leaves every generator off behind two stacked devices. The sequencer releases `en_bias`, `en_dbl` and `en_pa` one 10 ns clock apart after a two-flop synchroniser and drops them in reverse order.
+The gain is the relative change of each stage's rail current over the relative change of `iref` between 90 and 110 uA, from the operating point of the chain with its enables high (a DC deck of the chain at the five corners with the circuits of commit 2fdd2b7, outside CI). At slow_hot the inbuf tail and the dbl80 branch run out of headroom at 110 uA, so their currents rise by 5 to 6% instead of 10%.
+
+The factors are the reference quads' own copy at each corner, and the stage-current row holds the blocks to them. In inbuf and the PA each branch sets a cascode line and, one rppd drop below it, a footer line, so every footer works at its reference footer's drain voltage. Their diodes and footers are four 100 uA units of 8 by 0.36 um (inbuf) and 4 by 0.26 um (PA), at twice the length of the first design, so each copies with under 2% of spread. The doublers keep the two-device generator, a device over a footer with both gates on a diode line of four (dbl80) or eight (dbl40) unit stacks, because the follower emitters sit only 0.5 to 0.65 V above vss and must sink their current at the trough of a 0.3 V swing. A branch pulled to vss leaves every generator off behind two stacked devices, and each branch line carries 0.5 to 3 pF of MIM so that the cascode gates of the bank, falling from the rail on enable, cannot kick it under vss. The sequencer releases `en_bias`, `en_dbl` and `en_pa` one 10 ns clock apart after a two-flop synchroniser and drops them in reverse order.
 
 ### Stage currents
 
 | Stage | Rail | Typical | Against the plan's 4, 5, 7 and 8 mA |
 |---|---|---|---|
-| inbuf | `vdd_buf` | 4.0 mA tail, 0.1 mA leg | as planned |
-| dbl40 | `vdd_d40` | 2 x 2.0 mA followers, 3.5 mA core, 0.1 mA leg | the followers must slew a 300 fF coupling into the push-push base, and the core current sets the 40 GHz drive that dbl80 needs at slow and hot |
-| dbl80 | `vdd_d80` | 2 x 3.6 mA followers, 3.0 mA core, 0.1 mA leg | the followers carry the push-push bases at 39 GHz with 0.2 V or more of drive; at 2.4 mA a block run with 0.3 V a side of ideal drive at slow and hot (a scratch deck, not kept) gave push-push bases at 0.76 of the follower drive |
-| pa | `vdd25` | 14 mA tail | a PA drive bench (1.5 mA of 80 GHz current into the xfmr80 primary, a scratch deck, not kept) gave -5.86 dBm at slow and hot at 78.5 GHz with the first PA stage and -3.66 dBm with this one; above 14 mA the 5 kOhm cascode feed drops too much |
+| inbuf | `vdd_buf` | 4.3 mA tail, 0.11 mA leg | as planned |
+| dbl40 | `vdd_d40` | 2 x 2.2 mA followers, 3.7 mA core, 0.11 mA leg | the followers must slew a 300 fF coupling into the push-push base, and the core current sets the 40 GHz drive that dbl80 needs at slow and hot |
+| dbl80 | `vdd_d80` | 2 x 3.9 mA followers, 2.8 mA core, 0.11 mA leg | the followers carry the push-push bases at 39 GHz with 0.2 V or more of drive; at 2.4 mA a block run with 0.3 V a side of ideal drive at slow and hot (a scratch deck, not kept) gave push-push bases at 0.76 of the follower drive. A core of 3.2 mA took the push-push pair to 1.584 V of VCE at fast_cold with 110 uA of reference |
+| pa | `vdd25` | 15 mA tail | a PA drive bench (1.5 mA of 80 GHz current into the xfmr80 primary, a scratch deck, not kept) gave -5.86 dBm at slow and hot at 78.5 GHz with the first PA stage and -3.66 dBm with this one |
+
+Every stage runs 7.5% over its first design value. At 90 uA of reference the chain gave -3.005 dBm at slow_hot and 81 GHz with the first values, and the raise costs about 5 mW at typical (runs in `doc/failures.md`).
 
 ### Rules of the plan that did not hold
 
 - Push-push devices near the current density of peak fT converted less, not more: a pulsed pair carries two to three times its mean current at the top of each pulse, which on a small pair is past the Kirk knee at 125 C. Both pairs stay at Nx = 4 (runs in `doc/failures.md`).
 - Smaller PA devices, closer to peak fT, gave less output at slow and hot, because their base resistance takes more of the drive at 80 GHz. The PA keeps Nx = 8 and Nx = 10.
-- The 5 kOhm cascode feed drops 0.34 V of base current at slow and hot, not 0.05 to 0.15 V. It is kept, and the PA bases now take their DC through 2 kOhm so that the common-emitter pair drops with it.
+- The 5 kOhm cascode feed dropped 0.34 V of base current at slow and hot, not 0.05 to 0.15 V, and left the cascode no room for a reference 10% high. Both PA feeds are now 2 kOhm, and the cascode's drop at slow and hot is 0.14 V.
 - Forward base-collector voltage counted inside the device reaches 0.7 to 0.9 V, against the 0.3 V target. The run that the rule asks for shows that it costs little (see the results).
 
 ## Model
@@ -110,7 +115,7 @@ The `model` bench (`model/fit.py`) makes its own block runs at the corner from t
 
 Each stage's curve passes through its measured point at the first level and takes the limiting level that fits the other two points best. The spur at f/4 is the fin content that the front run leaves on the dbl80 bases times its transfer to the output in the back run, the spur at 3f/4 the same content times its mixing product with the drive, and the spur at f/2 the back run's own leakage of its drive. The model then runs with the sequencer RTL (`benches/model_tb.sv`), `en` rising just after a clock edge. `pout_err_db` is the model's settled output against the chain run at 78.5 GHz, and `wake_err_db` the model's output 100 ns after `en` against its settled output. The four decks share nothing, so they run side by side, each ngspice on one thread.
 
-The model is built from the blocks, so a slip in the chain's own wiring is what sets it apart from the transistors. The planted fault `dbl40_on_d80_branch` wires dbl40 to the dbl80 branch of the bank, so both doublers share one 100 uA branch. Its command runs the model bench at slow_hot alone, the corner whose chain run is shortest, where the model stood 13.2 dB above the chain, against 0.10 dB without the fault, in the clean-clone run at 04b6e90.
+The model is built from the blocks, so a slip in the chain's own wiring is what sets it apart from the transistors. The planted fault `dbl40_on_d80_branch` wires dbl40 to the dbl80 branch of the bank, so both doublers share the dbl80 branch. Its command runs the model bench at slow_hot alone, the corner whose chain run is shortest, where the model stood 13.2 dB above the chain, against 0.10 dB without the fault, in the clean-clone run at 04b6e90.
 
 ## Sequencer
 
