@@ -24,10 +24,10 @@ STAGE_CURRENTS = {"buf": 4.4e-3, "d40": 8.2e-3, "d80": 10.7e-3, "pa": 15.0e-3}  
 # follows this profile by design. Each factor is the reference quads' own copy at the corner over
 # their copy at typical.
 STAGE_PROFILE = {
-    "tt": 1.0, "slow_cold": 0.848, "slow_hot": 1.264, "fast_cold": 0.796, "fast_hot": 1.188,
+    "tt": 1.0, "slow_cold": 0.848, "slow_hot": 1.266, "fast_cold": 0.795, "fast_hot": 1.189,
     # crossings of doc/crossings.toml
-    "fast_hot_low": 1.190, "split_low_high_cold": 0.824, "split_low_high_hot": 1.235, "split_high_low_cold": 0.825,
-    "split_high_low_hot": 1.235, "sf": 1.0, "fs": 1.0, "wcs_passives_ff": 1.037, "bcs_passives_ss": 0.956,
+    "fast_hot_low": 1.188, "split_low_high_cold": 0.824, "split_low_high_hot": 1.235, "split_high_low_cold": 0.825,
+    "split_high_low_hot": 1.236, "sf": 1.0, "fs": 1.0, "wcs_passives_ff": 1.038, "bcs_passives_ss": 0.954,
 }
 DBL80 = "xdut.xd80"  # the doubler bench reads the stress of this block alone
 IP = "xdut"  # the instance of the IP in every deck

@@ -35,29 +35,35 @@ XCL6 pa_hi vss cap_cmim w=4u l=4u ; as XCL5
 * Two degenerated HBT quads copy the reference at the ratio of their emitter resistors. rsil rises
 * by 3100 ppm/K against 170 ppm/K for rppd, so the copy, and every stage current with it, rises
 * with temperature where the chain has the least gain, at a gain of one on the reference.
-* Eight thermal voltages across each resistor and four instances a side hold the quads' ratio to
-* under 1% of the HBTs' Is spread.
-* In power-down XMNR opens both resistors and XMPR lifts them to the rail, so the quads are off
+* Eight thermal voltages across each emitter resistor and four instances a side hold the quads'
+* ratio to under 1% of the HBTs' Is spread.
+* In power-down XMNR opens the resistors and XMPR lifts them to the rail, so the quads are off
 * and the outside source runs into its rail. XMNR's drop is common to both sides and cancels.
-* Self-heating stays on in the quads. With it off, the operating point stopped on XQr1 in some
-* mismatch samples and in the power-down start at slow and cold.
+* Each instance has its own resistor. Instances joined at all three terminals stopped the operating
+* point on XQr1 in some mismatch samples and corners.
 XQr1 iref iref ref_e1 vss npn13G2 Nx=1 ; four instances a side average the Is draw
-XQr2 iref iref ref_e1 vss npn13G2 Nx=1 ; as XQr1
-XQr3 iref iref ref_e1 vss npn13G2 Nx=1 ; as XQr1
-XQr4 iref iref ref_e1 vss npn13G2 Nx=1 ; as XQr1
-XRr1 ref_e1 ref_e vss rsil w=2u l=580u b=0 m=1 ; 2.0 kOhm, 0.2 V at 100 uA; at 1 um wide the power-down start stopped at slow and cold
-XQo1 pcas iref ref_e2 vss npn13G2 Nx=4 ; output quad, four times the reference quad at its density
-XQo2 pcas iref ref_e2 vss npn13G2 Nx=4 ; as XQo1
-XQo3 pcas iref ref_e2 vss npn13G2 Nx=4 ; as XQo1
-XQo4 pcas iref ref_e2 vss npn13G2 Nx=4 ; as XQo1
-XRr2 ref_e2 ref_e vss rppd w=8.6u l=15u b=0 m=1 ; 465 ohm, 430 uA into the diode leg
+XRr1 ref_e1 ref_e vss rsil w=2u l=2320u b=0 m=1 ; 8 kOhm, 0.2 V at 25 uA
+XQr2 iref iref ref_e2 vss npn13G2 Nx=1 ; as XQr1
+XRr2 ref_e2 ref_e vss rsil w=2u l=2320u b=0 m=1 ; as XRr1
+XQr3 iref iref ref_e3 vss npn13G2 Nx=1 ; as XQr1
+XRr3 ref_e3 ref_e vss rsil w=2u l=2320u b=0 m=1 ; as XRr1
+XQr4 iref iref ref_e4 vss npn13G2 Nx=1 ; as XQr1
+XRr4 ref_e4 ref_e vss rsil w=2u l=2320u b=0 m=1 ; as XRr1
+XQo1 pcas iref out_e1 vss npn13G2 Nx=4 ; output quad, four times the reference quad at its density
+XRo1 out_e1 ref_e vss rppd w=2.15u l=15u b=0 m=1 ; 1.86 kOhm, 108 uA each into the diode leg
+XQo2 pcas iref out_e2 vss npn13G2 Nx=4 ; as XQo1
+XRo2 out_e2 ref_e vss rppd w=2.15u l=15u b=0 m=1 ; as XRo1
+XQo3 pcas iref out_e3 vss npn13G2 Nx=4 ; as XQo1
+XRo3 out_e3 ref_e vss rppd w=2.15u l=15u b=0 m=1 ; as XRo1
+XQo4 pcas iref out_e4 vss npn13G2 Nx=4 ; as XQo1
+XRo4 out_e4 ref_e vss rppd w=2.15u l=15u b=0 m=1 ; as XRo1
 XMNR ref_e bias_hi vss vss sg13_lv_nmos w=32u l=0.13u ng=8 as=5.92p ad=5.92p ps=40.96u pd=40.96u ; 0.5 mA at under 30 mV
 XMPR ref_e bias_hi vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; holds the resistors at the rail in power-down, carries no current
 
 * PMOS MIRROR
 * pgate is the drain of the diode leg's cascode and pcas sits one resistor drop below it, where
 * the output quad pulls, so every header works near 0.2 V of source-drain voltage.
-XMPF0 p_x0 pgate vdd vdd sg13_lv_pmos w=128u l=0.5u ng=16 as=23.68p ad=23.68p ps=163.84u pd=163.84u ; 400 uA, long for a flat output
+XMPF0 p_x0 pgate vdd vdd sg13_lv_pmos w=128u l=0.5u ng=16 as=23.68p ad=23.68p ps=163.84u pd=163.84u ; 430 uA, long for a flat output
 XMPC0 pgate pcas p_x0 vdd sg13_lv_pmos w=256u l=0.26u ng=32 as=46.24p ad=46.24p ps=311.68u pd=311.68u ; wide, so the branches reach 0.97 V at the slow corner
 XRp pgate pcas vss rppd w=4u l=3.846u b=0 m=1 ; 250 ohm level shift, leaves the output quad out of saturation
 XCp pcas vdd cap_cmim w=14u l=14u ; 300 fF to the rail, holds pcas as the reference turns on

@@ -192,12 +192,12 @@ def test_current_error_picks_the_worst_stage_in_either_order():
 
 
 def test_current_error_follows_the_profile_of_the_corner():
-    # At slow and hot the design values are 1.264 times the typical ones, so typical currents read 20.9 % low.
-    hot = [level * 1.264 for level in DESIGN]
+    # At slow and hot the design values are 1.266 times the typical ones, so typical currents read 21.0 % low.
+    hot = [level * 1.266 for level in DESIGN]
     assert figures.wake(wake_waves(taus=FAST, levels=hot), "slow_hot")["current_err_pct"] == pytest.approx(0.0, abs=1e-3)
     found = figures.wake(wake_waves(taus=FAST, levels=DESIGN), "slow_hot")
-    assert found["current_err_pct"] == pytest.approx(100 * (1 - 1 / 1.264), rel=1e-3)
-    cold = [level * 0.796 for level in DESIGN]
+    assert found["current_err_pct"] == pytest.approx(100 * (1 - 1 / 1.266), rel=1e-3)
+    cold = [level * 0.795 for level in DESIGN]
     assert figures.wake(wake_waves(taus=FAST, levels=cold), "fast_cold")["current_err_pct"] == pytest.approx(0.0, abs=1e-3)
 
 
