@@ -166,8 +166,8 @@ Fix: one branch at a time 10% higher gave +0.42 dB (dbl40), +0.32 dB (PA) and +0
 
 ## Operating point on the reference quads
 The wake run at slow_cold stopped in its power-down start with a 1 um wide rsil, and later four of the 16 mismatch samples of the chain at tt and the model's back deck at fast_hot stopped with "Timestep too small; trouble with xdut.xbias.xqr1".
-Cause: not found. The same decks converged without KLU, with a 2 um wide or split rsil, or with self-heating on in the quads, so the operating point of the quads is close to the edge of what the solver recovers from.
-Fix: a 2 um wide rsil, and self-heating on in both quads. The failing samples and the back deck then converged.
+Cause: the four reference HBTs joined at all three terminals, and a NaN in the self-heating of another HBT during the operating point, which every failing run printed. The same decks converged without KLU, with the quad's instances on their own resistors, or with self-heating off in the inbuf pair, but each of these still failed some of 92 operating points over the five corners, 90 to 110 uA and 16 seeds (a scratch deck set outside CI).
+Fix: one emitter resistor to each instance, and a nodeset of 0.95 V on the `iref` pin in the benches' reference. All 92 operating points then converged, with self-heating on or off in the quads.
 
 ## Branch lines kicked under vss on enable
 `mos_stress_wake` read 1.655 V at fast_cold, drain to bulk of XMPC2 (`signoff run signoff/pamquad.toml`).
