@@ -11,7 +11,3 @@ XMr3 ref_gate ref_cas ref_x vdd_ref_bias sg13_lv_pmos w=128u l=0.5u ng=16 as=26.
 XMr2 iref_x ref_gate vdd_bias vdd_bias sg13_lv_pmos w=64u l=1u ng=8 as=14.56p ad=12.16p ps=83.64u pd=67.04u
 XMr4 iref ref_cas iref_x vdd_bias sg13_lv_pmos w=128u l=0.5u ng=16 as=26.72p ad=24.32p ps=150.7u pd=134.1u
 XCpin iref 0 cparasitic c=50f
-
-* The pin sits near 0.95 V. Without a start there, the operating point of some corners and
-* mismatch samples stopped on a NaN in an HBT's self-heating.
-.nodeset v(iref)=0.95

@@ -136,6 +136,7 @@ The sign-off command `signoff` is a tool the project needs; it must be on the PA
 | `make test` | the same set-up, the unit tests, then `signoff run` on `signoff/pamquad.toml` and, beside it, `signoff/dbl80.toml` |
 | `make plots` | redraws the datasheet's curves and tables from a sign-off run's folder (`SIGNOFF_BUILD`, named by `RUN`), with a `pdown` sweep over temperature at tt and fast_hot |
 | `make layout-png` | redraws `doc/dbl80_layout.png` from the GDS |
+| `make yield` | runs the chain at slow_hot and 81 GHz over the 16 fixed seeds, outside CI for its time, and prints the mean, sigma and worst of the output, peak VCE and spurs (`benches/yield.py`) |
 
 `.ci/run` installs the Python packages, checks the tools, runs `make test` and prints `signoff/pending`.
 
@@ -153,7 +154,7 @@ The sign-off command `signoff` is a tool the project needs; it must be on the PA
 | `flow` | the sequencer through the stock OpenROAD flow (`flow/run.sh`), once | `setup_slack_ns`, `hold_slack_ns`, `violations` |
 | `seq` | the sequencer and the chain model in Icarus (`benches/seq.sh`), then the sequencer alone through reset | `failures`, `unknown_outputs` |
 
-Each deck writes its waveforms, and `benches/figures.py` turns them into figures. The RF decks (`chain`, `doubler` and the model's block runs) use ngspice's KLU solver, which gave the same figures to the last digit at slow_hot and 78.5 GHz in 96 s against 138 s (`signoff sim` of the chain at commit 44691b5, with and without it). The `wake` and `pdown` decks keep the default solver, because with KLU their operating point at -40 C fails. The spectrum is taken over the last 16 whole input periods, so f/4, f/2, 3f/4 and f are bins of one FFT. `vce_peak_v` is taken at the terminals over the whole run, `vbc_fwd_v` from each device's own base-collector voltage, which counts the drop in its collector resistance. `conversion` is the 80 GHz collector current of the dbl80 pair in phase with its collector voltage over its mean current, and `drive_ratio` the push-push base amplitude over the follower base amplitude. `current_err_pct` holds each stage's rail current at the end of the wake run against its typical value times the corner's factor. `mos_peak_v` is the largest voltage between any two terminals of any lv MOS of the IP at any instant, from the flattened deck and every saved node. `idd_ua` is the time average over the last 100 ns of every rail of the IP, the bias rail carrying the reference source's output device and `vdd12` the logic. The rails of the pdown bench rise from zero, because with the rails held up the HBTs at zero current at -40 C stop every operating-point method once the logic is in the deck. Nodes that only leakage charges are still settling at 300 ns, so the figure reads high: 6.09 uA at fast_hot against 5.71 uA from a held-up start (`signoff sim signoff/pamquad.toml pdown --corner fast_hot`, on commits 44691b5 and 61016f6). The stab and pa_cm benches instantiate the chain's own PA stage (`pa_stage` in `circuits/pamquad.sp`).
+Each deck writes its waveforms, and `benches/figures.py` turns them into figures. The RF decks (`chain`, `doubler` and the model's block runs) use ngspice's KLU solver, which gave the same figures to the last digit at slow_hot and 78.5 GHz in 96 s against 138 s (`signoff sim` of the chain at commit 44691b5, with and without it). The `wake` and `pdown` decks keep the default solver, because with KLU their operating point at -40 C fails. The spectrum is taken over the last 16 whole input periods, so f/4, f/2, 3f/4 and f are bins of one FFT. `vce_peak_v` is taken at the terminals over the whole run, `vbc_fwd_v` from each device's own base-collector voltage, which counts the drop in its collector resistance. `conversion` is the 80 GHz collector current of the dbl80 pair in phase with its collector voltage over its mean current, and `drive_ratio` the push-push base amplitude over the follower base amplitude. `current_err_pct` holds each stage's rail current at the end of the wake run against its typical value times the corner's factor. `mos_peak_v` is the largest voltage between any two terminals of any lv MOS of the IP at any instant, from the flattened deck and every saved node. `idd_ua` is the time average over the last 100 ns of every rail of the IP, the bias rail carrying the reference source's output device and `vdd12` the logic. The rails of the pdown bench rise from zero, because with the rails held up the HBTs at zero current at -40 C stop every operating-point method once the logic is in the deck. Nodes that only leakage charges are still settling at 300 ns, so the figure reads high: 6.09 uA at fast_hot against 5.71 uA from a held-up start (`signoff sim signoff/pamquad.toml pdown --corner fast_hot`, on commits 44691b5 and 61016f6). The stab and pa_cm benches instantiate the chain's own PA stage (`pa_stage` in `circuits/pamquad.sp`). Every deck that holds the bank takes its reference from `benches/reference.sp`, a cascoded PMOS source on the bias rail whose current is the deck parameter `iref` (100 uA unless a row sets it).
 
 The seq bench drives `en` through clean sequences and through sequences broken by `en` at five phases against the clock, including pulses shorter than a clock, and checks the final state 150 ns after each. The settled output is the model's output after every enable has been high for 1 us. Each of these counts as a failure:
 

@@ -166,8 +166,8 @@ Fix: one branch at a time 10% higher gave +0.42 dB (dbl40), +0.32 dB (PA) and +0
 
 ## Operating point on the reference quads
 The wake run at slow_cold stopped in its power-down start with a 1 um wide rsil, and later four of the 16 mismatch samples of the chain at tt and the model's back deck at fast_hot stopped with "Timestep too small; trouble with xdut.xbias.xqr1".
-Cause: the four reference HBTs joined at all three terminals, and a NaN in the self-heating of another HBT during the operating point, which every failing run printed. The same decks converged without KLU, with the quad's instances on their own resistors, or with self-heating off in the inbuf pair, but each of these still failed some of 92 operating points over the five corners, 90 to 110 uA and 16 seeds (a scratch deck set outside CI).
-Fix: one emitter resistor to each instance, and a nodeset of 0.95 V on the `iref` pin in the benches' reference. All 92 operating points then converged, with self-heating on or off in the quads.
+Cause: every failing run first printed a NaN in the self-heating of an HBT, after which every node was NaN. The four reference HBTs joined at all three terminals made it more frequent: with one emitter resistor to each instance the failing samples and the back deck converged.
+Fix: one emitter resistor to each instance. A scratch set of 99 operating points outside CI (five corners at 90, 100 and 110 uA with and without KLU, power-down starts, and 16 seeds at tt, slow_hot, fast_cold and fast_hot) still stops at one to three points with every variant that was tried: self-heating off in the quads, a nodeset on the `iref` pin, a shunt across the reference quad, a larger gmin, and a transient operating point without Newton steps. Each of those fixed some failing points and broke others; the nodeset broke one mismatch sample and the model's wake deck at fast_hot in a clean-clone run. The chain as built converged at every point that CI runs, in two clean-clone runs. The same points fail on the first design too (two of them at slow_hot with 110 uA and mismatch), so the operating point over corners and crossings stays open work.
 
 ## Branch lines kicked under vss on enable
 `mos_stress_wake` read 1.655 V at fast_cold, drain to bulk of XMPC2 (`signoff run signoff/pamquad.toml`).
