@@ -192,7 +192,7 @@ run that covers it. A run named as not built yet is on the list of open items in
        81 GHz and -5.10 dBm at fast_cold and 76 GHz; at 110 uA 1.627 V of VCE at slow_hot.
      - serious
      - Two degenerated HBT quads copy the reference at the ratio of an rsil to an rppd resistor,
-       so every stage follows the reference at a gain of 0.65 to 0.99 and the temperature
+       so every stage follows the reference at a gain of 0.64 to 0.99 and the temperature
        profile comes from the resistors' temperature coefficients.
      - Rows ``pout_iref_slow``, ``vce_iref`` and ``pout_iref_fast``.
    * - R23
@@ -222,7 +222,7 @@ run that covers it. A run named as not built yet is on the list of open items in
    * - R30
      - A profile as wide as the old one cannot come from an added term at a gain near one.
      - serious
-     - The profile is a ratio at a gain near one, 0.796 at fast_cold to 1.264 at slow_hot.
+     - The profile is a ratio at a gain near one, 0.795 at fast_cold to 1.266 at slow_hot.
        fast_cold runs at a higher current than before, so the dbl80 tail was cut to 25 units
        to hold its VCE, and ``vbc_fwd_v`` and the spurs at fast_cold were rerun.
      - Rows ``vce``, ``spur`` and ``pout_iref_fast`` at fast_cold.

@@ -4,51 +4,56 @@ Pamquad is the times-four LO multiplier of our 76 to 81 GHz FMCW radar sensor ch
 
 ```
  rf_in ->[AC couple, 100R]-> inbuf ==xfmr20==> dbl40 --xfmr40==> dbl80 --xfmr80==> pa ==xfmr_out==> lo_out
- 19-20.25 GHz, 0 dBm         4.1 mA   20 GHz   7.6 mA   40 GHz   10.3 mA  80 GHz  14 mA   80 GHz     100R diff
+ 19-20.25 GHz, 0 dBm         4.4 mA   20 GHz   8.2 mA   40 GHz   10.7 mA  80 GHz  15 mA   80 GHz     100R diff
                                |                 |                 |                |
  iref 100 uA --> bias ------ ib_buf ---------- ib_d40 ---------- ib_d80 --------- ib_pa
                   ^ en_bias en_dbl en_pa <-- pamquad_seq (clk 100 MHz, rst_n, en) --> ready
 ```
 
-`==` is a differential link and `--` a single-ended one. The currents are those at typical. Every stage current is mirrored from a 100 uA branch of the bias bank by sg13_lv NMOS generators, so no stage sits on a bare base voltage, and every one follows the bank's temperature profile (see below). dbl80 is drawn (`layout/dbl80.py`), and every chain run simulates its extracted netlist.
+`==` is a differential link and `--` a single-ended one. The currents are those at typical. Every stage current is mirrored from a 430 uA branch of the bias bank (860 uA for dbl40) by sg13_lv NMOS generators, and follows `iref` at a gain under one, so no stage sits on a bare base voltage, and every one follows the bank's temperature profile (see below). dbl80 is drawn (`layout/dbl80.py`), and every chain run simulates its extracted netlist.
 
 The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the ports, the operating conditions, every row at every corner, the curves, the wake-up and power-down behaviour, the sequencer's timing and the drawn core.
 
 ## Results
 
-The figures come from `.ci/run` on a clean clone at commit 04b6e90 (`signoff run signoff/pamquad.toml` and `signoff run signoff/dbl80.toml`), with dbl80 simulated from its extracted layout in every chain, doubler and model run and the other blocks from their schematics. Both runs end SIGNOFF OPEN: the two rows that are not met are listed in `signoff/pending` with their figures, and every planted fault is caught.
+The figures come from `.ci/run` on a clean clone at commit 8ab3a27 with an empty HOME (`signoff run signoff/pamquad.toml` and `signoff run signoff/dbl80.toml`), with dbl80 simulated from its extracted layout in every chain, doubler and model run and the other blocks from their schematics. It exited 0, and both configurations end SIGNOFF OPEN: the rows and the fault that are not met are listed in `signoff/pending` with their figures.
 
 | Row | Limit | Worst figure | Where | From | Status |
 |---|---|---|---|---|---|
-| Output power at 76, 78.5 and 81 GHz, typical (`pout_typ`) | at least -3 dBm | +1.99 dBm | tt, 76 GHz | transistors, extracted dbl80 | met |
-| Output power at 76, 78.5 and 81 GHz, every corner (`pout`) | at least -3 dBm | -1.45 dBm | slow_hot, 81 GHz | transistors, extracted dbl80 | met |
-| Output power across 72 to 86 GHz, typical (`pout_wide`, stretch) | at least +3 dBm | +1.03 dBm | tt, 72 GHz | transistors, extracted dbl80 | missed, gates nothing |
-| Spurs at f/4, f/2 and 3f/4, every corner (`spur`) | at most -25 dBc | -57.7 dBc | slow_hot, 81 GHz | transistors, extracted dbl80 | met |
-| Spurs at 78.5 GHz, 16 mismatch samples (`spur_mismatch`) | at most -20 dBc | -39.3 dBc | tt, sample 10 | transistors, extracted dbl80 | met |
-| Peak VCE of every HBT, every corner (`vce`) | at most 1.55 V | 1.514 V | slow_hot, 81 GHz | transistors, extracted dbl80 | met |
-| PA Rollet K, 1 to 200 GHz (`pa_k`) | above 1 | 9.83 | fast_cold | schematic | met |
+| Output power at 76, 78.5 and 81 GHz, typical (`pout_typ`) | at least -3 dBm | +2.39 dBm | tt, 76 GHz | transistors, extracted dbl80 | met |
+| Output power at 76, 78.5 and 81 GHz, every corner (`pout`) | at least -3 dBm | -0.62 dBm | slow_hot, 81 GHz | transistors, extracted dbl80 | met |
+| Output power across 72 to 86 GHz, typical (`pout_wide`, stretch) | at least +3 dBm | +1.36 dBm | tt, 72 GHz | transistors, extracted dbl80 | missed, gates nothing |
+| Output power at 81 GHz, slow_hot, `iref` 90 and 110 uA (`pout_iref_slow`, project row) | at least -3 dBm | -2.04 dBm | 90 uA | transistors, extracted dbl80 | met |
+| Peak VCE at 81 GHz, slow_hot, `iref` 90 and 110 uA (`vce_iref`, project row) | at most 1.55 V | 1.477 V | 110 uA | transistors, extracted dbl80 | met |
+| Output power at 76 GHz, fast_cold, `iref` 90 and 110 uA (`pout_iref_fast`, project row) | at least -3 dBm | -0.23 dBm | 90 uA | transistors, extracted dbl80 | met |
+| Spurs at f/4, f/2 and 3f/4, every corner (`spur`) | at most -25 dBc | -58.1 dBc | fast_cold, 81 GHz | transistors, extracted dbl80 | met |
+| Spurs at 78.5 GHz, 16 mismatch samples (`spur_mismatch`) | at most -20 dBc | -40.9 dBc | tt, sample 12 | transistors, extracted dbl80 | met |
+| Peak VCE of every HBT, every corner (`vce`) | at most 1.55 V | 1.492 V | fast_cold, 76 GHz | transistors, extracted dbl80 | met |
+| PA Rollet K, 1 to 200 GHz (`pa_k`) | above 1 | 16.1 | fast_cold | schematic | met |
 | PA B1, 1 to 200 GHz (`pa_b1`) | above 0 | 0.0126 | slow_cold | schematic | met |
-| PA common-mode ringing after a kick (`pa_cm_ring`, project row) | at most 0.1 | 0.0159 | slow_hot | schematic | met |
-| Stage current error 100 ns after its enable (`settle`) | at most 5% | 0.0003% | slow_hot | transistors, extracted dbl80 | met |
-| Stage currents at the end of the wake run against their design values (`stage_current`, project row) | at most 3% | 10.2% | fast_hot (dbl40) | transistors, extracted dbl80 | open |
-| Peak lv MOS terminal voltage through the wake-up (`mos_stress_wake`, project row) | at most 1.65 V | 1.649 V | fast_cold | transistors, extracted dbl80 | met |
-| Peak lv MOS terminal voltage in power-down (`mos_stress_pdown`, project row) | at most 1.65 V | 1.575 V | fast_cold | transistors, extracted dbl80 | met |
-| Active power of both rails, 78.5 GHz (`pdc`) | at most 90 mW | 71.8 mW | tt | transistors, extracted dbl80 | met |
-| Power-down current of every rail at 125 C, logic with its clock running (`idd_pd`) | at most 20 uA | 6.09 uA | fast_hot | transistors, extracted dbl80, routed sequencer | met |
-| Model against the chain, output power at 78.5 GHz (`model_pout`) | at most 1 dB | 0.29 dB | fast_cold | model against transistors | met |
-| Model output 100 ns after `en` against its settled power (`model_wake`) | at most 1 dB | 0.0001 dB | slow_hot | model | met |
+| PA common-mode ringing after a kick (`pa_cm_ring`, project row) | at most 0.1 | 0.0089 | slow_hot | schematic | met |
+| Stage current error 100 ns after its enable (`settle`) | at most 5% | 0.023% | slow_cold | transistors, extracted dbl80 | met |
+| Stage currents at the end of the wake run against their design values (`stage_current`, project row) | at most 3% | 7.24% | slow_hot | transistors, extracted dbl80 | open |
+| Worst stage current against its design value, 16 mismatch samples at typical (`stage_current_mismatch`, project row) | at most 8% | 4.89% | tt, sample 3 | transistors, extracted dbl80 | met |
+| Peak lv MOS terminal voltage through the wake-up (`mos_stress_wake`, project row) | at most 1.65 V | 1.608 V | fast_cold | transistors, extracted dbl80 | met |
+| Peak lv MOS terminal voltage in power-down (`mos_stress_pdown`, project row) | at most 1.65 V | 1.581 V | fast_cold | transistors, extracted dbl80 | met |
+| Active power of both rails, 78.5 GHz (`pdc`) | at most 90 mW | 78.0 mW | tt | transistors, extracted dbl80 | met |
+| Power-down current of every rail at 125 C, logic with its clock running (`idd_pd`) | at most 20 uA | 14.7 uA | fast_hot | transistors, extracted dbl80, routed sequencer | met |
+| Model against the chain, output power at 78.5 GHz (`model_pout`) | at most 1 dB | 0.16 dB | fast_cold | model against transistors | met |
+| Model output 100 ns after `en` against its settled power (`model_wake`) | at most 1 dB | 0.0087 dB | slow_cold | model | met |
 | Sequencer bench failures (`seq_bench`) | 0 | 0 | | RTL with the model | met |
 | Unknown sequencer outputs after reset (`seq_reset`) | 0 | 0 | | RTL | met |
 | Setup slack at the slow and fast corners, 5% derate (`flow_setup`) | at least 0 ns | 3.82 ns | slow | routed sequencer | met |
 | Hold slack at the slow and fast corners, 5% derate (`flow_hold`) | at least 0 ns | 0.108 ns | fast | routed sequencer | met |
 | Routing, DRC and antenna violations (`flow_drc`) | 0 | 0 | | routed sequencer | met |
-| dbl80 in-phase 80 GHz current over its mean current (`dbl80_conversion`) | at least 0.5 | 0.590 | slow_hot | extracted dbl80 | met |
-| dbl80 push-push drive over follower drive (`dbl80_drive`, project row) | at least 0.9 | 0.611 | fast_cold | extracted dbl80 | open |
-| dbl80 DRC and LVS (`signoff/dbl80.toml`) | zero errors, match | 0 errors, 25 devices and 6 ports match | | drawn core | met |
+| dbl80 in-phase 80 GHz current over its mean current (`dbl80_conversion`) | at least 0.5 | 0.683 | slow_hot | extracted dbl80 | met |
+| dbl80 push-push drive over follower drive (`dbl80_drive`, project row) | at least 0.9 | 0.603 | fast_cold | extracted dbl80 | open |
+| dbl80 DRC and LVS (`signoff/dbl80.toml`) | zero errors, match | 0 errors, match | | drawn core | met |
 
 | Planted fault | What it is | Caught by |
 |---|---|---|
-| `pa_tail_one_mim` | the PA tail bypass as one 1 pF MIM | `pa_cm_ring` |
+| `pa_tail_one_mim` | the PA tail bypass as one 1 pF MIM | not caught: with the cascode bases on 2 kOhm the pair no longer rings with it (0.0081 at worst), a listed miss |
+| `reference_rppd_for_rsil` | the reference quad's emitter resistors drawn in rppd like their partners | `pout_iref_slow` (-6.29 dBm at 90 uA) |
 | `dbl40_on_d80_branch` | dbl40 wired to the dbl80 branch of the bank | `model_pout` at slow_hot |
 | `seq_pa_before_dbl` | `en_pa` set from the first synchroniser flop | `seq_bench` |
 | `open_base_feed` | the via stacks from the push-push base-feed resistors to their lines left out of the layout | LVS of the drawn core |
@@ -57,15 +62,31 @@ Output power, worst of 76, 78.5 and 81 GHz at each corner, and the model against
 
 | Corner | tt | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|
-| Worst output power (dBm) | +1.99 | +1.76 | -1.45 | -0.94 | +2.22 |
-| Chain at 78.5 GHz, model bench (dBm) | +2.41 | +1.93 | -0.54 | -0.32 | +2.95 |
-| Model at 78.5 GHz (dBm) | +2.57 | +2.00 | -0.44 | -0.03 | +3.09 |
+| Worst output power (dBm) | +2.39 | +0.73 | -0.62 | +0.66 | +3.06 |
+| Chain at 78.5 GHz, model bench (dBm) | +2.84 | +0.90 | +0.23 | +1.32 | +3.82 |
+| Model at 78.5 GHz (dBm) | +2.89 | +0.77 | +0.18 | +1.48 | +3.87 |
 
-Over the 16 mismatch samples of the same run (typical, 78.5 GHz) `pout_dbm` spreads from -0.26 to +3.81 dBm, against +2.41 dBm without mismatch. On the schematic dbl80, which has no wire loads now that the core is drawn, slow and hot at 81 GHz gave -1.08 dBm at commit 462b4fe (`signoff sim signoff/pamquad.toml chain --schematic --corner slow_hot --samples 0 --at fin=20.25e9`), and the drawn core gives -1.45 dBm, so the -2 dBm target of the plan holds on both.
+Over the 16 mismatch samples of the same run (typical, 78.5 GHz) `pout_dbm` spreads from +2.43 to +3.06 dBm, against +2.84 dBm without mismatch.
 
-Forward base-collector voltage counted inside the device reaches 0.89 V. A trial copy whose push-push and PA collector taps sit 0.3 V higher, which takes the junctions out of forward bias, gave 2.158 dBm at typical and -0.564 dBm at fast and cold at 78.5 GHz, against 2.164 and -0.544 dBm as built (`signoff sim signoff/pamquad.toml chain --corner tt,fast_cold --samples 0 --at fin=19.625e9` on both, with the layout of commit 87b26ec). Forward bias costs under 0.05 dB, so it stays inside the 0.5 dB that the rule allows.
+### Reference tolerance and mismatch
 
-The whole `.ci/run` took 28 min 33 s on the 8 cores of this machine: about 2 minutes of set-up and unit tests, 22.6 minutes for the chain configuration's rows, with the core's configuration and the sequencer's flow beside them, and 3.9 minutes for the planted faults. A second clean-clone run at commit 116b83f, which changes only the documents and the datasheet's generator, gave the same figures in 25 min 28 s (rows 20.0 minutes, faults 3.5 minutes), with nothing else running on the machine. A third at commit a1ba334, after a clean-up of the model bench's script, gave the same figures again in 27 min 52 s. The chain runs 3 ns from the operating point with a 0.2 ps maximum step. A 6 ns run at slow and hot at 81 GHz, the worst point, reads 0.09 dB lower than the 3 ns run (-1.55 against -1.45 dBm, at commit cd48858, with a copy of the chain deck), so the output of that corner is still settling by that much at 3 ns. A 0.4 ps maximum step reads 0.16 to 0.34 dB lower at slow_hot and changes nothing at typical (`signoff sim` of a copy of the chain deck at 78.5 and 81 GHz, at commit 8e07bba), so the 0.2 ps step is kept.
+The chain before the bank was redesigned (commit 7954cfe) against the chain as built. The rows at 90 and 110 uA come from the clean-clone run above, the 16 seeds at slow_hot from `make yield` at commit 8ab3a27.
+
+| Case | Output, before | Output, now | Peak VCE, before | Peak VCE, now | Power, before | Power, now |
+|---|---|---|---|---|---|---|
+| 16 fixed seeds at slow_hot, 81 GHz | -4.19 to -0.06 dBm, 3 under -3 dBm | -1.12 to -0.64 dBm, none under | 1.33 to 1.60 V, 7 over 1.55 V | 1.398 to 1.439 V, none over | 68.6 to 91.2 mW | 87.3 to 89.3 mW |
+| `iref` 90 uA, slow_hot, 81 GHz | -3.92 dBm | -2.04 dBm | 1.36 V | 1.333 V | 70.7 mW | 80.5 mW |
+| `iref` 110 uA, slow_hot, 81 GHz | -0.22 dBm | +0.39 dBm | 1.627 V | 1.477 V | 93.0 mW | 95.6 mW |
+| `iref` 90 uA, fast_cold, 76 GHz | -5.10 dBm | -0.23 dBm | | 1.423 V | | 61.9 mW |
+| `iref` 110 uA, fast_cold, 76 GHz | | +1.44 dBm | | 1.540 V | | 74.5 mW |
+
+`make yield` at commit 8ab3a27 gave, over the 16 seeds at slow_hot and 81 GHz, an output of -0.85 dBm mean with a sigma of 0.14 dB, so mean less three sigma is -1.28 dBm against the goal of -3 dBm, and -1.12 dBm at worst. The peak VCE averaged 1.414 V with a sigma of 12 mV and reached 1.439 V at worst, and the spurs averaged -37.2 dBc with a sigma of 4.3 dB and reached -29.0 dBc at worst. Without mismatch the same point gives -0.62 dBm, 1.408 V and -59.1 dBc.
+
+The stage currents of the 16 fixed seeds at typical lie within 4.89% of their design values (`stage_current_mismatch`). The DC deck of the chain over the same count of seeds at typical, outside CI, spread them by 1.0% (inbuf), 1.6% (dbl40), 1.2% (dbl80) and 1.3% (PA), one sigma. The bank's branches follow the reference within 1% over those seeds, so each block's own diode and generators set most of that spread.
+
+Forward base-collector voltage counted inside the device reaches 0.91 V at fast_cold. A trial copy whose push-push and PA collector taps sit 0.3 V higher, which takes the junctions out of forward bias, gave 2.158 dBm at typical and -0.564 dBm at fast and cold at 78.5 GHz, against 2.164 and -0.544 dBm as built then (`signoff sim signoff/pamquad.toml chain --corner tt,fast_cold --samples 0 --at fin=19.625e9` on both, with the layout of commit 87b26ec), so forward bias cost under 0.05 dB. That trial has not been repeated at the raised fast_cold current of the new bank.
+
+The whole `.ci/run` took 19 min 30 s on the 8 cores of this machine and 140 CPU minutes (user and system time of the run and every process under it, from `/usr/bin/time`), under the 30 minutes aimed at and the 200 CPU minutes allowed. On two cores that is about 70 minutes. The chain runs 3 ns from the operating point with a 0.2 ps maximum step. A 6 ns run at slow and hot at 81 GHz, the worst point, read 0.09 dB lower than the 3 ns run on the design of commit cd48858 (-1.55 against -1.45 dBm, with a copy of the chain deck), so the output of that corner is still settling by that much at 3 ns. A 0.4 ps maximum step read 0.16 to 0.34 dB lower at slow_hot and changed nothing at typical (`signoff sim` of a copy of the chain deck at 78.5 and 81 GHz, at commit 8e07bba), so the 0.2 ps step is kept.
 
 ## Design
 
@@ -77,10 +98,10 @@ The bias bank sinks `iref` in a quad of diode-connected HBTs over a 2 kOhm rsil 
 
 | Corner | tt | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|
-| Stage currents against typical, by design | 1.000 | 0.848 | 1.264 | 0.796 | 1.188 |
-| Stage current gain on `iref`, inbuf / dbl40 / dbl80 / PA | 0.95 / 0.94 / 0.90 / 0.97 | 0.99 / 0.93 / 0.87 / 0.99 | 0.65 / 0.88 / 0.67 / 0.91 | 0.88 / 0.92 / 0.90 / 0.92 | 0.94 / 0.94 / 0.92 / 0.96 |
+| Stage currents against typical, by design | 1.000 | 0.848 | 1.266 | 0.795 | 1.189 |
+| Stage current gain on `iref`, inbuf / dbl40 / dbl80 / PA | 0.95 / 0.94 / 0.90 / 0.97 | 0.99 / 0.93 / 0.87 / 0.99 | 0.64 / 0.88 / 0.67 / 0.91 | 0.88 / 0.92 / 0.90 / 0.92 | 0.94 / 0.94 / 0.92 / 0.97 |
 
-The gain is the relative change of each stage's rail current over the relative change of `iref` between 90 and 110 uA, from the operating point of the chain with its enables high (a DC deck of the chain at the five corners with the circuits of commit 2fdd2b7, outside CI). At slow_hot the inbuf tail and the dbl80 branch run out of headroom at 110 uA, so their currents rise by 5 to 6% instead of 10%.
+The gain is the relative change of each stage's rail current over the relative change of `iref` between 90 and 110 uA, from the operating point of the chain with its enables high (a DC deck of the chain at the five corners with the circuits of commit 8ab3a27, outside CI). At slow_hot the inbuf tail and the dbl80 branch run out of headroom at 110 uA, so their currents rise by 5 to 6% instead of 10%.
 
 The factors are the reference quads' own copy at each corner, and the stage-current row holds the blocks to them. In inbuf and the PA each branch sets a cascode line and, one rppd drop below it, a footer line, so every footer works at its reference footer's drain voltage. Their diodes and footers are four 100 uA units of 8 by 0.36 um (inbuf) and 4 by 0.26 um (PA), at twice the length of the first design, so each copies with under 2% of spread. The doublers keep the two-device generator, a device over a footer with both gates on a diode line of four (dbl80) or eight (dbl40) unit stacks, because the follower emitters sit only 0.5 to 0.65 V above vss and must sink their current at the trough of a 0.3 V swing. A branch pulled to vss leaves every generator off behind two stacked devices, and each branch line carries 0.5 to 3 pF of MIM so that the cascode gates of the bank, falling from the rail on enable, cannot kick it under vss. The sequencer releases `en_bias`, `en_dbl` and `en_pa` one 10 ns clock apart after a two-flop synchroniser and drops them in reverse order.
 

@@ -161,31 +161,31 @@ Fix: branches four times larger with diodes of four units, and the inbuf and PA 
 
 ## Output at slow and hot with the reference 10% low
 With the stage currents of the plan, the chain at slow_hot and 81 GHz gave -3.005 dBm at 90 uA of reference on the extracted core (`signoff sim signoff/pamquad.toml chain --corner slow_hot --at fin=20.25e9 --at iref=90e-6,100e-6,110e-6`).
-Cause: the resistor ratio gives slow_hot 1.264 of typical, under the 1.323 of the old cell, and the extracted core costs 0.8 dB there against its schematic.
-Fix: one branch at a time 10% higher gave +0.42 dB (dbl40), +0.32 dB (PA) and +0.22 dB (dbl80), and every stage 7% higher +0.94 dB for about 5 mW at tt, so every stage current was raised by 7.5% through the reference ratio. The same run then gave -2.02 dBm at 90 uA and 1.478 V of VCE at 110 uA.
+Cause: the resistor ratio gives slow_hot 1.266 of typical, under the 1.323 of the old cell, and the extracted core costs 0.8 dB there against its schematic.
+Fix: one branch at a time 10% higher gave +0.42 dB (dbl40), +0.32 dB (PA) and +0.22 dB (dbl80), and every stage 7% higher +0.94 dB for about 5 mW at tt, so every stage current was raised by 7.5% through the reference ratio. `signoff run signoff/pamquad.toml` at commit d2f7ce7 then gave -2.02 dBm at 90 uA and 1.478 V of VCE at 110 uA.
 
 ## Operating point on the reference quads
 The wake run at slow_cold stopped in its power-down start with a 1 um wide rsil, and later four of the 16 mismatch samples of the chain at tt and the model's back deck at fast_hot stopped with "Timestep too small; trouble with xdut.xbias.xqr1".
 Cause: every failing run first printed a NaN in the self-heating of an HBT, after which every node was NaN. The four reference HBTs joined at all three terminals made it more frequent: with one emitter resistor to each instance the failing samples and the back deck converged.
-Fix: one emitter resistor to each instance. A scratch set of 99 operating points outside CI (five corners at 90, 100 and 110 uA with and without KLU, power-down starts, and 16 seeds at tt, slow_hot, fast_cold and fast_hot) still stops at one to three points with every variant that was tried: self-heating off in the quads, a nodeset on the `iref` pin, a shunt across the reference quad, a larger gmin, and a transient operating point without Newton steps. Each of those fixed some failing points and broke others; the nodeset broke one mismatch sample and the model's wake deck at fast_hot in a clean-clone run. The chain as built converged at every point that CI runs, in two clean-clone runs. The same points fail on the first design too (two of them at slow_hot with 110 uA and mismatch), so the operating point over corners and crossings stays open work.
+Fix: one emitter resistor to each instance. A scratch set of 131 operating points outside CI (the five corners at 90, 100 and 110 uA with and without KLU, power-down starts at each corner, and 16 seeds each at tt, slow_hot, fast_cold and fast_hot and in the power-down start at slow_cold) still stops at one to three points with every variant that was tried: self-heating off in the quads, a nodeset on the `iref` pin, a shunt across the reference quad, a larger gmin, and a transient operating point without Newton steps. Each of those fixed some failing points and broke others; the nodeset broke one mismatch sample and the model's wake deck at fast_hot in a clean-clone run. The chain as built converged at every point that CI runs, in two clean-clone runs at commits 0c19539 and 8ab3a27. The same points fail on the first design too (two of them at slow_hot with 110 uA and mismatch), so the operating point over corners and crossings stays open work.
 
 ## Branch lines kicked under vss on enable
-`mos_stress_wake` read 1.655 V at fast_cold, drain to bulk of XMPC2 (`signoff run signoff/pamquad.toml`).
+`mos_stress_wake` read 1.655 V at fast_cold, drain to bulk of XMPC2 (`signoff run signoff/pamquad.toml` at commit d2f7ce7).
 Cause: the dbl40 line dipped 78 mV under vss, and the others 34 to 71 mV, as the cascode gates of the enlarged branch stacks fell from the rail and coupled through their gate-drain capacitance. The old 180 fF MIMs were small against the wider stacks. The original 1 um gate switches alone gave 1.653 V.
-Fix: 1 um switches and MIMs of 3 pF (dbl40), 1.5 pF (inbuf, dbl80) and 0.5 pF (PA) on the lines: 1.608 V.
+Fix: 1 um switches and MIMs of 3 pF (dbl40), 1.5 pF (inbuf, dbl80) and 0.5 pF (PA) on the lines: 1.608 V (`.ci/run` on a clean clone at 8ab3a27).
 
 ## dbl80 push-push VCE at fast and cold with the flatter profile
-The chain at fast_cold and 76 GHz reached 1.542 V of VCE in the dbl80 push-push pair at 100 uA and 1.584 V at 110 uA, still rising at the end of the 3 ns run.
-Cause: the resistor ratio gives fast_cold 0.796 of typical against the 0.683 of the old cell, and with the 7.5% raise dbl80 carried 25% more core current there.
-Fix: the dbl80 tail at 25 units (2.8 mA) instead of 29: 1.490 and 1.539 V, for 0.06 dB less at slow_hot, 81 GHz and 90 uA.
+The chain at fast_cold and 76 GHz reached 1.542 V of VCE in the dbl80 push-push pair at 100 uA and 1.584 V at 110 uA, still rising at the end of the 3 ns run (`signoff run signoff/pamquad.toml` at commit d2f7ce7).
+Cause: the resistor ratio gives fast_cold 0.795 of typical against the 0.683 of the old cell, and with the 7.5% raise dbl80 carried 25% more core current there.
+Fix: the dbl80 tail at 25 units (2.8 mA) instead of 29: 1.492 and 1.540 V (`.ci/run` on a clean clone at 8ab3a27), for about 0.06 dB less at slow_hot, 81 GHz and 90 uA.
 
 ## Stage currents against the resistor-ratio profile
-With the new bank the stage currents read 1.5% off their design values at tt, 3.6% at slow_cold, 7.3% at slow_hot, 5.1% at fast_cold and 6.3% at fast_hot (`signoff run signoff/pamquad.toml`, before the final clean-clone run), against 3%.
+With the new bank the stage currents read 1.0% off their design values at tt, 3.4% at slow_cold, 7.2% at slow_hot, 4.9% at fast_cold and 6.6% at fast_hot (`.ci/run` on a clean clone at 8ab3a27), against 3%.
 Cause: the bank's branches follow the reference within 0.5%, but each block's copy moves with process (3.4% under at ss, 3.4% over at ff for inbuf, in the DC deck), and at slow_hot 110 uA the dbl80 branch reaches its PMOS compliance. This is the fourth attempt on the row.
 Fix: none yet; the row stays open with its figure.
 
 ## dbl80 drive on the new core
-With the dbl80 diode as four 1 um stacks at 430 uA, the tail at 25 units and the followers at 3.9 mA, the doubler bench gave push-push bases at 0.60 (fast_cold) to 0.73 of the follower drive (`signoff run signoff/dbl80.toml`, before the final clean-clone run), the fourth attempt on `dbl80_drive`, against 0.9.
+With the dbl80 diode as four 1 um stacks at 430 uA, the tail at 25 units and the followers at 3.9 mA, the doubler bench gave push-push bases at 0.60 (fast_cold) to 0.72 of the follower drive (`.ci/run` on a clean clone at 8ab3a27), the fourth attempt on `dbl80_drive`, against 0.9.
 Cause: as before, the wiring of the drawn emitter nodes.
 Fix: none; the row stays open with its figure.
 
