@@ -94,7 +94,7 @@ Each doubler is a buffered push-push stage. An emitter-follower pair takes the d
 
 The PA is a differential cascode in current switching. Its common-emitter bases ride on the 1.5 V rail through xfmr80 and a 2 kOhm tap, and its cascode bases on the 2.5 V rail through another 2 kOhm, so the two VBEs share the 1.1 V between the rails over temperature and both base feeds drop alike with base current. The interstage links are lumped doubly tuned transformers with Q = 15, a coupling factor k = (fH^2 - fL^2) / (fH^2 + fL^2) from the band edges and kit `cap_cmim` tuning capacitors, as in "Design of an 80-GHz frequency-multiplier-by-four with power amplification in BiCMOS process", chapter 1.
 
-The bias bank sinks `iref` in a quad of diode-connected HBTs over a 2 kOhm rsil resistor. A second quad, four times the area, copies it over a 465 ohm rppd resistor into a cascoded PMOS mirror that sources a 430 uA branch for inbuf, dbl80 and the PA and an 860 uA branch for dbl40. The copy is the ratio of the two resistors, so every stage follows the reference at a gain near one. rsil rises by 3100 ppm/K and rppd by 170 ppm/K, so the ratio, and every stage current with it, rises with temperature where the chain has the least gain. The 0.2 V across each resistor and the four instances a side hold the quads' own ratio to under 1% of the HBTs' saturation-current spread.
+The bias bank sinks `iref` in a quad of diode-connected HBTs, each over its own 8 kOhm rsil resistor. A second quad of four times the area, each device over its own 1.86 kOhm rppd resistor, copies it into a cascoded PMOS mirror that sources a 430 uA branch for inbuf, dbl80 and the PA and an 860 uA branch for dbl40. The copy is the ratio of the two resistors, so every stage follows the reference at a gain near one. rsil rises by 3100 ppm/K and rppd by 170 ppm/K, so the ratio, and every stage current with it, rises with temperature where the chain has the least gain. The 0.2 V across each resistor and the four instances a side hold the quads' own ratio to under 1% of the HBTs' saturation-current spread. The quads run from `iref` alone, so the bank has no self-biased cell to start.
 
 | Corner | tt | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|
@@ -103,7 +103,7 @@ The bias bank sinks `iref` in a quad of diode-connected HBTs over a 2 kOhm rsil 
 
 The gain is the relative change of each stage's rail current over the relative change of `iref` between 90 and 110 uA, from the operating point of the chain with its enables high (a DC deck of the chain at the five corners with the circuits of commit 8ab3a27, outside CI). At slow_hot the inbuf tail and the dbl80 branch run out of headroom at 110 uA, so their currents rise by 5 to 6% instead of 10%.
 
-The factors are the reference quads' own copy at each corner, and the stage-current row holds the blocks to them. In inbuf and the PA each branch sets a cascode line and, one rppd drop below it, a footer line, so every footer works at its reference footer's drain voltage. Their diodes and footers are four 100 uA units of 8 by 0.36 um (inbuf) and 4 by 0.26 um (PA), at twice the length of the first design, so each copies with under 2% of spread. The doublers keep the two-device generator, a device over a footer with both gates on a diode line of four (dbl80) or eight (dbl40) unit stacks, because the follower emitters sit only 0.5 to 0.65 V above vss and must sink their current at the trough of a 0.3 V swing. A branch pulled to vss leaves every generator off behind two stacked devices, and each branch line carries 0.5 to 3 pF of MIM so that the cascode gates of the bank, falling from the rail on enable, cannot kick it under vss. The sequencer releases `en_bias`, `en_dbl` and `en_pa` one 10 ns clock apart after a two-flop synchroniser and drops them in reverse order.
+The factors are the reference quads' own copy at each corner, and the stage-current row holds the blocks to them. In inbuf and the PA each branch sets a cascode line and, one rppd drop below it, a footer line, so every footer works at its reference footer's drain voltage. Their diodes and footers are four 107.5 uA units of 8 by 0.36 um (inbuf) and 4 by 0.26 um (PA), at twice the length of the first design, so each copies with under 2% of spread. The doublers keep the two-device generator, a device over a footer with both gates on a diode line of four (dbl80) or eight (dbl40) unit stacks, because the follower emitters sit only 0.5 to 0.65 V above vss and must sink their current at the trough of a 0.3 V swing. A branch pulled to vss leaves every generator off behind two stacked devices, and each branch line carries 0.5 to 3 pF of MIM so that the cascode gates of the bank, falling from the rail on enable, cannot kick it under vss. The lines are driven by branches four and eight times the first 100 uA, which charge them in a few ns, and every stage current is within 0.023% of its settled value 100 ns after its enable. The sequencer releases `en_bias`, `en_dbl` and `en_pa` one 10 ns clock apart after a two-flop synchroniser and drops them in reverse order.
 
 ### Stage currents
 
@@ -175,7 +175,7 @@ The sign-off command `signoff` is a tool the project needs; it must be on the PA
 | `flow` | the sequencer through the stock OpenROAD flow (`flow/run.sh`), once | `setup_slack_ns`, `hold_slack_ns`, `violations` |
 | `seq` | the sequencer and the chain model in Icarus (`benches/seq.sh`), then the sequencer alone through reset | `failures`, `unknown_outputs` |
 
-Each deck writes its waveforms, and `benches/figures.py` turns them into figures. The RF decks (`chain`, `doubler` and the model's block runs) use ngspice's KLU solver, which gave the same figures to the last digit at slow_hot and 78.5 GHz in 96 s against 138 s (`signoff sim` of the chain at commit 44691b5, with and without it). The `wake` and `pdown` decks keep the default solver, because with KLU their operating point at -40 C fails. The spectrum is taken over the last 16 whole input periods, so f/4, f/2, 3f/4 and f are bins of one FFT. `vce_peak_v` is taken at the terminals over the whole run, `vbc_fwd_v` from each device's own base-collector voltage, which counts the drop in its collector resistance. `conversion` is the 80 GHz collector current of the dbl80 pair in phase with its collector voltage over its mean current, and `drive_ratio` the push-push base amplitude over the follower base amplitude. `current_err_pct` holds each stage's rail current at the end of the wake run against its typical value times the corner's factor. `mos_peak_v` is the largest voltage between any two terminals of any lv MOS of the IP at any instant, from the flattened deck and every saved node. `idd_ua` is the time average over the last 100 ns of every rail of the IP, the bias rail carrying the reference source's output device and `vdd12` the logic. The rails of the pdown bench rise from zero, because with the rails held up the HBTs at zero current at -40 C stop every operating-point method once the logic is in the deck. Nodes that only leakage charges are still settling at 300 ns, so the figure reads high: 6.09 uA at fast_hot against 5.71 uA from a held-up start (`signoff sim signoff/pamquad.toml pdown --corner fast_hot`, on commits 44691b5 and 61016f6). The stab and pa_cm benches instantiate the chain's own PA stage (`pa_stage` in `circuits/pamquad.sp`). Every deck that holds the bank takes its reference from `benches/reference.sp`, a cascoded PMOS source on the bias rail whose current is the deck parameter `iref` (100 uA unless a row sets it).
+Each deck writes its waveforms, and `benches/figures.py` turns them into figures. The RF decks (`chain`, `doubler` and the model's block runs) use ngspice's KLU solver, which gave the same figures to the last digit at slow_hot and 78.5 GHz in 96 s against 138 s (`signoff sim` of the chain at commit 44691b5, with and without it). The `wake` and `pdown` decks keep the default solver, because with KLU their operating point at -40 C fails. The spectrum is taken over the last 16 whole input periods, so f/4, f/2, 3f/4 and f are bins of one FFT. `vce_peak_v` is taken at the terminals over the whole run, `vbc_fwd_v` from each device's own base-collector voltage, which counts the drop in its collector resistance. `conversion` is the 80 GHz collector current of the dbl80 pair in phase with its collector voltage over its mean current, and `drive_ratio` the push-push base amplitude over the follower base amplitude. `current_err_pct` holds each stage's rail current at the end of the wake run against its typical value times the corner's factor. `mos_peak_v` is the largest voltage between any two terminals of any lv MOS of the IP at any instant, from the flattened deck and every saved node. `idd_ua` is the time average over the last 100 ns of every rail of the IP, the bias rail carrying the reference source's output device and `vdd12` the logic. The rails of the pdown bench rise from zero, because with the rails held up the HBTs at zero current at -40 C stop every operating-point method once the logic is in the deck. Nodes that only leakage charges are still settling at 300 ns, so the figure reads high: 6.09 uA at fast_hot against 5.71 uA from a held-up start on the first bank (`signoff sim signoff/pamquad.toml pdown --corner fast_hot`, on commits 44691b5 and 61016f6), whose stacks leaked less than the present 14.7 uA. The stab and pa_cm benches instantiate the chain's own PA stage (`pa_stage` in `circuits/pamquad.sp`). Every deck that holds the bank takes its reference from `benches/reference.sp`, a cascoded PMOS source on the bias rail whose current is the deck parameter `iref` (100 uA unless a row sets it).
 
 The seq bench drives `en` through clean sequences and through sequences broken by `en` at five phases against the clock, including pulses shorter than a clock, and checks the final state 150 ns after each. The settled output is the model's output after every enable has been high for 1 us. Each of these counts as a failure:
 
