@@ -40,7 +40,7 @@ XQ4 out_n cb x_n vss npn13G2 Nx=10 ; matches XQ3
 
 * CASCODE BASE FEED
 XRb vcc cb vss rppd w=1u l=7.45u b=0 m=1 ; 2 kOhm, as XRt80, so the base current drops 0.14 V at slow and hot and the cascode keeps its room
-XCb1 cb vss vss cap_rfcmim w=7u l=7u wfeed=2u ; 150 fF with XCb2 keeps the feed tau at 0.75 ns
+XCb1 cb vss vss cap_rfcmim w=7u l=7u wfeed=2u ; 150 fF with XCb2, a feed tau of 0.3 ns
 XCb2 cb vss vss cap_rfcmim w=7u l=7u wfeed=2u ; matches XCb1
 
 * SECOND-HARMONIC TRAP
