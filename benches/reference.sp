@@ -2,7 +2,7 @@
 .param iref=100u
 * A cascoded PMOS source on the bias rail, as the port table asks, so the bias rail counts its
 * output stack. The ideal sink and its diode leg stand for the reference generator outside the IP.
-* The cascode keeps the output exact while the pin moves between 0.7 and 0.95 V over the corners.
+* The cascode keeps the output exact while the pin moves between 0.85 and 1.05 V over the corners.
 Vref_bias vdd_ref_bias 0 {vdd}
 Iref ref_cas 0 {iref}
 Rref_shift ref_gate ref_cas 2k

@@ -34,7 +34,7 @@ XCL6 pa_hi vss cap_cmim w=4u l=4u ; as XCL5
 * REFERENCE AND TEMPERATURE PROFILE
 * Two degenerated HBT quads copy the reference at the ratio of their emitter resistors. rsil rises
 * by 3100 ppm/K against 170 ppm/K for rppd, so the copy, and every stage current with it, rises
-* with temperature where the chain has the least gain, at a gain of one on the reference.
+* with temperature where the chain has the least gain, at a gain near one on the reference.
 * Eight thermal voltages across each emitter resistor and four instances a side hold the quads'
 * ratio to under 1% of the HBTs' Is spread.
 * In power-down XMNR opens the resistors and XMPR lifts them to the rail, so the quads are off

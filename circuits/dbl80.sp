@@ -41,7 +41,7 @@ XQ3 out pb_p tail vss npn13G2 Nx=4 ; smallest base load, 26 ohm collector at a 5
 XQ4 out pb_n tail vss npn13G2 Nx=4 ; matches XQ3
 
 * TAIL
-XM3 tail ib g3 vss sg13_lv_nmos w=25u l=0.13u ng=10 as=4.75p ad=4.75p ps=31u pd=31u ; 25x, 2.8 mA, more took the pair over 1.55 V at fast and cold
+XM3 tail ib g3 vss sg13_lv_nmos w=25u l=0.13u ng=10 as=4.75p ad=4.75p ps=31u pd=31u ; 25x, 2.8 mA, 29x took the pair to 1.58 V at fast and cold with 110 uA
 XM3f g3 ib vss vss sg13_lv_nmos w=25u l=0.13u ng=10 as=4.75p ad=4.75p ps=31u pd=31u ; 25x footer
 
 * TAIL BYPASS
