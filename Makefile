@@ -71,12 +71,15 @@ plots: all layout-png
 	$(SIGNOFF) sim $(CONFIG) pdown --corner tt,fast_hot --at temp=-40,27,85,125
 	$(PYTHON) doc/datasheet.py $(SIGNOFF_BUILD) $(SWEEP) "$(RUN)"
 
-# The chain at slow and hot, 81 GHz, over the 16 fixed seeds, outside CI for its time.
+# The chain over the 16 fixed seeds, outside CI for its time: slow and hot at 81 GHz for the output,
+# fast and cold at 76 GHz for the peak VCE.
 YIELD := $(BUILD)/yield
 
 yield: all
-	$(SIGNOFF) sim $(CONFIG) chain --corner slow_hot --at fin=20.25e9 --at iref=100e-6 --samples 16 --out $(YIELD)
-	$(PYTHON) benches/yield.py $(YIELD)/spec/chain --samples 16
+	$(SIGNOFF) sim $(CONFIG) chain --corner slow_hot --at fin=20.25e9 --at iref=100e-6 --samples 16 --out $(YIELD)/slow_hot
+	$(SIGNOFF) sim $(CONFIG) chain --corner fast_cold --at fin=19.0e9 --at iref=100e-6 --samples 16 --out $(YIELD)/fast_cold
+	$(PYTHON) benches/yield.py $(YIELD)/slow_hot/spec/chain --samples 16
+	$(PYTHON) benches/yield.py $(YIELD)/fast_cold/spec/chain --samples 16
 
 test: unit signoff
 

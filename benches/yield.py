@@ -53,7 +53,8 @@ def sample_runs(folder, count):
 
 
 def summary(samples):
-    """Mean, sigma and worst of each figure, mean less three sigma of the output, and the VCE over its row."""
+    """Mean, sigma and worst of each figure, the output's mean less three sigma, the VCE's mean plus three
+    sigma, and the counts past their rows."""
     if len(samples) < 2:
         raise YieldError("a spread needs two samples or more")
     result = {}
@@ -64,6 +65,8 @@ def summary(samples):
         result[name] = {"mean": mean, "sigma": sigma, "worst": worst(values)}
     pout = result["pout_dbm"]
     result["pout_mean_less_3sigma"] = pout["mean"] - 3 * pout["sigma"]
+    vce = result["vce_peak_v"]
+    result["vce_mean_plus_3sigma"] = vce["mean"] + 3 * vce["sigma"]
     result["pout_under_row"] = sum(sample["pout_dbm"] < POUT_MIN for sample in samples)
     result["vce_over_row"] = sum(sample["vce_peak_v"] > VCE_MAX for sample in samples)
     return result
@@ -83,6 +86,7 @@ def main(argv=None):
         figures = result[name]
         print(f"{name}: mean {figures['mean']:.3f}, sigma {figures['sigma']:.3f}, worst {figures['worst']:.3f}")
     print(f"pout_dbm mean less three sigma: {result['pout_mean_less_3sigma']:.3f} (goal at least {POUT_MIN})")
+    print(f"vce_peak_v mean plus three sigma: {result['vce_mean_plus_3sigma']:.3f} (goal at most {VCE_MAX})")
     print(f"samples under {POUT_MIN} dBm: {result['pout_under_row']}, over {VCE_MAX} V: {result['vce_over_row']}")
     return 0
 

@@ -32,40 +32,67 @@ XCL5 pa_hi_n vss cap_cmim w=4u l=4u ; 24 fF keeps the kick under 0.05 V
 XCL6 pa_hi vss cap_cmim w=4u l=4u ; as XCL5
 
 * REFERENCE AND TEMPERATURE PROFILE
-* Two degenerated HBT quads copy the reference at the ratio of their emitter resistors. rsil rises
-* by 3100 ppm/K against 170 ppm/K for rppd, so the copy, and every stage current with it, rises
-* with temperature where the chain has the least gain, at a gain near one on the reference.
-* Eight thermal voltages across each emitter resistor and four instances a side hold the quads'
-* ratio to under 1% of the HBTs' Is spread.
+* The reference quad runs at 18 times the density of the sixteen output devices, so each output
+* resistor carries the reference's rsil drop and a difference of VBE, Vt ln 18. The rsil drop rises
+* by 3100 ppm/K and the VBE difference with absolute temperature, so every stage current rises with
+* temperature where the chain has the least gain. Only the rsil half of the profile rests on two
+* materials, so a stage moves by about 0.4 of the rsil sheet's spread against rppd, and by about
+* 0.5 of an error in the reference.
 * In power-down XMNR opens the resistors and XMPR lifts them to the rail, so the quads are off
 * and the outside source runs into its rail. XMNR's drop is common to both sides and cancels.
 * Each instance has its own resistor. Instances joined at all three terminals stopped the operating
 * point on XQr1 in some mismatch samples and corners.
-XQr1 iref iref ref_e1 vss npn13G2 Nx=1 ; four instances a side average the Is draw
-XRr1 ref_e1 ref_e vss rsil w=2u l=2320u b=0 m=1 ; 8 kOhm, 0.2 V at 25 uA
+XQr1 iref iref ref_e1 vss npn13G2 Nx=1 ; four instances average the Is draw
+XRr1 ref_e1 ref_e vss rsil w=2u l=971u b=0 m=1 ; 3.4 kOhm, 84 mV at 25 uA
 XQr2 iref iref ref_e2 vss npn13G2 Nx=1 ; as XQr1
-XRr2 ref_e2 ref_e vss rsil w=2u l=2320u b=0 m=1 ; as XRr1
+XRr2 ref_e2 ref_e vss rsil w=2u l=971u b=0 m=1 ; as XRr1
 XQr3 iref iref ref_e3 vss npn13G2 Nx=1 ; as XQr1
-XRr3 ref_e3 ref_e vss rsil w=2u l=2320u b=0 m=1 ; as XRr1
+XRr3 ref_e3 ref_e vss rsil w=2u l=971u b=0 m=1 ; as XRr1
 XQr4 iref iref ref_e4 vss npn13G2 Nx=1 ; as XQr1
-XRr4 ref_e4 ref_e vss rsil w=2u l=2320u b=0 m=1 ; as XRr1
-XQo1 pcas iref out_e1 vss npn13G2 Nx=4 ; output quad, four times the reference quad at its density
-XRo1 out_e1 ref_e vss rppd w=2.15u l=15u b=0 m=1 ; 1.86 kOhm, 108 uA each into the diode leg
-XQo2 pcas iref out_e2 vss npn13G2 Nx=4 ; as XQo1
-XRo2 out_e2 ref_e vss rppd w=2.15u l=15u b=0 m=1 ; as XRo1
-XQo3 pcas iref out_e3 vss npn13G2 Nx=4 ; as XQo1
-XRo3 out_e3 ref_e vss rppd w=2.15u l=15u b=0 m=1 ; as XRo1
-XQo4 pcas iref out_e4 vss npn13G2 Nx=4 ; as XQo1
-XRo4 out_e4 ref_e vss rppd w=2.15u l=15u b=0 m=1 ; as XRo1
-XMNR ref_e bias_hi vss vss sg13_lv_nmos w=32u l=0.13u ng=8 as=5.92p ad=5.92p ps=40.96u pd=40.96u ; 0.5 mA at under 30 mV
+XRr4 ref_e4 ref_e vss rsil w=2u l=971u b=0 m=1 ; as XRr1
+XQo1 pcas iref out_e1 vss npn13G2 Nx=10 ; 14 uA, at 1/18 of the reference's density
+XRo1 out_e1 ref_e vss rppd w=1u l=45.4u b=0 m=1 ; 11.8 kOhm, 0.16 V at typical
+XQo2 pcas iref out_e2 vss npn13G2 Nx=10 ; as XQo1
+XRo2 out_e2 ref_e vss rppd w=1u l=45.4u b=0 m=1 ; as XRo1
+XQo3 pcas iref out_e3 vss npn13G2 Nx=10 ; as XQo1
+XRo3 out_e3 ref_e vss rppd w=1u l=45.4u b=0 m=1 ; as XRo1
+XQo4 pcas iref out_e4 vss npn13G2 Nx=10 ; as XQo1
+XRo4 out_e4 ref_e vss rppd w=1u l=45.4u b=0 m=1 ; as XRo1
+XQo5 pcas iref out_e5 vss npn13G2 Nx=10 ; as XQo1
+XRo5 out_e5 ref_e vss rppd w=1u l=45.4u b=0 m=1 ; as XRo1
+XQo6 pcas iref out_e6 vss npn13G2 Nx=10 ; as XQo1
+XRo6 out_e6 ref_e vss rppd w=1u l=45.4u b=0 m=1 ; as XRo1
+XQo7 pcas iref out_e7 vss npn13G2 Nx=10 ; as XQo1
+XRo7 out_e7 ref_e vss rppd w=1u l=45.4u b=0 m=1 ; as XRo1
+XQo8 pcas iref out_e8 vss npn13G2 Nx=10 ; as XQo1
+XRo8 out_e8 ref_e vss rppd w=1u l=45.4u b=0 m=1 ; as XRo1
+XQo9 pcas iref out_e9 vss npn13G2 Nx=10 ; as XQo1
+XRo9 out_e9 ref_e vss rppd w=1u l=45.4u b=0 m=1 ; as XRo1
+XQo10 pcas iref out_e10 vss npn13G2 Nx=10 ; as XQo1
+XRo10 out_e10 ref_e vss rppd w=1u l=45.4u b=0 m=1 ; as XRo1
+XQo11 pcas iref out_e11 vss npn13G2 Nx=10 ; as XQo1
+XRo11 out_e11 ref_e vss rppd w=1u l=45.4u b=0 m=1 ; as XRo1
+XQo12 pcas iref out_e12 vss npn13G2 Nx=10 ; as XQo1
+XRo12 out_e12 ref_e vss rppd w=1u l=45.4u b=0 m=1 ; as XRo1
+XQo13 pcas iref out_e13 vss npn13G2 Nx=10 ; as XQo1
+XRo13 out_e13 ref_e vss rppd w=1u l=45.4u b=0 m=1 ; as XRo1
+XQo14 pcas iref out_e14 vss npn13G2 Nx=10 ; as XQo1
+XRo14 out_e14 ref_e vss rppd w=1u l=45.4u b=0 m=1 ; as XRo1
+XQo15 pcas iref out_e15 vss npn13G2 Nx=10 ; as XQo1
+XRo15 out_e15 ref_e vss rppd w=1u l=45.4u b=0 m=1 ; as XRo1
+XQo16 pcas iref out_e16 vss npn13G2 Nx=10 ; as XQo1
+XRo16 out_e16 ref_e vss rppd w=1u l=45.4u b=0 m=1 ; as XRo1
+XMNR ref_e bias_hi vss vss sg13_lv_nmos w=32u l=0.13u ng=8 as=5.92p ad=5.92p ps=40.96u pd=40.96u ; 0.3 mA at under 8 mV
 XMPR ref_e bias_hi vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; holds the resistors at the rail in power-down, carries no current
 
 * PMOS MIRROR
 * pgate is the drain of the diode leg's cascode and pcas sits one resistor drop below it, where
-* the output quad pulls, so every header works near 0.2 V of source-drain voltage.
-XMPF0 p_x0 pgate vdd vdd sg13_lv_pmos w=128u l=0.5u ng=16 as=23.68p ad=23.68p ps=163.84u pd=163.84u ; 430 uA, long for a flat output
-XMPC0 pgate pcas p_x0 vdd sg13_lv_pmos w=256u l=0.26u ng=32 as=46.24p ad=46.24p ps=311.68u pd=311.68u ; wide, so the branches reach 0.97 V at the slow corner
-XRp pgate pcas vss rppd w=4u l=3.846u b=0 m=1 ; 250 ohm level shift, leaves the output quad out of saturation
+* the output quad pulls. Every header works at the leg header's source-drain voltage, 0.09 to
+* 0.17 V over the corners, and every cascode keeps 0.2 V or more with the dbl80 line at slow and
+* hot and 110 uA of reference.
+XMPF0 p_x0 pgate vdd vdd sg13_lv_pmos w=128u l=0.5u ng=16 as=23.68p ad=23.68p ps=163.84u pd=163.84u ; 215 uA, half a branch, long for a flat output
+XMPC0 pgate pcas p_x0 vdd sg13_lv_pmos w=128u l=0.26u ng=16 as=23.12p ad=23.12p ps=155.84u pd=155.84u ; half a branch cascode
+XRp pgate pcas vss rppd w=2u l=3.077u b=0 m=1 ; 400 ohm level shift, leaves the cascodes their room and the output quad's collector near its base
 XCp pcas vdd cap_cmim w=14u l=14u ; 300 fF to the rail, holds pcas as the reference turns on
 XMPU1 pgate bias_hi vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; holds the line at the rail, carries no current
 XMPU2 pcas bias_hi vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; holds the line at the rail, carries no current
@@ -90,26 +117,26 @@ XMPU7 pcas_pa pa_hi vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p p
 * BRANCHES
 * The middle of a disabled branch is held at the rail. Left floating, or held by a small device,
 * it is pushed 0.1 to 0.2 V over the rail as the gate lines rise.
-XMPF1 buf_x pgate vdd vdd sg13_lv_pmos w=128u l=0.5u ng=16 as=23.68p ad=23.68p ps=163.84u pd=163.84u ; matched to XMPF0
-XMPC1 ib_buf pcas buf_x vdd sg13_lv_pmos w=256u l=0.26u ng=32 as=46.24p ad=46.24p ps=311.68u pd=311.68u ; matched to XMPC0
+XMPF1 buf_x pgate vdd vdd sg13_lv_pmos w=256u l=0.5u ng=32 as=47.36p ad=47.36p ps=327.68u pd=327.68u ; twice XMPF0
+XMPC1 ib_buf pcas buf_x vdd sg13_lv_pmos w=256u l=0.26u ng=32 as=46.24p ad=46.24p ps=311.68u pd=311.68u ; twice XMPC0
 XMPU8 buf_x bias_hi vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; holds the stack at the rail, carries no current
 XMNP3 ib_buf en_bias_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; holds the line at vss, carries no current
 XCB1 ib_buf vss cap_cmim w=32u l=32u ; 1.5 pF, as XCB2
 
-XMPF2 d40_x pgate_dbl vdd vdd sg13_lv_pmos w=256u l=0.5u ng=32 as=46.24p ad=46.24p ps=311.68u pd=311.68u ; twice XMPF0, the dbl40 diode needs the area
-XMPC2 ib_d40 pcas_dbl d40_x vdd sg13_lv_pmos w=512u l=0.26u ng=64 as=91.36p ad=91.36p ps=607.36u pd=607.36u ; twice XMPC0
+XMPF2 d40_x pgate_dbl vdd vdd sg13_lv_pmos w=512u l=0.5u ng=64 as=94.72p ad=94.72p ps=655.36u pd=655.36u ; four times XMPF0, the dbl40 diode needs the area
+XMPC2 ib_d40 pcas_dbl d40_x vdd sg13_lv_pmos w=512u l=0.26u ng=64 as=91.36p ad=91.36p ps=607.36u pd=607.36u ; four times XMPC0
 XMPU9 d40_x dbl_hi vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; holds the stack at the rail, carries no current
 XMNP4 ib_d40 en_dbl_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; holds the line at vss, carries no current
 XCB2 ib_d40 vss cap_cmim w=45u l=45u ; 3 pF, holds the line against the kick of XMPC2's gate as the branch turns on
 
-XMPF3 d80_x pgate_dbl vdd vdd sg13_lv_pmos w=128u l=0.5u ng=16 as=23.68p ad=23.68p ps=163.84u pd=163.84u ; matched to XMPF0
-XMPC3 ib_d80 pcas_dbl d80_x vdd sg13_lv_pmos w=256u l=0.26u ng=32 as=46.24p ad=46.24p ps=311.68u pd=311.68u ; matched to XMPC0
+XMPF3 d80_x pgate_dbl vdd vdd sg13_lv_pmos w=256u l=0.5u ng=32 as=47.36p ad=47.36p ps=327.68u pd=327.68u ; twice XMPF0
+XMPC3 ib_d80 pcas_dbl d80_x vdd sg13_lv_pmos w=256u l=0.26u ng=32 as=46.24p ad=46.24p ps=311.68u pd=311.68u ; twice XMPC0
 XMPU10 d80_x dbl_hi vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; holds the stack at the rail, carries no current
 XMNP5 ib_d80 en_dbl_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; holds the line at vss, carries no current
 XCB3 ib_d80 vss cap_cmim w=32u l=32u ; 1.5 pF, as XCB2
 
-XMPF4 pa_x pgate_pa vdd vdd sg13_lv_pmos w=128u l=0.5u ng=16 as=23.68p ad=23.68p ps=163.84u pd=163.84u ; matched to XMPF0
-XMPC4 ib_pa pcas_pa pa_x vdd sg13_lv_pmos w=256u l=0.26u ng=32 as=46.24p ad=46.24p ps=311.68u pd=311.68u ; matched to XMPC0
+XMPF4 pa_x pgate_pa vdd vdd sg13_lv_pmos w=256u l=0.5u ng=32 as=47.36p ad=47.36p ps=327.68u pd=327.68u ; twice XMPF0
+XMPC4 ib_pa pcas_pa pa_x vdd sg13_lv_pmos w=256u l=0.26u ng=32 as=46.24p ad=46.24p ps=311.68u pd=311.68u ; twice XMPC0
 XMPU11 pa_x pa_hi vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; holds the stack at the rail, carries no current
 XMNP6 ib_pa en_pa_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; holds the line at vss, carries no current
 XCB4 ib_pa vss cap_cmim w=18u l=18u ; 0.5 pF, as XCB2

@@ -29,8 +29,23 @@ XCe2 common vss vss cap_rfcmim w=26u l=26u wfeed=5u ; matched to XCe1
 XCe3 common vss vss cap_rfcmim w=26u l=26u wfeed=5u ; matched to XCe1
 
 * MIRROR, 4 um over 4 um unit stacks at 107.5 uA, 860 uA branch
-XMd ib ib diode vss sg13_lv_nmos w=32u l=0.13u ng=8 as=6.12p ad=5.44p ps=40.16u pd=34.72u ; eight unit diodes
-XMdf diode ib vss vss sg13_lv_nmos w=32u l=0.13u ng=8 as=6.12p ad=5.44p ps=40.16u pd=34.72u ; eight unit footers
+* Eight separate unit stacks, so that their lengths are drawn apart and average.
+XMd1 ib ib diode1 vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; unit diode
+XMdf1 diode1 ib vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; unit footer
+XMd2 ib ib diode2 vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; as XMd1
+XMdf2 diode2 ib vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; as XMdf1
+XMd3 ib ib diode3 vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; as XMd1
+XMdf3 diode3 ib vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; as XMdf1
+XMd4 ib ib diode4 vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; as XMd1
+XMdf4 diode4 ib vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; as XMdf1
+XMd5 ib ib diode5 vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; as XMd1
+XMdf5 diode5 ib vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; as XMdf1
+XMd6 ib ib diode6 vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; as XMd1
+XMdf6 diode6 ib vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; as XMdf1
+XMd7 ib ib diode7 vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; as XMd1
+XMdf7 diode7 ib vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; as XMdf1
+XMd8 ib ib diode8 vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; as XMd1
+XMdf8 diode8 ib vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; as XMdf1
 XMlt bias vdd leg_top vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; keeps the leg under 1.65 V in power-down, when the bias node sits at the rail
 XMl leg_top ib leg vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; one unit, 107.5 uA leg
 XMlf leg ib vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; footer of the leg

@@ -24,8 +24,14 @@ XCw4 base_n vss cparasitic c=3f ; wire estimate
 * footer works at the drain voltage of the reference footer whatever its own drain does.
 XRm ib mirror vss rppd w=4u l=5.769u b=0 m=1 ; 375 ohm, puts the footer drains near 0.25 V
 XRd mirror drop vss rppd w=4u l=1.923u b=0 m=1 ; 125 ohm dummy drop, centres the copy error over the tail's corner range
-XMd drop ib diode vss sg13_lv_nmos w=64u l=0.13u ng=8 as=12.24p ad=10.88p ps=80.16u pd=66.72u ; four unit cascodes, wide for the 0.28 V tail at slow and cold
-XMdf diode mirror vss vss sg13_lv_nmos w=32u l=0.36u ng=4 as=6.8p ad=5.44p ps=42.72u pd=33.36u ; four unit footers of 8 by 0.36 um, 2.9 um2 each for the match
+XMd1 drop ib diode1 vss sg13_lv_nmos w=16u l=0.13u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u ; unit cascode, wide for the 0.28 V tail at slow and cold
+XMdf1 diode1 mirror vss vss sg13_lv_nmos w=8u l=0.36u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; unit footer of 8 by 0.36 um, 2.9 um2 for the match
+XMd2 drop ib diode2 vss sg13_lv_nmos w=16u l=0.13u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u ; as XMd1
+XMdf2 diode2 mirror vss vss sg13_lv_nmos w=8u l=0.36u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; as XMdf1
+XMd3 drop ib diode3 vss sg13_lv_nmos w=16u l=0.13u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u ; as XMd1
+XMdf3 diode3 mirror vss vss sg13_lv_nmos w=8u l=0.36u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; as XMdf1
+XMd4 drop ib diode4 vss sg13_lv_nmos w=16u l=0.13u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u ; as XMd1
+XMdf4 diode4 mirror vss vss sg13_lv_nmos w=8u l=0.36u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; as XMdf1
 XMl bias vdd leg_top vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; keeps the leg cascode under 1.65 V in power-down
 XMlc leg_top ib leg vss sg13_lv_nmos w=16u l=0.13u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u ; one unit, 107.5 uA leg
 XCl leg_top vss cap_cmim w=4u l=4u ; 24 fF, holds the floating node under the rail when the branch line rises

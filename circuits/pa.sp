@@ -4,8 +4,14 @@
 * ib is the cascode line and mirror the footer line one resistor drop below it, so every
 * footer works at the drain voltage of the reference footer whatever its own drain does.
 XRm ib mirror vss rppd w=4u l=5.769u b=0 m=1 ; 375 ohm, puts the footer drains near 0.37 V, the tail has room
-XMd mirror ib sd vss sg13_lv_nmos w=24u l=0.13u ng=8 as=4.56p ad=4.08p ps=36.56u pd=32.64u ; four unit cascodes
-XMf sd mirror vss vss sg13_lv_nmos w=16u l=0.26u ng=4 as=3.4p ad=2.72p ps=22.72u pd=17.36u ; four unit footers of 4 by 0.26 um, 1 um2 each for the match
+XMd1 mirror ib sd1 vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u ; unit cascode
+XMf1 sd1 mirror vss vss sg13_lv_nmos w=4u l=0.26u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; unit footer of 4 by 0.26 um, 1 um2 for the match
+XMd2 mirror ib sd2 vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u ; as XMd1
+XMf2 sd2 mirror vss vss sg13_lv_nmos w=4u l=0.26u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; as XMf1
+XMd3 mirror ib sd3 vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u ; as XMd1
+XMf3 sd3 mirror vss vss sg13_lv_nmos w=4u l=0.26u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; as XMf1
+XMd4 mirror ib sd4 vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u ; as XMd1
+XMf4 sd4 mirror vss vss sg13_lv_nmos w=4u l=0.26u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; as XMf1
 
 * TAIL GENERATOR
 XMt tail ib st vss sg13_lv_nmos w=840u l=0.13u ng=280 as=160.7p ad=159.6p ps=954.8u pd=946.4u ; 140 units, 15 mA

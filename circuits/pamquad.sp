@@ -3,6 +3,8 @@
 .include dbl80.sp
 .include pa.sp
 .include bias.sp
+.include tuned_pair.sp
+.include balun.sp
 .include xfmr20.sp
 .include xfmr40.sp
 .include xfmr80.sp

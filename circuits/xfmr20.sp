@@ -1,5 +1,3 @@
-.include pair.sp
-
 .subckt xfmr20 p1 p2 pct s1 s2 sct
 .param fl=17.0g fh=22.5g
 .param k={(fh*fh-fl*fl)/(fh*fh+fl*fl)}

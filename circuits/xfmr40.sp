@@ -1,5 +1,3 @@
-.include balun.sp
-
 .subckt xfmr40 p pg s1 s2 sct
 .param fl=36g fh=48g
 .param k={(fh*fh-fl*fl)/(fh*fh+fl*fl)}

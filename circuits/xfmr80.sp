@@ -1,5 +1,3 @@
-.include balun.sp
-
 .subckt xfmr80 p pg s1 s2 sct
 .param fl=68g fh=90g
 .param k={(fh*fh-fl*fl)/(fh*fh+fl*fl)}

@@ -1,5 +1,3 @@
-.include pair.sp
-
 .subckt xfmr_out p1 p2 pct s1 s2 sct
 .param fl=68g fh=90g
 .param k={(fh*fh-fl*fl)/(fh*fh+fl*fl)}

@@ -22,8 +22,9 @@ BIAS_DROP = ("1u", "7.45u")
 LEG_TOP = ("2u", 1)
 GATE_L = "0.13u"
 FOLLOWER_STACKS = (2.5, 14)  # finger um, stacks
-TAIL_STACKS = (2.5, 10)
+TAIL_STACKS = (2.1, 10)
 UNIT_FINGER = 1.0
+STACK_FINGERS = 3  # a drain finger over two footer fingers
 
 # FLOORPLAN, UM
 PAIR_GAP = 1.0
@@ -36,7 +37,8 @@ SUPPLY_BAR = 2.0
 BASE_LINE = 0.6
 RAIL_X = 61.0
 T_RISER_X = 30.0
-SLOT = 1.6
+SLOT = 2.12
+STACK_HALF = (0.3 + 0.51 * STACK_FINGERS) / 2  # half the width of one stack
 BUS = 1.5
 BUS_SPACE = 0.5
 STRAP = 0.22
@@ -381,7 +383,8 @@ stack(source.center().x - 0.25, leg_y - 1.1, source.center().x + 0.25, leg_y - 0
 
 
 # GENERATOR BLOCK
-# One row of two-finger stacks, drain outer stripe, middle node, source on vss:
+# One row of three-finger stacks, stripes drain, middle, vss, middle, so each footer is twice its
+# top device and the ib line sits low enough for the bank's cascode at slow and hot:
 # A = XM1/XM1f, B = XM2/XM2f, C = XM3/XM3f, D = XMd1/XMf1 to XMd4/XMf4, L = XMl/XMlf, X = dummy.
 FINGER = {"A": FOLLOWER_STACKS[0], "B": FOLLOWER_STACKS[0], "C": TAIL_STACKS[0], "D": UNIT_FINGER,
           "L": UNIT_FINGER, "X": FOLLOWER_STACKS[0]}
@@ -394,8 +397,8 @@ centre = ["C"] * (TAIL_STACKS[1] // 2)
 columns = (["X"] + outward[::-1] + centre + ["D", "D", "L", "D", "D"] + centre
            + [{"A": "B", "B": "A"}[u] for u in outward] + ["X"])
 xs = [(k - (len(columns) - 1) / 2) * SLOT for k in range(len(columns))]
-row_left, row_right = xs[0] - 0.66, xs[-1] + 0.66
-cells = {w: pcell("nmos", w=f"{2 * w:g}u", l=GATE_L, ng="2") for w in set(FINGER.values())}
+row_left, row_right = xs[0] - STACK_HALF, xs[-1] + STACK_HALF
+cells = {w: pcell("nmos", w=f"{STACK_FINGERS * w:g}u", l=GATE_L, ng=str(STACK_FINGERS)) for w in set(FINGER.values())}
 
 
 def span(net, table):
@@ -430,7 +433,7 @@ row_top = drain_bus["ef_n"][0] - 1.8
 pin_y = (row_top + 0.9, row_top + 1.5)
 row = []
 for x, kind in zip(xs, columns):
-    device = place(cells[FINGER[kind]], db.DTrans(snap(x - 0.66), snap(row_top - FINGER[kind])))
+    device = place(cells[FINGER[kind]], db.DTrans(snap(x - STACK_HALF), snap(row_top - FINGER[kind])))
     row.append((stripes(device), sorted(shapes(device, *LAYER["GatPoly"]), key=lambda b: b.left)))
 middle_bus = buses(["g1", "g3", "g2"], row_top - max(FINGER.values()) - 1.2, row_left, row_right, MIDDLE)
 vss_bus = (middle_bus["g2"][0] - 1.7, middle_bus["g2"][0] - 0.5)
@@ -444,20 +447,27 @@ ib_bar = gate_strap(live, row_top, below=False)
 box("Metal1", live[0].left, ib_bar[0], live[-1].right, ib_bar[1])
 
 labelled = False
-for ((s0, s1, s2), gates), kind in zip(row, columns):
+for ((s0, s1, s2, s3), gates), kind in zip(row, columns):
     down(s2, vss_bus[0])
     if kind in DRAIN:
         up(s0, drain_bus[DRAIN[kind]][1])
         via2_on(s0.center().x, drain_bus[DRAIN[kind]])
-        down(s1, middle_bus[MIDDLE[kind]][0])
-        via2_on(s1.center().x, middle_bus[MIDDLE[kind]])
+        for middle in (s1, s3):
+            down(middle, middle_bus[MIDDLE[kind]][0])
+            via2_on(middle.center().x, middle_bus[MIDDLE[kind]])
     elif kind == "X":
         # gates on the middle stripe, all stripes joined
         gate_strap(gates, row_top, below=False)
         box("Metal1", s1.center().x - 0.105, row_top, s1.center().x + 0.105, ib_bar[1])
         mid = (s0.bottom + s0.top) / 2
-        box("Metal1", s0.left, mid - 0.15, s2.right, mid + 0.15)
+        box("Metal1", s0.left, mid - 0.15, s3.right, mid + 0.15)
     else:
+        # both middle stripes joined in Metal3 under the stack
+        jumper = (s1.bottom - 1.0, s1.bottom - 0.6)
+        for middle in (s1, s3):
+            down(middle, jumper[0])
+            via2_on(middle.center().x, jumper)
+        box("Metal3", s1.center().x - STRAP / 2, jumper[0], s3.center().x + STRAP / 2, jumper[1])
         # D drain to the ib bar and the ib pin, L drain to the leg
         if kind == "D":
             box("Metal1", s0.center().x - 0.105, row_top, s0.center().x + 0.105, ib_bar[1])

@@ -169,11 +169,18 @@ def fixture(name):
     return text.replace(".control", f'.include "{ROOT / "benches" / "rails.sp"}"\n.control', 1)
 
 
-def top_level(folder):
-    """The chain's top level without its block includes, since the blocks come from the sign-off netlist."""
-    text = (ROOT / "circuits" / "pamquad.sp").read_text()
+def top_level(folder, netlist):
+    """The chain's top level without the includes of the blocks that the sign-off netlist defines, and
+    with its other includes, the transformers, made absolute."""
+    defined = {name.lower() for name in re.findall(r"(?im)^\s*\.subckt\s+(\S+)", Path(netlist).read_text())}
+    lines = []
+    for line in (ROOT / "circuits" / "pamquad.sp").read_text().split("\n"):
+        include = re.match(r"(?i)\s*\.include\s+(\S+)$", line)
+        if include and Path(include[1]).stem.lower() in defined:
+            continue
+        lines.append(f'.include "{ROOT / "circuits" / include[1]}"' if include else line)
     path = folder / "top.sp"
-    path.write_text("\n".join(line for line in text.split("\n") if not re.match(r"(?i)\s*\.include\b", line)) + "\n")
+    path.write_text("\n".join(lines) + "\n")
     return path
 
 
@@ -231,7 +238,7 @@ def parameters(front, front_buf, front_d40, back, back_ac, wake):
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
-    includes = [os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], top_level(folder)]
+    includes = [os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], top_level(folder, os.environ["SIGNOFF_NETLIST"])]
 
     # The four decks share nothing, so they run side by side, each ngspice on one thread.
     decks = {"front": fixture("front"), "back": fixture("back"), "wake": fixture("wake"), "chain": chain_deck()}

@@ -27,6 +27,8 @@ def test_known_spread():
     assert found["pout_dbm"]["sigma"] == pytest.approx(math.sqrt(2))
     assert found["pout_mean_less_3sigma"] == pytest.approx(-2.0 - 3 * math.sqrt(2))
     assert found["vce_peak_v"]["mean"] == pytest.approx(1.45)
+    # 1.40 and 1.50 V: sample sigma 0.0707, so mean plus three sigma is 1.45 + 0.212
+    assert found["vce_mean_plus_3sigma"] == pytest.approx(1.45 + 3 * math.sqrt(0.005))
 
 
 def test_worst_in_either_order():
@@ -47,6 +49,7 @@ def test_reads_every_sample_of_a_folder(tmp_path, capsys):
     printed = capsys.readouterr().out
     assert "pout_dbm: mean -2.167" in printed
     assert "samples under -3.0 dBm: 1, over 1.55 V: 0" in printed
+    assert "vce_peak_v mean plus three sigma: 1.400" in printed
 
 
 def test_missing_sample_fails(tmp_path):
