@@ -19,15 +19,15 @@ SETTLED_WINDOW = 5e-9  # a stage current is settled over the end of the wake run
 KICK_EARLY = (40e-12, 90e-12)  # common-mode ringing just after the kick of the pa_cm bench
 KICK_LATE = 50e-12  # and over the end of its run
 STAGES = {"buf": "en_bias", "d40": "en_dbl", "d80": "en_dbl", "pa": "en_pa"}
-STAGE_CURRENTS = {"buf": 4.55e-3, "d40": 8.50e-3, "d80": 10.57e-3, "pa": 15.47e-3}  # design values at each stage's rail, typical
+STAGE_CURRENTS = {"buf": 4.57e-3, "d40": 8.52e-3, "d80": 10.60e-3, "pa": 15.51e-3}  # design values at each stage's rail, typical
 # The bank's leg carries an rsil drop and a difference of VBE over rppd, so every stage current
 # follows this profile by design. Each factor is the leg's current at the corner over its current
 # at typical, from the operating point of the chain with its enables high.
 STAGE_PROFILE = {
-    "tt": 1.0, "slow_cold": 0.798, "slow_hot": 1.218, "fast_cold": 0.838, "fast_hot": 1.280,
+    "tt": 1.0, "slow_cold": 0.798, "slow_hot": 1.215, "fast_cold": 0.840, "fast_hot": 1.280,
     # crossings of doc/crossings.toml
-    "fast_hot_low": 1.280, "split_low_high_cold": 0.817, "split_low_high_hot": 1.248, "split_high_low_cold": 0.817,
-    "split_high_low_hot": 1.248, "sf": 1.0, "fs": 1.0, "wcs_passives_ff": 0.980, "bcs_passives_ss": 1.023,
+    "fast_hot_low": 1.279, "split_low_high_cold": 0.817, "split_low_high_hot": 1.246, "split_high_low_cold": 0.818,
+    "split_high_low_hot": 1.247, "sf": 1.0, "fs": 1.0, "wcs_passives_ff": 0.979, "bcs_passives_ss": 1.024,
 }
 DBL80 = "xdut.xd80"  # the doubler bench reads the stress of this block alone
 IP = "xdut"  # the instance of the IP in every deck

@@ -41,47 +41,49 @@ XCL6 pa_hi vss cap_cmim w=4u l=4u ; as XCL5
 * In power-down XMNR opens the resistors and XMPR lifts them to the rail, so the quads are off
 * and the outside source runs into its rail. XMNR's drop is common to both sides and cancels.
 * Each instance has its own resistor. Instances joined at all three terminals stopped the operating
-* point on XQr1 in some mismatch samples and corners.
-XQr1 iref iref ref_e1 vss npn13G2 Nx=1 ; four instances average the Is draw
+* point on XQr1 in some mismatch samples and corners. Self-heating is off in the quads, which
+* dissipate 21 uW an instance at most, under 0.3 K. With it on, the operating point of two of the
+* 16 mismatch samples at slow and hot stopped on a NaN in the temperature limiter.
+XQr1 iref iref ref_e1 vss npn13G2 Nx=1 selft=0 ; four instances average the Is draw
 XRr1 ref_e1 ref_e vss rsil w=2u l=971u b=0 m=1 ; 3.4 kOhm, 84 mV at 25 uA
-XQr2 iref iref ref_e2 vss npn13G2 Nx=1 ; as XQr1
+XQr2 iref iref ref_e2 vss npn13G2 Nx=1 selft=0 ; as XQr1
 XRr2 ref_e2 ref_e vss rsil w=2u l=971u b=0 m=1 ; as XRr1
-XQr3 iref iref ref_e3 vss npn13G2 Nx=1 ; as XQr1
+XQr3 iref iref ref_e3 vss npn13G2 Nx=1 selft=0 ; as XQr1
 XRr3 ref_e3 ref_e vss rsil w=2u l=971u b=0 m=1 ; as XRr1
-XQr4 iref iref ref_e4 vss npn13G2 Nx=1 ; as XQr1
+XQr4 iref iref ref_e4 vss npn13G2 Nx=1 selft=0 ; as XQr1
 XRr4 ref_e4 ref_e vss rsil w=2u l=971u b=0 m=1 ; as XRr1
-XQo1 pcas iref out_e1 vss npn13G2 Nx=10 ; 14 uA, at 1/18 of the reference's density
-XRo1 out_e1 ref_e vss rppd w=1u l=45.4u b=0 m=1 ; 11.8 kOhm, 0.16 V at typical
-XQo2 pcas iref out_e2 vss npn13G2 Nx=10 ; as XQo1
-XRo2 out_e2 ref_e vss rppd w=1u l=45.4u b=0 m=1 ; as XRo1
-XQo3 pcas iref out_e3 vss npn13G2 Nx=10 ; as XQo1
-XRo3 out_e3 ref_e vss rppd w=1u l=45.4u b=0 m=1 ; as XRo1
-XQo4 pcas iref out_e4 vss npn13G2 Nx=10 ; as XQo1
-XRo4 out_e4 ref_e vss rppd w=1u l=45.4u b=0 m=1 ; as XRo1
-XQo5 pcas iref out_e5 vss npn13G2 Nx=10 ; as XQo1
-XRo5 out_e5 ref_e vss rppd w=1u l=45.4u b=0 m=1 ; as XRo1
-XQo6 pcas iref out_e6 vss npn13G2 Nx=10 ; as XQo1
-XRo6 out_e6 ref_e vss rppd w=1u l=45.4u b=0 m=1 ; as XRo1
-XQo7 pcas iref out_e7 vss npn13G2 Nx=10 ; as XQo1
-XRo7 out_e7 ref_e vss rppd w=1u l=45.4u b=0 m=1 ; as XRo1
-XQo8 pcas iref out_e8 vss npn13G2 Nx=10 ; as XQo1
-XRo8 out_e8 ref_e vss rppd w=1u l=45.4u b=0 m=1 ; as XRo1
-XQo9 pcas iref out_e9 vss npn13G2 Nx=10 ; as XQo1
-XRo9 out_e9 ref_e vss rppd w=1u l=45.4u b=0 m=1 ; as XRo1
-XQo10 pcas iref out_e10 vss npn13G2 Nx=10 ; as XQo1
-XRo10 out_e10 ref_e vss rppd w=1u l=45.4u b=0 m=1 ; as XRo1
-XQo11 pcas iref out_e11 vss npn13G2 Nx=10 ; as XQo1
-XRo11 out_e11 ref_e vss rppd w=1u l=45.4u b=0 m=1 ; as XRo1
-XQo12 pcas iref out_e12 vss npn13G2 Nx=10 ; as XQo1
-XRo12 out_e12 ref_e vss rppd w=1u l=45.4u b=0 m=1 ; as XRo1
-XQo13 pcas iref out_e13 vss npn13G2 Nx=10 ; as XQo1
-XRo13 out_e13 ref_e vss rppd w=1u l=45.4u b=0 m=1 ; as XRo1
-XQo14 pcas iref out_e14 vss npn13G2 Nx=10 ; as XQo1
-XRo14 out_e14 ref_e vss rppd w=1u l=45.4u b=0 m=1 ; as XRo1
-XQo15 pcas iref out_e15 vss npn13G2 Nx=10 ; as XQo1
-XRo15 out_e15 ref_e vss rppd w=1u l=45.4u b=0 m=1 ; as XRo1
-XQo16 pcas iref out_e16 vss npn13G2 Nx=10 ; as XQo1
-XRo16 out_e16 ref_e vss rppd w=1u l=45.4u b=0 m=1 ; as XRo1
+XQo1 pcas iref out_e1 vss npn13G2 Nx=10 selft=0 ; 14 uA, at 1/18 of the reference's density
+XRo1 out_e1 ref_e vss rppd w=1u l=45.9u b=0 m=1 ; 11.9 kOhm, 0.16 V at typical
+XQo2 pcas iref out_e2 vss npn13G2 Nx=10 selft=0 ; as XQo1
+XRo2 out_e2 ref_e vss rppd w=1u l=45.9u b=0 m=1 ; as XRo1
+XQo3 pcas iref out_e3 vss npn13G2 Nx=10 selft=0 ; as XQo1
+XRo3 out_e3 ref_e vss rppd w=1u l=45.9u b=0 m=1 ; as XRo1
+XQo4 pcas iref out_e4 vss npn13G2 Nx=10 selft=0 ; as XQo1
+XRo4 out_e4 ref_e vss rppd w=1u l=45.9u b=0 m=1 ; as XRo1
+XQo5 pcas iref out_e5 vss npn13G2 Nx=10 selft=0 ; as XQo1
+XRo5 out_e5 ref_e vss rppd w=1u l=45.9u b=0 m=1 ; as XRo1
+XQo6 pcas iref out_e6 vss npn13G2 Nx=10 selft=0 ; as XQo1
+XRo6 out_e6 ref_e vss rppd w=1u l=45.9u b=0 m=1 ; as XRo1
+XQo7 pcas iref out_e7 vss npn13G2 Nx=10 selft=0 ; as XQo1
+XRo7 out_e7 ref_e vss rppd w=1u l=45.9u b=0 m=1 ; as XRo1
+XQo8 pcas iref out_e8 vss npn13G2 Nx=10 selft=0 ; as XQo1
+XRo8 out_e8 ref_e vss rppd w=1u l=45.9u b=0 m=1 ; as XRo1
+XQo9 pcas iref out_e9 vss npn13G2 Nx=10 selft=0 ; as XQo1
+XRo9 out_e9 ref_e vss rppd w=1u l=45.9u b=0 m=1 ; as XRo1
+XQo10 pcas iref out_e10 vss npn13G2 Nx=10 selft=0 ; as XQo1
+XRo10 out_e10 ref_e vss rppd w=1u l=45.9u b=0 m=1 ; as XRo1
+XQo11 pcas iref out_e11 vss npn13G2 Nx=10 selft=0 ; as XQo1
+XRo11 out_e11 ref_e vss rppd w=1u l=45.9u b=0 m=1 ; as XRo1
+XQo12 pcas iref out_e12 vss npn13G2 Nx=10 selft=0 ; as XQo1
+XRo12 out_e12 ref_e vss rppd w=1u l=45.9u b=0 m=1 ; as XRo1
+XQo13 pcas iref out_e13 vss npn13G2 Nx=10 selft=0 ; as XQo1
+XRo13 out_e13 ref_e vss rppd w=1u l=45.9u b=0 m=1 ; as XRo1
+XQo14 pcas iref out_e14 vss npn13G2 Nx=10 selft=0 ; as XQo1
+XRo14 out_e14 ref_e vss rppd w=1u l=45.9u b=0 m=1 ; as XRo1
+XQo15 pcas iref out_e15 vss npn13G2 Nx=10 selft=0 ; as XQo1
+XRo15 out_e15 ref_e vss rppd w=1u l=45.9u b=0 m=1 ; as XRo1
+XQo16 pcas iref out_e16 vss npn13G2 Nx=10 selft=0 ; as XQo1
+XRo16 out_e16 ref_e vss rppd w=1u l=45.9u b=0 m=1 ; as XRo1
 XMNR ref_e bias_hi vss vss sg13_lv_nmos w=32u l=0.13u ng=8 as=5.92p ad=5.92p ps=40.96u pd=40.96u ; 0.3 mA at under 8 mV
 XMPR ref_e bias_hi vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; holds the resistors at the rail in power-down, carries no current
 

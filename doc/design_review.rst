@@ -231,3 +231,34 @@ run that covers it. A run named as not built yet is on the list of open items in
      - minor
      - Eight thermal voltages with four instances a side, under 1% from the quads.
      - Row ``stage_current_mismatch``.
+   * - R37
+     - Every stage current followed the ratio of an rsil to an rppd resistor, whose sheets the
+       kit's statistical library draws apart, so the ratio spreads 17% at three sigma while the
+       corners move both sheets together. With the ratio three sigma low the chain gave
+       -3.38 dBm at slow_hot and 81 GHz, and three sigma high 1.574 V of VCE at fast_cold and
+       76 GHz.
+     - serious
+     - The bank's leg drop is half rsil and half a difference of VBE across rppd, so a stage
+       moves by about 0.4 of the ratio's spread. The dbl80 tail is cut from 25 to 21 units,
+       which holds the pair's VCE at fast_cold for little output at slow_hot, and every stage
+       runs 3% higher.
+     - Rows ``pout_ratio`` and ``vce_ratio`` on the ``chain_ratio`` bench, which sets the rsil
+       sheet at the ratio's three-sigma points, and ``vce_iref_fast``.
+   * - R39
+     - The dbl80 line sat at 1.121 V at slow_hot, which left the bank cascode XMPC3 83 mV, so
+       that branch gave 3.1% less than the reference leg at 100 uA and 5.4% less at 110 uA.
+     - moderate
+     - Every dbl80 footer is twice its top device, which lowers the line by 0.1 V, the bank's
+       headers are twice as wide, and its level shift is 400 ohm. XMPC3 keeps 0.219 V against
+       its 0.197 V saturation voltage at slow_hot and 110 uA, and the branch lies within 0.9%
+       of the leg there.
+     - Rows ``stage_current`` (open for the blocks' own copies) and ``vce_iref``, and the
+       operating point of a DC deck of the chain outside CI, recorded in ``doc/failures.md``.
+   * - R40
+     - The dbl40 diode was one instance of eight fingers, which share one draw of their length,
+       and its tail spread 2.16% one sigma over 120 DC samples at tt.
+     - minor
+     - The dbl40 diode is eight separate unit stacks, and the inbuf and PA diodes four each, as
+       dbl80's already were.
+     - Row ``stage_current_mismatch``, and the spread of every tail over 120 DC samples at tt,
+       recorded in the README.

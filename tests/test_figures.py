@@ -174,30 +174,30 @@ def test_wake_counts_from_the_enable_not_from_zero():
     assert found["settle_pct"] == pytest.approx(100 * math.exp(-100 / 40), rel=0.02)
 
 
-DESIGN = (4.55e-3, 8.50e-3, 10.57e-3, 15.47e-3)
+DESIGN = (4.57e-3, 8.52e-3, 10.60e-3, 15.51e-3)
 FAST = (5e-9, 5e-9, 5e-9, 5e-9)  # settled to 1e-20 by the end of the run
 
 
 def test_current_error_against_the_design_values():
-    # 10 mA against 15.47 mA is 35.4 % low; the other stages are off by 0 to 2 %.
-    found = figures.wake(wake_waves(taus=FAST, levels=(4.55e-3 * 1.02, 8.50e-3, 10.57e-3 * 0.99, 10e-3)), "tt")
-    assert found["current_err_pct"] == pytest.approx(100 * 5.47 / 15.47, rel=1e-3)
+    # 10 mA against 15.51 mA is 35.5 % low; the other stages are off by 0 to 2 %.
+    found = figures.wake(wake_waves(taus=FAST, levels=(4.57e-3 * 1.02, 8.52e-3, 10.60e-3 * 0.99, 10e-3)), "tt")
+    assert found["current_err_pct"] == pytest.approx(100 * 5.51 / 15.51, rel=1e-3)
 
 
 def test_current_error_picks_the_worst_stage_in_either_order():
-    first = figures.wake(wake_waves(taus=FAST, levels=(4.55e-3 * 1.03, 8.50e-3 * 0.99, 10.57e-3, 15.47e-3 * 1.01)), "tt")
-    last = figures.wake(wake_waves(taus=FAST, levels=(4.55e-3 * 0.99, 8.50e-3, 10.57e-3 * 1.01, 15.47e-3 * 0.97)), "tt")
+    first = figures.wake(wake_waves(taus=FAST, levels=(4.57e-3 * 1.03, 8.52e-3 * 0.99, 10.60e-3, 15.51e-3 * 1.01)), "tt")
+    last = figures.wake(wake_waves(taus=FAST, levels=(4.57e-3 * 0.99, 8.52e-3, 10.60e-3 * 1.01, 15.51e-3 * 0.97)), "tt")
     assert first["current_err_pct"] == pytest.approx(3.0, rel=1e-3)
     assert last["current_err_pct"] == pytest.approx(3.0, rel=1e-3)
 
 
 def test_current_error_follows_the_profile_of_the_corner():
-    # At slow and hot the design values are 1.218 times the typical ones, so typical currents read 17.9 % low.
-    hot = [level * 1.218 for level in DESIGN]
+    # At slow and hot the design values are 1.215 times the typical ones, so typical currents read 17.7 % low.
+    hot = [level * 1.215 for level in DESIGN]
     assert figures.wake(wake_waves(taus=FAST, levels=hot), "slow_hot")["current_err_pct"] == pytest.approx(0.0, abs=1e-3)
     found = figures.wake(wake_waves(taus=FAST, levels=DESIGN), "slow_hot")
-    assert found["current_err_pct"] == pytest.approx(100 * (1 - 1 / 1.218), rel=1e-3)
-    cold = [level * 0.838 for level in DESIGN]
+    assert found["current_err_pct"] == pytest.approx(100 * (1 - 1 / 1.215), rel=1e-3)
+    cold = [level * 0.840 for level in DESIGN]
     assert figures.wake(wake_waves(taus=FAST, levels=cold), "fast_cold")["current_err_pct"] == pytest.approx(0.0, abs=1e-3)
 
 
@@ -496,7 +496,7 @@ def printed(capsys):
 
 
 def test_wake_and_pdown_read_the_raw_file_and_the_deck(tmp_path, capsys):
-    arguments = raw_bench(tmp_path, "wake", wake_waves(taus=FAST, levels=(4.55e-3, 8.50e-3, 10.57e-3 * 1.04, 15.47e-3)))
+    arguments = raw_bench(tmp_path, "wake", wake_waves(taus=FAST, levels=(4.57e-3, 8.52e-3, 10.60e-3 * 1.04, 15.51e-3)))
     assert figures.main(["wake", *arguments, "--corner", "tt"]) == 0
     found = printed(capsys)
     assert found["current_err_pct"] == pytest.approx(4.0, rel=1e-3)

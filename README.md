@@ -4,7 +4,7 @@ Pamquad is the times-four LO multiplier of our 76 to 81 GHz FMCW radar sensor ch
 
 ```
  rf_in ->[AC couple, 100R]-> inbuf ==xfmr20==> dbl40 --xfmr40==> dbl80 --xfmr80==> pa ==xfmr_out==> lo_out
- 19-20.25 GHz, 0 dBm         4.4 mA   20 GHz   8.2 mA   40 GHz   10.7 mA  80 GHz  15 mA   80 GHz     100R diff
+ 19-20.25 GHz, 0 dBm         4.6 mA   20 GHz   8.5 mA   40 GHz   10.6 mA  80 GHz  15.5 mA 80 GHz     100R diff
                                |                 |                 |                |
  iref 100 uA --> bias ------ ib_buf ---------- ib_d40 ---------- ib_d80 --------- ib_pa
                   ^ en_bias en_dbl en_pa <-- pamquad_seq (clk 100 MHz, rst_n, en) --> ready
@@ -94,27 +94,27 @@ Each doubler is a buffered push-push stage. An emitter-follower pair takes the d
 
 The PA is a differential cascode in current switching. Its common-emitter bases ride on the 1.5 V rail through xfmr80 and a 2 kOhm tap, and its cascode bases on the 2.5 V rail through another 2 kOhm, so the two VBEs share the 1.1 V between the rails over temperature and both base feeds drop alike with base current. The interstage links are lumped doubly tuned transformers with Q = 15, a coupling factor k = (fH^2 - fL^2) / (fH^2 + fL^2) from the band edges and kit `cap_cmim` tuning capacitors, as in "Design of an 80-GHz frequency-multiplier-by-four with power amplification in BiCMOS process", chapter 1.
 
-The bias bank sinks `iref` in a quad of diode-connected HBTs, each over its own 8 kOhm rsil resistor. A second quad of four times the area, each device over its own 1.86 kOhm rppd resistor, copies it into a cascoded PMOS mirror that sources a 430 uA branch for inbuf, dbl80 and the PA and an 860 uA branch for dbl40. The copy is the ratio of the two resistors, so every stage follows the reference at a gain near one. rsil rises by 3100 ppm/K and rppd by 170 ppm/K, so the ratio, and every stage current with it, rises with temperature where the chain has the least gain. The 0.2 V across each resistor and the four instances a side hold the quads' own ratio to under 1% of the HBTs' saturation-current spread. The quads run from `iref` alone, so the bank has no self-biased cell to start.
+The bias bank sinks `iref` in a quad of diode-connected HBTs, each over its own 3.4 kOhm rsil resistor. Sixteen output devices of ten times the area, each over its own 11.8 kOhm rppd resistor, run at 1/18 of the reference's current density and feed a cascoded PMOS mirror, whose leg takes 215 uA and whose branches source 430 uA for inbuf, dbl80 and the PA and 860 uA for dbl40. Each output resistor carries the reference's rsil drop, 84 mV at typical, and a difference of VBE, Vt ln 18 or 75 mV. The rsil drop rises by 3100 ppm/K and the VBE difference with absolute temperature, so every stage current rises with temperature where the chain has the least gain. Only the rsil half of the drop rests on a ratio of two materials, whose sheets the kit draws independently, and the stage currents move by about 0.4 of that ratio's spread. The other half rests on rppd alone, whose spread the corners carry. The reference reaches the stages at a gain of about 0.5, and the four reference and sixteen output instances, each on its own resistor, hold the bank's own copy to 1.0% one sigma. The quads run from `iref` alone, so the bank has no self-biased cell to start.
 
 | Corner | tt | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|
-| Stage currents against typical, by design | 1.000 | 0.848 | 1.266 | 0.795 | 1.189 |
-| Stage current gain on `iref`, inbuf / dbl40 / dbl80 / PA | 0.95 / 0.94 / 0.90 / 0.97 | 0.99 / 0.93 / 0.87 / 0.99 | 0.64 / 0.88 / 0.67 / 0.91 | 0.88 / 0.92 / 0.90 / 0.92 | 0.94 / 0.94 / 0.92 / 0.97 |
+| Stage currents against typical, by design | 1.000 | 0.798 | 1.215 | 0.840 | 1.280 |
+| Stage current gain on `iref`, inbuf / dbl40 / dbl80 / PA | 0.56 / 0.55 / 0.53 / 0.57 | 0.60 / 0.57 / 0.55 / 0.60 | 0.42 / 0.54 / 0.52 / 0.56 | 0.50 / 0.52 / 0.51 / 0.52 | 0.53 / 0.52 / 0.51 / 0.54 |
 
-The gain is the relative change of each stage's rail current over the relative change of `iref` between 90 and 110 uA, from the operating point of the chain with its enables high (a DC deck of the chain at the five corners with the circuits of commit 8ab3a27, outside CI). At slow_hot the inbuf tail and the dbl80 branch run out of headroom at 110 uA, so their currents rise by 5 to 6% instead of 10%.
+The gain is the relative change of each stage's rail current over the relative change of `iref` between 90 and 110 uA, from the operating point of the chain with its enables high (a DC deck of the chain at the five corners with the circuits of the clean-clone run, outside CI). At slow_hot the inbuf tail runs short of headroom at 110 uA, so its gain falls to 0.42.
 
-The factors are the reference quads' own copy at each corner, and the stage-current row holds the blocks to them. In inbuf and the PA each branch sets a cascode line and, one rppd drop below it, a footer line, so every footer works at its reference footer's drain voltage. Their diodes and footers are four 107.5 uA units of 8 by 0.36 um (inbuf) and 4 by 0.26 um (PA), at twice the length of the first design, so each copies with under 2% of spread. The doublers keep the two-device generator, a device over a footer with both gates on a diode line of four (dbl80) or eight (dbl40) unit stacks, because the follower emitters sit only 0.5 to 0.65 V above vss and must sink their current at the trough of a 0.3 V swing. A branch pulled to vss leaves every generator off behind two stacked devices, and each branch line carries 0.5 to 3 pF of MIM so that the cascode gates of the bank, falling from the rail on enable, cannot kick it under vss. The lines are driven by branches four and eight times the first 100 uA, which charge them in a few ns, and every stage current is within 0.023% of its settled value 100 ns after its enable. The sequencer releases `en_bias`, `en_dbl` and `en_pa` one 10 ns clock apart after a two-flop synchroniser and drops them in reverse order.
+The factors are the bank leg's own current at each corner over its current at typical, and the stage-current row holds the blocks to them. Every branch follows the leg within 2.4% at every corner, with its cascode saturated. In inbuf and the PA each branch sets a cascode line and, one rppd drop below it, a footer line, so every footer works at its reference footer's drain voltage. Their diodes are four separate 107.5 uA unit stacks, with footers of 8 by 0.36 um (inbuf) and 4 by 0.26 um (PA). The doublers keep the two-device generator, a device over a footer with both gates on a diode line of four (dbl80) or eight (dbl40) separate unit stacks, because the follower emitters sit only 0.5 to 0.65 V above vss and must sink their current at the trough of a 0.3 V swing. dbl80's footers are twice its top devices, so its line sits 0.1 V lower and the bank's cascode keeps its room at slow_hot with 110 uA of reference. A branch pulled to vss leaves every generator off behind two stacked devices, and each branch line carries 0.5 to 3 pF of MIM so that the cascode gates of the bank, falling from the rail on enable, cannot kick it under vss. The lines are driven by branches four and eight times the first 100 uA, which charge them in a few ns, and every stage current is within 5% of its settled value 100 ns after its enable (`settle`). The sequencer releases `en_bias`, `en_dbl` and `en_pa` one 10 ns clock apart after a two-flop synchroniser and drops them in reverse order.
 
 ### Stage currents
 
 | Stage | Rail | Typical | Against the plan's 4, 5, 7 and 8 mA |
 |---|---|---|---|
-| inbuf | `vdd_buf` | 4.3 mA tail, 0.11 mA leg | as planned |
-| dbl40 | `vdd_d40` | 2 x 2.2 mA followers, 3.7 mA core, 0.11 mA leg | the followers must slew a 300 fF coupling into the push-push base, and the core current sets the 40 GHz drive that dbl80 needs at slow and hot |
-| dbl80 | `vdd_d80` | 2 x 3.9 mA followers, 2.8 mA core, 0.11 mA leg | the followers carry the push-push bases at 39 GHz with 0.2 V or more of drive; at 2.4 mA a block run with 0.3 V a side of ideal drive at slow and hot (a scratch deck, not kept) gave push-push bases at 0.76 of the follower drive. A core of 3.2 mA took the push-push pair to 1.584 V of VCE at fast_cold with 110 uA of reference |
-| pa | `vdd25` | 15 mA tail | a PA drive bench (1.5 mA of 80 GHz current into the xfmr80 primary, a scratch deck, not kept) gave -5.86 dBm at slow and hot at 78.5 GHz with the first PA stage and -3.66 dBm with this one |
+| inbuf | `vdd_buf` | 4.45 mA tail, 0.11 mA leg | as planned |
+| dbl40 | `vdd_d40` | 2 x 2.29 mA followers, 3.82 mA core, 0.11 mA leg | the followers must slew a 300 fF coupling into the push-push base, and the core current sets the 40 GHz drive that dbl80 needs at slow and hot |
+| dbl80 | `vdd_d80` | 2 x 3.98 mA followers, 2.23 mA core, 0.11 mA leg | the followers carry the push-push bases at 39 GHz with 0.2 V or more of drive; at 2.4 mA a block run with 0.3 V a side of ideal drive at slow and hot (a scratch deck, not kept) gave push-push bases at 0.76 of the follower drive. A core of 2.65 mA (25 units) took the push-push pair to 1.57 V of VCE at fast_cold with the bank's copy ratio three sigma high |
+| pa | `vdd25` | 15.5 mA tail | a PA drive bench (1.5 mA of 80 GHz current into the xfmr80 primary, a scratch deck, not kept) gave -5.86 dBm at slow and hot at 78.5 GHz with the first PA stage and -3.66 dBm with this one |
 
-Every stage runs 7.5% over its first design value. At 90 uA of reference the chain gave -3.005 dBm at slow_hot and 81 GHz with the first values, and the raise costs about 5 mW at typical (runs in `doc/failures.md`).
+The currents are those of an operating point of the chain at typical (the DC deck above). Every stage runs about 11% over its first design value, in two raises: 7.5% for the reference tolerance at slow_hot, and 3% for the spread of the bank's copy ratio, which also cut the dbl80 core from 25 to 21 units. Each raise and its runs are in `doc/failures.md`.
 
 ### Rules of the plan that did not hold
 
@@ -157,7 +157,7 @@ The sign-off command `signoff` is a tool the project needs; it must be on the PA
 | `make test` | the same set-up, the unit tests, then `signoff run` on `signoff/pamquad.toml` and, beside it, `signoff/dbl80.toml` |
 | `make plots` | redraws the datasheet's curves and tables from a sign-off run's folder (`SIGNOFF_BUILD`, named by `RUN`), with a `pdown` sweep over temperature at tt and fast_hot |
 | `make layout-png` | redraws `doc/dbl80_layout.png` from the GDS |
-| `make yield` | runs the chain at slow_hot and 81 GHz over the 16 fixed seeds, outside CI for its time, and prints the mean, sigma and worst of the output, peak VCE and spurs (`benches/yield.py`) |
+| `make yield` | runs the chain over the 16 fixed seeds at slow_hot and 81 GHz and at fast_cold and 76 GHz, outside CI for its time, and prints the mean, sigma and worst of the output, peak VCE and spurs of each (`benches/yield.py`) |
 
 `.ci/run` installs the Python packages, checks the tools, runs `make test` and prints `signoff/pending`.
 
@@ -166,6 +166,7 @@ The sign-off command `signoff` is a tool the project needs; it must be on the PA
 | Bench | Circuit | Figures |
 |---|---|---|
 | `chain` | the whole chain, 0 dBm at `fin`, 3 ns from the operating point, 0.2 ps steps | `pout_dbm`, `spur_dbc`, `vce_peak_v`, `vbc_fwd_v`, `pdc_mw` |
+| `chain_ratio` | the same deck (`benches/chain_setup.sp`) with the kit's rsil sheet set by the row's `rsil_sheet` | as `chain` |
 | `doubler` | the same chain, probing dbl80 (`signoff/dbl80.toml`) | `conversion`, `drive_ratio`, `vef_base_v`, `vpp_base_v`, `vpa_base_v`, `idd_ma`, `pout_dbm` |
 | `stab` | the PA stage (xfmr80, its tap, the PA, xfmr_out), S-parameters 1 to 200 GHz | `k_min`, `b1_min` |
 | `pa_cm` | the PA stage with a common-mode kick into its bases | `cm_ring_ratio` |

@@ -198,3 +198,35 @@ Fix: none to the design. The fault stays as a listed miss, and `reference_rppd_f
 The first layout with four diode stacks failed LVS with the leg net merged into `ib`.
 Cause: the script labelled `ib` on the first diode stack only and sent every other stack that was not labelled down the leg's route.
 Fix: the label and the leg route are decided separately.
+
+## Output and VCE over the spread of the bank's copy ratio
+The bank of commit aa2d13d copied the reference at the ratio of an rsil to an rppd resistor. With the rsil sheet set three sigma of that ratio from typical (`signoff sim signoff/pamquad.toml chain_ratio --corner slow_hot --at fin=20.25e9 --at rsil_sheet=6.38`, and the same at fast_cold, 19 GHz and 7.38 ohm/sq), the chain gave -3.38 dBm at slow_hot and 81 GHz and 1.574 V of VCE in the dbl80 push-push pair at fast_cold and 76 GHz.
+Cause: the kit's statistical library draws the two sheets apart (4.67% and 3.3% one sigma), so the ratio spreads 17% at three sigma, and every stage current followed it at a gain of one, while the corners move both sheets together.
+Attempts, each on the extracted dbl80 at those two points, with a copy of the project for each variant:
+- Half of the leg's drop from a difference of VBE: sixteen Nx = 10 output devices at 1/18 of the reference's density over rppd, the reference's rsil drop cut to 84 mV, and the PMOS headers twice as wide. -2.50 dBm and 1.560 V. A DC deck of the chain outside CI had shown that a leg without rsil gives no wider window, because the Vt ln term compresses its own profile: the stage currents then moved only from 0.93 of typical at fast_cold to 1.09 at slow_hot, and a 10% high reference took fast_cold past the current at which the pair reaches 1.55 V.
+- As the first with every stage 3% lower: -2.87 dBm and 1.550 V.
+- As the first with the dbl80 tail at 22 units instead of 25: -2.87 dBm and 1.506 V. With the 3% as well: -3.25 dBm and 1.495 V.
+- As the third with the dbl80 footers twice their top devices (below) and every stage 3% higher: -2.45 dBm and 1.522 V.
+Fix: the last one with the dbl80 tail at 21 units and a 400 ohm level shift in the bank, which gives -2.60 dBm and 1.501 V (`signoff run` at f45e87c). The tail costs about 0.12 dB at slow_hot for each unit that it loses, and takes about 18 mV off the pair's VCE at fast_cold.
+
+## The bank cascode of the dbl80 branch at slow and hot
+With the bank of the first attempt above, the dbl80 branch's cascode XMPC3 had 0.126 V against its saturation voltage of 0.201 V at slow_hot with 110 uA of reference, and the branch gave 2.0% less than the bank's leg (operating point of a DC deck of the chain, outside CI).
+Cause: the dbl80 line sat at 1.13 V, the gate that its generator stacks need at their current density, which leaves 0.3 V for two PMOS whose saturation voltages are about 0.2 V each at 125 C.
+Attempts, in the same DC deck:
+- PMOS cascodes at 0.13 um instead of 0.26 um: 0.117 V against 0.181 V.
+- The dbl80 cascode twice as wide: its header lost the room instead, and the branch gave 5% more than the leg.
+- The dbl80 branch without a cascode, on a 1 um header: 35% over the leg at typical, because every header works at only 0.1 to 0.18 V.
+Fix: every dbl80 footer twice its top device, drawn as three-finger stacks, which lowers the line by 0.1 V, and a 400 ohm level shift in place of 500 ohm. XMPC3 now has 0.219 V against 0.197 V, and every branch lies within 0.9% of the leg at slow_hot and 110 uA and within 2.4% at every corner. The doubled footers changed the output at slow_hot and 81 GHz by +0.05 dB on the extracted core.
+
+## Stage currents against the profile, fifth attempt
+With the new bank and the saturated dbl80 branch, the stage currents read 0.1% off their design values at tt, 4.2% at slow_cold, 5.4% at slow_hot, 4.2% at fast_cold and 5.1% at fast_hot (`signoff run` at f45e87c), against 3%.
+Cause: the branches follow the leg, but each block's NMOS copy still moves with process. At slow_hot the inbuf tail runs 5.3% under the leg's profile and at fast_cold 3.9% over it.
+Fix: none; the row stays open with its figure.
+
+## dbl80 drive on the core with doubled footers
+With the footers twice their top devices and the tail at 21 units, the doubler bench gave push-push bases at 0.604 (fast_cold) to 0.726 of the follower drive (`signoff run` at f45e87c), against 0.9. This is the fifth reading of the row on a drawn core, and its cause is unchanged.
+
+## Operating point of the new quads over the mismatch samples
+`make yield` on the new bank (commit f45e87c) stopped at two of the 16 samples at slow_hot, 14 and 15, with "Transient op failed, timestep too small" after a NaN in the HBT temperature limiter. Every run of the configuration itself had converged.
+Cause: the operating point with KLU passes through dynamic gmin stepping on every run, and with the sixteen low-density output devices self-heating in the quads, two samples left it on a NaN. The same decks converged without KLU, and with KLU once the quads' self-heating was off.
+Fix: self-heating off in the twenty quad devices, which dissipate 21 uW an instance at most, under 0.3 K. The operating point over corners and crossings with the solver that CI uses is still open work of its own.
