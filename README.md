@@ -101,7 +101,7 @@ The bias bank sinks `iref` in a quad of diode-connected HBTs, each over its own 
 | Stage currents against typical, by design | 1.000 | 0.798 | 1.215 | 0.840 | 1.280 |
 | Stage current gain on `iref`, inbuf / dbl40 / dbl80 / PA | 0.56 / 0.55 / 0.53 / 0.57 | 0.60 / 0.57 / 0.55 / 0.60 | 0.42 / 0.54 / 0.52 / 0.56 | 0.50 / 0.52 / 0.51 / 0.52 | 0.53 / 0.52 / 0.51 / 0.54 |
 
-The gain is the relative change of each stage's rail current over the relative change of `iref` between 90 and 110 uA, from the operating point of the chain with its enables high (a DC deck of the chain at the five corners with the circuits of the clean-clone run, outside CI). At slow_hot the inbuf tail runs short of headroom at 110 uA, so its gain falls to 0.42.
+The gain is the relative change of each stage's rail current over the relative change of `iref` between 90 and 110 uA, from the operating point of the chain with its enables high (a DC deck of the chain at the five corners with the circuits of commit aed11f4, outside CI). At slow_hot the inbuf tail runs short of headroom at 110 uA, so its gain falls to 0.42.
 
 The factors are the bank leg's own current at each corner over its current at typical, and the stage-current row holds the blocks to them. Every branch follows the leg within 2.4% at every corner, with its cascode saturated. In inbuf and the PA each branch sets a cascode line and, one rppd drop below it, a footer line, so every footer works at its reference footer's drain voltage. Their diodes are four separate 107.5 uA unit stacks, with footers of 8 by 0.36 um (inbuf) and 4 by 0.26 um (PA). The doublers keep the two-device generator, a device over a footer with both gates on a diode line of four (dbl80) or eight (dbl40) separate unit stacks, because the follower emitters sit only 0.5 to 0.65 V above vss and must sink their current at the trough of a 0.3 V swing. dbl80's footers are twice its top devices, so its line sits 0.1 V lower and the bank's cascode keeps its room at slow_hot with 110 uA of reference. A branch pulled to vss leaves every generator off behind two stacked devices, and each branch line carries 0.5 to 3 pF of MIM so that the cascode gates of the bank, falling from the rail on enable, cannot kick it under vss. The lines are driven by branches four and eight times the first 100 uA, which charge them in a few ns, and every stage current is within 5% of its settled value 100 ns after its enable (`settle`). The sequencer releases `en_bias`, `en_dbl` and `en_pa` one 10 ns clock apart after a two-flop synchroniser and drops them in reverse order.
 
