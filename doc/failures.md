@@ -231,7 +231,11 @@ With the footers twice their top devices and the tail at 21 units, the doubler b
 Cause: the operating point with KLU passes through dynamic gmin stepping on every run, and with the sixteen low-density output devices self-heating in the quads, two samples left it on a NaN. The same decks converged without KLU, and with KLU once the quads' self-heating was off.
 Fix: self-heating off in the twenty quad devices, which dissipate 21 uW an instance at most, under 0.3 K. The operating point over corners and crossings with the solver that CI uses is still open work of its own.
 
-## KLU operating point over the mismatch samples and faults
-The clean-clone `.ci/run` at commit 3218c93 stopped in two places with "Transient op failed, timestep too small": the chain at typical for mismatch sample 16 (`spur_mismatch`), and the model bench's own chain run at slow_hot under the planted fault `dbl40_on_d80_branch`, so the fault was not shown. Both runs passed through dynamic and true gmin stepping after a NaN in the HBT temperature limiter.
-Cause: the KLU path of the operating point, which the same decks passed with ngspice's default solver. Lower gmin, more gmin steps, no initial iteration and a transient operating point all failed on sample 16 with KLU.
-Fix: a 1 TOhm shunt on every node of the KLU decks (`.options rshunt=1e12`), which carries picoamperes. Sample 16 and the faulted model run then converged, and the 16 samples at typical gave -46.5 dBc at worst (`signoff sim signoff/pamquad.toml chain --corner tt --samples 16`).
+## KLU operating point over the mismatch samples, faults and corners
+The clean-clone `.ci/run` at commit 3218c93 stopped in two places with "Transient op failed, timestep too small": the chain at typical for mismatch sample 16 (`spur_mismatch`), and the model bench's own chain run at slow_hot under the planted fault `dbl40_on_d80_branch`, so the fault was not shown. Both passed through dynamic and true gmin stepping after a NaN in the HBT temperature limiter.
+Cause: the KLU path of the operating point. The same decks converged with ngspice's default solver.
+Attempts:
+- Lower gmin, more gmin steps, no initial iteration and a transient operating point: each still failed on sample 16.
+- A 1 TOhm shunt on every node (`rshunt=1e12`): sample 16 and the faulted model run converged (`signoff sim signoff/pamquad.toml chain --corner tt --samples 16`, -46.5 dBc at worst), but the next clean-clone `.ci/run`, at commit cca771c, lost every chain, model and doubler run at slow_cold to the same error.
+- On the operating point alone of those three decks (sample 16, slow_cold at 76 GHz, the faulted model run), each of `pivrel=1e-2`, `gmin=1e-10`, `rshunt=1e15`, tighter `abstol` and `vntol`, and the default solver converged on all three. `pivtol=1e-10` failed on two.
+Fix: `pivrel=1e-2` in every KLU deck, the one change that is purely numerical and leaves the circuit and its tolerances as they are.
