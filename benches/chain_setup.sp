@@ -24,10 +24,10 @@ Xdut rf_in_p rf_in_n lo_out_p lo_out_n iref en_bias en_dbl en_pa
 .save lo_out_p lo_out_n vdd_buf vdd_d40 vdd_d80 vdd_bias vdd25 vdd12
 .save i(vbuf) i(vd40) i(vd80) i(vbias) i(v25) i(v12)
 
-* KLU at its default pivot threshold stopped the operating point of some mismatch samples, corners
-* and planted faults after a NaN in the HBT temperature limiter. Ten times the threshold let them
-* converge, as the default solver does.
-.options method=gear reltol=1e-4 klu pivrel=1e-2
+* KLU alone stopped the operating point of some mismatch samples and planted faults after a NaN
+* in the HBT temperature limiter. A 1 POhm shunt on every node, which carries femtoamperes, lets
+* every run of the sign-off and of the yield sets converge.
+.options method=gear reltol=1e-4 klu rshunt=1e15
 .tran 0.2p 3n 0 0.2p
 
 .control

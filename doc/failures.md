@@ -233,9 +233,10 @@ Fix: self-heating off in the twenty quad devices, which dissipate 21 uW an insta
 
 ## KLU operating point over the mismatch samples, faults and corners
 The clean-clone `.ci/run` at commit 3218c93 stopped in two places with "Transient op failed, timestep too small": the chain at typical for mismatch sample 16 (`spur_mismatch`), and the model bench's own chain run at slow_hot under the planted fault `dbl40_on_d80_branch`, so the fault was not shown. Both passed through dynamic and true gmin stepping after a NaN in the HBT temperature limiter.
-Cause: the KLU path of the operating point. The same decks converged with ngspice's default solver.
+Cause: the KLU path of the operating point. The same decks converged with ngspice's default solver, which costs about 40% more time in the RF decks, more than the CPU budget has left.
 Attempts:
 - Lower gmin, more gmin steps, no initial iteration and a transient operating point: each still failed on sample 16.
-- A 1 TOhm shunt on every node (`rshunt=1e12`): sample 16 and the faulted model run converged (`signoff sim signoff/pamquad.toml chain --corner tt --samples 16`, -46.5 dBc at worst), but the next clean-clone `.ci/run`, at commit cca771c, lost every chain, model and doubler run at slow_cold to the same error.
-- On the operating point alone of those three decks (sample 16, slow_cold at 76 GHz, the faulted model run), each of `pivrel=1e-2`, `gmin=1e-10`, `rshunt=1e15`, tighter `abstol` and `vntol`, and the default solver converged on all three. `pivtol=1e-10` failed on two.
-Fix: `pivrel=1e-2` in every KLU deck, the one change that is purely numerical and leaves the circuit and its tolerances as they are.
+- A 1 TOhm shunt on every node (`rshunt=1e12`): sample 16 and the faulted model run converged, but the next clean-clone `.ci/run`, at commit cca771c, lost every chain, model and doubler run at slow_cold to the same error.
+- Ten times the pivot threshold (`pivrel=1e-2`): the clean-clone `.ci/run` at commit ab53b4d lost mismatch sample 12 at typical, and took 174 CPU minutes against 158.
+Each attempt was then checked on the operating point alone of every KLU deck of that run, the faulted model run and the 32 runs of `make yield` (96 decks, a scratch script outside CI), which reproduced each failure of the clean-clone runs. `gmin=1e-10` failed one deck, `pivrel=1e-1` two, and `rshunt=1e14`, `1e15` and `1e16`, tighter `abstol` and `vntol`, and the default solver none.
+Fix: `rshunt=1e15` in every KLU deck, the middle of the three shunts that held, which carries femtoamperes.
