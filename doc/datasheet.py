@@ -113,6 +113,7 @@ def standby(table, run, path):
 
 SOURCES = {
     "chain": "transistors, extracted dbl80",
+    "chain_ratio": "transistors, extracted dbl80",
     "doubler": "transistors, extracted dbl80",
     "wake": "transistors, extracted dbl80",
     "pdown": "transistors, extracted dbl80",

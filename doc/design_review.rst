@@ -243,7 +243,8 @@ run that covers it. A run named as not built yet is on the list of open items in
        which holds the pair's VCE at fast_cold for little output at slow_hot, and every stage
        runs 3% higher.
      - Rows ``pout_ratio`` and ``vce_ratio`` on the ``chain_ratio`` bench, which sets the rsil
-       sheet at the ratio's three-sigma points, and ``vce_iref_fast``.
+       sheet at the ratio's three-sigma points, and ``vce_iref_fast``: -2.59 dBm, 1.503 V and
+       1.489 V in the clean-clone run at ed9c311.
    * - R39
      - The dbl80 line sat at 1.121 V at slow_hot, which left the bank cascode XMPC3 83 mV, so
        that branch gave 3.1% less than the reference leg at 100 uA and 5.4% less at 110 uA.
@@ -253,7 +254,8 @@ run that covers it. A run named as not built yet is on the list of open items in
        its 0.197 V saturation voltage at slow_hot and 110 uA, and the branch lies within 0.9%
        of the leg there.
      - Rows ``stage_current`` (open for the blocks' own copies) and ``vce_iref``, and the
-       operating point of a DC deck of the chain outside CI, recorded in ``doc/failures.md``.
+       operating point of a DC deck of the chain at ed9c311, outside CI, recorded in
+       ``doc/failures.md``.
    * - R40
      - The dbl40 diode was one instance of eight fingers, which share one draw of their length,
        and its tail spread 2.16% one sigma over 120 DC samples at tt.
@@ -261,4 +263,5 @@ run that covers it. A run named as not built yet is on the list of open items in
      - The dbl40 diode is eight separate unit stacks, and the inbuf and PA diodes four each, as
        dbl80's already were.
      - Row ``stage_current_mismatch``, and the spread of every tail over 120 DC samples at tt,
-       recorded in the README.
+       recorded in the README. dbl40's tail now spreads 1.84%, but dbl80's 2.21%, since its
+       doubled footers (R39) leave more of the copy to its small top devices.

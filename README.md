@@ -16,45 +16,50 @@ The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the ports, the operat
 
 ## Results
 
-The figures come from `.ci/run` on a clean clone at commit 8ab3a27 with an empty HOME (`signoff run signoff/pamquad.toml` and `signoff run signoff/dbl80.toml`), with dbl80 simulated from its extracted layout in every chain, doubler and model run and the other blocks from their schematics. It exited 0, and both configurations end SIGNOFF OPEN: the rows and the fault that are not met are listed in `signoff/pending` with their figures.
+The figures come from `.ci/run` on a clean clone at commit ed9c311 with an empty HOME (`signoff run signoff/pamquad.toml` and `signoff run signoff/dbl80.toml`), with dbl80 simulated from its extracted layout in every chain, doubler and model run and the other blocks from their schematics. It exited 0, and both configurations end SIGNOFF OPEN: the rows and the fault that are not met are listed in `signoff/pending` with their figures.
 
 | Row | Limit | Worst figure | Where | From | Status |
 |---|---|---|---|---|---|
-| Output power at 76, 78.5 and 81 GHz, typical (`pout_typ`) | at least -3 dBm | +2.39 dBm | tt, 76 GHz | transistors, extracted dbl80 | met |
-| Output power at 76, 78.5 and 81 GHz, every corner (`pout`) | at least -3 dBm | -0.62 dBm | slow_hot, 81 GHz | transistors, extracted dbl80 | met |
-| Output power across 72 to 86 GHz, typical (`pout_wide`, stretch) | at least +3 dBm | +1.36 dBm | tt, 72 GHz | transistors, extracted dbl80 | missed, gates nothing |
-| Output power at 81 GHz, slow_hot, `iref` 90 and 110 uA (`pout_iref_slow`, project row) | at least -3 dBm | -2.04 dBm | 90 uA | transistors, extracted dbl80 | met |
-| Peak VCE at 81 GHz, slow_hot, `iref` 90 and 110 uA (`vce_iref`, project row) | at most 1.55 V | 1.477 V | 110 uA | transistors, extracted dbl80 | met |
-| Output power at 76 GHz, fast_cold, `iref` 90 and 110 uA (`pout_iref_fast`, project row) | at least -3 dBm | -0.23 dBm | 90 uA | transistors, extracted dbl80 | met |
-| Spurs at f/4, f/2 and 3f/4, every corner (`spur`) | at most -25 dBc | -58.1 dBc | fast_cold, 81 GHz | transistors, extracted dbl80 | met |
-| Spurs at 78.5 GHz, 16 mismatch samples (`spur_mismatch`) | at most -20 dBc | -40.9 dBc | tt, sample 12 | transistors, extracted dbl80 | met |
-| Peak VCE of every HBT, every corner (`vce`) | at most 1.55 V | 1.492 V | fast_cold, 76 GHz | transistors, extracted dbl80 | met |
+| Output power at 76, 78.5 and 81 GHz, typical (`pout_typ`) | at least -3 dBm | +2.47 dBm | tt, 76 GHz | transistors, extracted dbl80 | met |
+| Output power at 76, 78.5 and 81 GHz, every corner (`pout`) | at least -3 dBm | -1.22 dBm | slow_hot, 81 GHz | transistors, extracted dbl80 | met |
+| Output power across 72 to 86 GHz, typical (`pout_wide`, stretch) | at least +3 dBm | +1.45 dBm | tt, 72 GHz | transistors, extracted dbl80 | missed, gates nothing |
+| Output power at 81 GHz, slow_hot, `iref` 90 and 110 uA (`pout_iref_slow`, project row) | at least -3 dBm | -2.09 dBm | 90 uA | transistors, extracted dbl80 | met |
+| Peak VCE at 81 GHz, slow_hot, `iref` 90 and 110 uA (`vce_iref`, project row) | at most 1.55 V | 1.440 V | 110 uA | transistors, extracted dbl80 | met |
+| Peak VCE at 76 GHz, fast_cold, `iref` 90 and 110 uA (`vce_iref_fast`, project row) | at most 1.55 V | 1.489 V | 110 uA | transistors, extracted dbl80 | met |
+| Output power at 76 GHz, fast_cold, `iref` 90 and 110 uA (`pout_iref_fast`, project row) | at least -3 dBm | +0.84 dBm | 90 uA | transistors, extracted dbl80 | met |
+| Output power at 81 GHz, slow_hot, copy ratio three sigma low (`pout_ratio`, project row) | at least -3 dBm | -2.59 dBm | rsil 6.38 ohm/sq | transistors, extracted dbl80 | met |
+| Peak VCE at 76 GHz, fast_cold, copy ratio three sigma high (`vce_ratio`, project row) | at most 1.55 V | 1.503 V | rsil 7.38 ohm/sq | transistors, extracted dbl80 | met |
+| Spurs at f/4, f/2 and 3f/4, every corner (`spur`) | at most -25 dBc | -57.1 dBc | fast_cold, 81 GHz | transistors, extracted dbl80 | met |
+| Spurs at 78.5 GHz, 16 mismatch samples (`spur_mismatch`) | at most -20 dBc | -46.5 dBc | tt, sample 16 | transistors, extracted dbl80 | met |
+| Peak VCE of every HBT, every corner (`vce`) | at most 1.55 V | 1.467 V | fast_cold, 76 GHz | transistors, extracted dbl80 | met |
 | PA Rollet K, 1 to 200 GHz (`pa_k`) | above 1 | 16.1 | fast_cold | schematic | met |
 | PA B1, 1 to 200 GHz (`pa_b1`) | above 0 | 0.0126 | slow_cold | schematic | met |
 | PA common-mode ringing after a kick (`pa_cm_ring`, project row) | at most 0.1 | 0.0089 | slow_hot | schematic | met |
-| Stage current error 100 ns after its enable (`settle`) | at most 5% | 0.023% | slow_cold | transistors, extracted dbl80 | met |
-| Stage currents at the end of the wake run against their design values (`stage_current`, project row) | at most 3% | 7.24% | slow_hot | transistors, extracted dbl80 | open |
-| Worst stage current against its design value, 16 mismatch samples at typical (`stage_current_mismatch`, project row) | at most 8% | 4.89% | tt, sample 3 | transistors, extracted dbl80 | met |
+| Stage current error 100 ns after its enable (`settle`) | at most 5% | 1.46% | slow_cold | transistors, extracted dbl80 | met |
+| Stage currents at the end of the wake run against their design values (`stage_current`, project row) | at most 3% | 5.40% | slow_hot | transistors, extracted dbl80 | open |
+| Worst stage current against its design value, 16 mismatch samples at typical (`stage_current_mismatch`, project row) | at most 8% | 3.31% | tt, sample 4 | transistors, extracted dbl80 | met |
 | Peak lv MOS terminal voltage through the wake-up (`mos_stress_wake`, project row) | at most 1.65 V | 1.608 V | fast_cold | transistors, extracted dbl80 | met |
-| Peak lv MOS terminal voltage in power-down (`mos_stress_pdown`, project row) | at most 1.65 V | 1.581 V | fast_cold | transistors, extracted dbl80 | met |
-| Active power of both rails, 78.5 GHz (`pdc`) | at most 90 mW | 78.0 mW | tt | transistors, extracted dbl80 | met |
-| Power-down current of every rail at 125 C, logic with its clock running (`idd_pd`) | at most 20 uA | 14.7 uA | fast_hot | transistors, extracted dbl80, routed sequencer | met |
-| Model against the chain, output power at 78.5 GHz (`model_pout`) | at most 1 dB | 0.16 dB | fast_cold | model against transistors | met |
-| Model output 100 ns after `en` against its settled power (`model_wake`) | at most 1 dB | 0.0087 dB | slow_cold | model | met |
+| Peak lv MOS terminal voltage in power-down (`mos_stress_pdown`, project row) | at most 1.65 V | 1.594 V | fast_hot | transistors, extracted dbl80 | met |
+| Active power of both rails, 78.5 GHz (`pdc`) | at most 90 mW | 79.1 mW | tt | transistors, extracted dbl80 | met |
+| Power-down current of every rail at 125 C, logic with its clock running (`idd_pd`) | at most 20 uA | 14.8 uA | fast_cold and fast_hot, both at 125 C | transistors, extracted dbl80, routed sequencer | met |
+| Model against the chain, output power at 78.5 GHz (`model_pout`) | at most 1 dB | 0.27 dB | slow_cold | model against transistors | met |
+| Model output 100 ns after `en` against its settled power (`model_wake`) | at most 1 dB | 0.29 dB | slow_cold | model | met |
 | Sequencer bench failures (`seq_bench`) | 0 | 0 | | RTL with the model | met |
 | Unknown sequencer outputs after reset (`seq_reset`) | 0 | 0 | | RTL | met |
 | Setup slack at the slow and fast corners, 5% derate (`flow_setup`) | at least 0 ns | 3.82 ns | slow | routed sequencer | met |
 | Hold slack at the slow and fast corners, 5% derate (`flow_hold`) | at least 0 ns | 0.108 ns | fast | routed sequencer | met |
 | Routing, DRC and antenna violations (`flow_drc`) | 0 | 0 | | routed sequencer | met |
-| dbl80 in-phase 80 GHz current over its mean current (`dbl80_conversion`) | at least 0.5 | 0.683 | slow_hot | extracted dbl80 | met |
-| dbl80 push-push drive over follower drive (`dbl80_drive`, project row) | at least 0.9 | 0.603 | fast_cold | extracted dbl80 | open |
+| dbl80 in-phase 80 GHz current over its mean current (`dbl80_conversion`) | at least 0.5 | 0.749 | slow_hot | extracted dbl80 | met |
+| dbl80 push-push drive over follower drive (`dbl80_drive`, project row) | at least 0.9 | 0.604 | fast_cold | extracted dbl80 | open |
 | dbl80 DRC and LVS (`signoff/dbl80.toml`) | zero errors, match | 0 errors, match | | drawn core | met |
+
+`vce_iref_fast` judges the same runs as `pout_iref_fast`, whose peak VCE the configuration printed before without a limit.
 
 | Planted fault | What it is | Caught by |
 |---|---|---|
-| `pa_tail_one_mim` | the PA tail bypass as one 1 pF MIM | not caught: with the cascode bases on 2 kOhm the pair no longer rings with it (0.0081 at worst), a listed miss |
-| `reference_rppd_for_rsil` | the reference quad's emitter resistors drawn in rppd like their partners | `pout_iref_slow` (-6.29 dBm at 90 uA) |
-| `dbl40_on_d80_branch` | dbl40 wired to the dbl80 branch of the bank | `model_pout` at slow_hot |
+| `pa_tail_one_mim` | the PA tail bypass as one 1 pF MIM | not caught: with the cascode bases on 2 kOhm the pair no longer rings with it (0.0080 at worst), a listed miss |
+| `reference_rppd_for_rsil` | the reference quad's emitter resistors drawn in rppd like the output resistors | `pout_iref_slow` (-3.80 dBm at 90 uA) |
+| `dbl40_on_d80_branch` | dbl40 wired to the dbl80 branch of the bank | `model_pout` at slow_hot (21.0 dB) |
 | `seq_pa_before_dbl` | `en_pa` set from the first synchroniser flop | `seq_bench` |
 | `open_base_feed` | the via stacks from the push-push base-feed resistors to their lines left out of the layout | LVS of the drawn core |
 
@@ -62,31 +67,45 @@ Output power, worst of 76, 78.5 and 81 GHz at each corner, and the model against
 
 | Corner | tt | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|
-| Worst output power (dBm) | +2.39 | +0.73 | -0.62 | +0.66 | +3.06 |
-| Chain at 78.5 GHz, model bench (dBm) | +2.84 | +0.90 | +0.23 | +1.32 | +3.82 |
-| Model at 78.5 GHz (dBm) | +2.89 | +0.77 | +0.18 | +1.48 | +3.87 |
+| Worst output power (dBm) | +2.47 | +0.05 | -1.22 | +1.33 | +3.74 |
+| Chain at 78.5 GHz, model bench (dBm) | +2.91 | +0.19 | -0.40 | +1.98 | +4.49 |
+| Model at 78.5 GHz (dBm) | +2.90 | -0.08 | -0.45 | +2.06 | +4.50 |
 
-Over the 16 mismatch samples of the same run (typical, 78.5 GHz) `pout_dbm` spreads from +2.43 to +3.06 dBm, against +2.84 dBm without mismatch.
+Over the 16 mismatch samples of the same run (typical, 78.5 GHz) `pout_dbm` spreads from +2.57 to +3.14 dBm, against +2.91 dBm without mismatch.
 
-### Reference tolerance and mismatch
+### Reference tolerance, process spread and mismatch
 
-The chain before the bank was redesigned (commit 7954cfe) against the chain as built. The rows at 90 and 110 uA come from the clean-clone run above, the 16 seeds at slow_hot from `make yield` at commit 8ab3a27.
+The chain with the bank of commit aa2d13d, whose copy rested on an rsil to rppd ratio alone, against the chain as built. The rows come from the clean-clone run above. The first four rows under "before" come from runs with a copy of the chain deck that set the rsil sheet, the others from the clean-clone run at 8ab3a27. The 16 seeds come from `make yield`, at 8ab3a27 before and at aed11f4 now, whose circuits are those of the clean-clone run.
 
-| Case | Output, before | Output, now | Peak VCE, before | Peak VCE, now | Power, before | Power, now |
-|---|---|---|---|---|---|---|
-| 16 fixed seeds at slow_hot, 81 GHz | -4.19 to -0.06 dBm, 3 under -3 dBm | -1.12 to -0.64 dBm, none under | 1.33 to 1.60 V, 7 over 1.55 V | 1.398 to 1.439 V, none over | 68.6 to 91.2 mW | 87.3 to 89.3 mW |
-| `iref` 90 uA, slow_hot, 81 GHz | -3.92 dBm | -2.04 dBm | 1.36 V | 1.333 V | 70.7 mW | 80.5 mW |
-| `iref` 110 uA, slow_hot, 81 GHz | -0.22 dBm | +0.39 dBm | 1.627 V | 1.477 V | 93.0 mW | 95.6 mW |
-| `iref` 90 uA, fast_cold, 76 GHz | -5.10 dBm | -0.23 dBm | | 1.423 V | | 61.9 mW |
-| `iref` 110 uA, fast_cold, 76 GHz | | +1.44 dBm | | 1.540 V | | 74.5 mW |
+| Case | Output, before | Output, now | Peak VCE, before | Peak VCE, now | Power, now |
+|---|---|---|---|---|---|
+| Copy ratio three sigma low (rsil 6.38 ohm/sq), slow_hot, 81 GHz | -3.38 dBm | -2.59 dBm | 1.28 V | 1.330 V | 79.2 mW |
+| Copy ratio three sigma high (rsil 7.38 ohm/sq), fast_cold, 76 GHz | +2.11 dBm | +2.04 dBm | 1.574 V | 1.503 V | 79.6 mW |
+| `iref` 90 uA, slow_hot, 81 GHz | -2.04 dBm | -2.09 dBm | 1.333 V | 1.353 V | 81.7 mW |
+| `iref` 110 uA, slow_hot, 81 GHz | +0.39 dBm | -0.50 dBm | 1.477 V | 1.440 V | 91.3 mW |
+| `iref` 90 uA, fast_cold, 76 GHz | -0.23 dBm | +0.84 dBm | 1.423 V | 1.443 V | 69.5 mW |
+| `iref` 110 uA, fast_cold, 76 GHz | +1.44 dBm | +1.77 dBm | 1.540 V | 1.489 V | 77.1 mW |
+| 16 fixed seeds at slow_hot, 81 GHz | -1.12 to -0.64 dBm | -1.72 to -0.95 dBm | 1.398 to 1.439 V | 1.386 to 1.424 V | 85.7 to 88.0 mW |
+| 16 fixed seeds at fast_cold, 76 GHz | | +0.77 to +1.62 dBm | | 1.432 to 1.526 V | 71.8 to 75.3 mW |
 
-`make yield` at commit 8ab3a27 gave, over the 16 seeds at slow_hot and 81 GHz, an output of -0.85 dBm mean with a sigma of 0.14 dB, so mean less three sigma is -1.28 dBm against the goal of -3 dBm, and -1.12 dBm at worst. The peak VCE averaged 1.414 V with a sigma of 12 mV and reached 1.439 V at worst, and the spurs averaged -37.2 dBc with a sigma of 4.3 dB and reached -29.0 dBc at worst. Without mismatch the same point gives -0.62 dBm, 1.408 V and -59.1 dBc.
+`make yield` at aed11f4 gave, over the 16 seeds at slow_hot and 81 GHz, an output of -1.27 dBm mean with a sigma of 0.22 dB, so mean less three sigma is -1.94 dBm against the goal of -3 dBm. The peak VCE there averaged 1.406 V with a sigma of 12 mV, and the spurs reached -33.5 dBc at worst. At fast_cold and 76 GHz the peak VCE averaged 1.477 V with a sigma of 21 mV, so mean plus three sigma is 1.539 V against the goal of 1.55 V, and it reached 1.526 V at worst. The output there averaged +1.31 dBm with a sigma of 0.26 dB, and the spurs reached -48.0 dBc. Without mismatch the two points give -1.22 dBm at 1.398 V and +1.33 dBm at 1.467 V.
 
-The stage currents of the 16 fixed seeds at typical lie within 4.89% of their design values (`stage_current_mismatch`). The DC deck of the chain over the same count of seeds at typical, outside CI, spread them by 1.0% (inbuf), 1.6% (dbl40), 1.2% (dbl80) and 1.3% (PA), one sigma. The bank's branches follow the reference within 1% over those seeds, so each block's own diode and generators set most of that spread.
+The window of stage current that the chain tolerates was found with the `chain_ratio` bench at further rsil sheets (`signoff sim signoff/pamquad.toml chain_ratio` at slow_hot, 81 GHz, 5.4 and 5.9 ohm/sq, and at fast_cold, 76 GHz, 7.9 and 8.4 ohm/sq, at commit ed9c311), with each point's stage currents from the DC deck of the chain. At slow_hot every row holds down to 0.896 of the corner's stage currents, where the output reaches -3 dBm. At fast_cold the peak VCE reaches 1.525 V at 1.148 of the corner's stage currents, the highest point run, and rises there by about 0.34 mV per percent, so every row holds up to at least that. The three tolerances take these shares of it:
+
+| Tolerance | slow_hot, 81 GHz, low side | fast_cold, 76 GHz, high side |
+|---|---|---|
+| Window of stage current, against the corner's own | 10.4% | at least 14.8% |
+| Reference 10% off, at a gain of 0.42 to 0.60 | 4.2 to 5.6%, -0.87 dB | 5.0 to 5.2%, +22 mV |
+| Copy ratio three sigma off (rsil sheet 6.38 and 7.38 ohm/sq) | 8.1%, -1.37 dB | 8.4%, +35 mV |
+| Mismatch, three sigma | 4.1 to 6.6% of each stage, -0.67 dB of output | 4.1 to 6.6% of each stage, +62 mV of peak VCE |
+
+The stage shares are each tolerance's move of the four stage currents in the DC deck of the chain with the circuits of the clean-clone run, outside CI. The mismatch shares are three sigma of each tail's spread over 120 DC samples at tt (below), and three sigma of the output and peak VCE over the 16 seeds of `make yield`. At fast_cold the VCE spread comes mostly from the push-push pair's own mismatch, not from the stage currents. Taken together at three sigma each, the three fill 1.76 dB of the 1.78 dB between the output at slow_hot and its row, and 75 mV of the 83 mV between the peak VCE at fast_cold and its row, when summed as independent spreads. Summed as worst cases they exceed both.
+
+The DC deck of the chain over 120 mismatch samples at tt, outside CI (`signoff sim` of a scratch configuration with `--samples 120 --schematic`, at commit aed11f4), spread the tails by 1.35% (inbuf), 1.84% (dbl40), 2.21% (dbl80) and 1.49% (PA), the followers by 1.90% (dbl40) and 2.18% (dbl80), and the bank's leg by 1.01%, one sigma. The dbl40 tail now meets the 2% goal with its eight separate diode stacks. The dbl80 tail lies over it: its diode is four 1 um stacks whose footers are now twice their top devices, so the small top devices set more of the copy than before (1.77% at commit aa2d13d, with equal footers and a tail of 25 units, in the review's own run). It stays over the goal, and `stage_current_mismatch` holds. The 16 fixed seeds of the clean-clone run at typical keep every stage current within 3.31% of its design value (`stage_current_mismatch`).
 
 Forward base-collector voltage counted inside the device reaches 0.91 V at fast_cold. A trial copy whose push-push and PA collector taps sit 0.3 V higher, which takes the junctions out of forward bias, gave 2.158 dBm at typical and -0.564 dBm at fast and cold at 78.5 GHz, against 2.164 and -0.544 dBm as built then (`signoff sim signoff/pamquad.toml chain --corner tt,fast_cold --samples 0 --at fin=19.625e9` on both, with the layout of commit 87b26ec), so forward bias cost under 0.05 dB. That trial has not been repeated at the raised fast_cold current of the new bank.
 
-The whole `.ci/run` took 19 min 30 s on the 8 cores of this machine and 140 CPU minutes (user and system time of the run and every process under it, from `/usr/bin/time`), under the 30 minutes aimed at and the 200 CPU minutes allowed. On two cores that is about 70 minutes. A rerun on a clean clone at commit 920687c, after changes to the documents only, gave the same figures in 18 min 46 s and 134 CPU minutes. A third at commit 0cbb6d1, after changes to comments only, gave them again in 17 min 50 s and 127 CPU minutes. The chain runs 3 ns from the operating point with a 0.2 ps maximum step. A 6 ns run at slow and hot at 81 GHz, the worst point, read 0.09 dB lower than the 3 ns run on the design of commit cd48858 (-1.55 against -1.45 dBm, with a copy of the chain deck), so the output of that corner is still settling by that much at 3 ns. A 0.4 ps maximum step read 0.16 to 0.34 dB lower at slow_hot and changed nothing at typical (`signoff sim` of a copy of the chain deck at 78.5 and 81 GHz, at commit 8e07bba), so the 0.2 ps step is kept.
+The whole `.ci/run` at ed9c311 took 23 min 18 s on the 8 cores of this machine and 165 CPU minutes (user and system time of the run and every process under it, from `/usr/bin/time`), under the 30 minutes aimed at and the 200 CPU minutes allowed. On two cores that is about 85 minutes. The run takes more than at 0cbb6d1 (17 min 50 s and 127 CPU minutes) for the two `chain_ratio` runs, the twenty devices of the bank's quads in every chain run, and the node shunts that the KLU decks need for their operating point (`doc/failures.md`). The chain runs 3 ns from the operating point with a 0.2 ps maximum step. A 6 ns run at slow and hot at 81 GHz, the worst point, read 0.09 dB lower than the 3 ns run on the design of commit cd48858 (-1.55 against -1.45 dBm, with a copy of the chain deck), so the output of that corner is still settling by that much at 3 ns. A 0.4 ps maximum step read 0.16 to 0.34 dB lower at slow_hot and changed nothing at typical (`signoff sim` of a copy of the chain deck at 78.5 and 81 GHz, at commit 8e07bba), so the 0.2 ps step is kept.
 
 ## Design
 
@@ -122,6 +141,7 @@ The currents are those of an operating point of the chain at typical (the DC dec
 - Smaller PA devices, closer to peak fT, gave less output at slow and hot, because their base resistance takes more of the drive at 80 GHz. The PA keeps Nx = 8 and Nx = 10.
 - The 5 kOhm cascode feed dropped 0.34 V of base current at slow and hot, not 0.05 to 0.15 V, and left the cascode no room for a reference 10% high. Both PA feeds are now 2 kOhm, and the cascode's drop at slow and hot is 0.14 V.
 - Forward base-collector voltage counted inside the device reaches 0.7 to 0.9 V, against the 0.3 V target. The run that the rule asks for shows that it costs little (see the results).
+- Every tail copy at 2% one sigma or less: the dbl80 tail spreads 2.21% over 120 DC samples, since its footers were doubled for the bank's cascode at slow and hot (see the results).
 
 ## Model
 

@@ -216,7 +216,7 @@ Attempts, in the same DC deck:
 - PMOS cascodes at 0.13 um instead of 0.26 um: 0.117 V against 0.181 V.
 - The dbl80 cascode twice as wide: its header lost the room instead, and the branch gave 5% more than the leg.
 - The dbl80 branch without a cascode, on a 1 um header: 35% over the leg at typical, because every header works at only 0.1 to 0.18 V.
-Fix: every dbl80 footer twice its top device, drawn as three-finger stacks, which lowers the line by 0.1 V, and a 400 ohm level shift in place of 500 ohm. XMPC3 now has 0.219 V against 0.197 V, and every branch lies within 0.9% of the leg at slow_hot and 110 uA and within 2.4% at every corner. The doubled footers changed the output at slow_hot and 81 GHz by +0.05 dB on the extracted core.
+Fix: every dbl80 footer twice its top device, drawn as three-finger stacks, which lowers the line by 0.1 V, and a 400 ohm level shift in place of 500 ohm. XMPC3 now has 0.219 V against 0.197 V, and every branch lies within 0.9% of the leg at slow_hot and 110 uA and within 2.4% at every corner (the same DC deck at commit ed9c311). The doubled footers changed the output at slow_hot and 81 GHz by +0.05 dB on the extracted core.
 
 ## Stage currents against the profile, fifth attempt
 With the new bank and the saturated dbl80 branch, the stage currents read 0.1% off their design values at tt, 4.2% at slow_cold, 5.4% at slow_hot, 4.2% at fast_cold and 5.1% at fast_hot (`signoff run` at f45e87c), against 3%.
