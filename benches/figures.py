@@ -15,6 +15,7 @@ SAMPLES_PER_PERIOD = 256
 LOAD_OHMS = 100.0
 SETTLE_AFTER = 100e-9  # the settle row reads each stage this long after its own enable edge
 QUIET_WINDOW = 100e-9  # power-down current is the mean over the end of the run
+LOGIC_RAMP = 10e-9  # the power-up bench's logic rail rises this long before its half-swing point
 SETTLED_WINDOW = 5e-9  # a stage current is settled over the end of the wake run
 KICK_EARLY = (40e-12, 90e-12)  # common-mode ringing just after the kick of the pa_cm bench
 KICK_LATE = 50e-12  # and over the end of its run
@@ -33,7 +34,7 @@ DBL80 = "xdut.xd80"  # the doubler bench reads the stress of this block alone
 IP = "xdut"  # the instance of the IP in every deck
 MOS_CELLS = ("sg13_lv_nmos", "sg13_lv_pmos")
 MOS_TERMINALS = ("drain", "gate", "source", "bulk")
-RAW_BENCHES = ("wake", "pdown")  # these save every node, in ngspice's binary raw file
+RAW_BENCHES = ("wake", "pdown", "powerup")  # these save every node, in ngspice's binary raw file
 KIT_CELLS = frozenset((  # the kit's own subcircuits, leaves of a flattened deck
     "bondpad", "cap_cmim", "cap_rfcmim", "cparasitic", "dantenna", "ddnwpsub", "diodevdd_2kv", "diodevdd_4kv",
     "diodevss_2kv", "diodevss_4kv", "dpantenna", "dpwdnw", "isolbox", "nmoscl_2", "nmoscl_4", "npn13g2",
@@ -324,6 +325,31 @@ def pdown(columns):
     return {"idd_ua": 1e6 * total, "viref_v": float(numpy.max(need(columns, "v_iref")[quiet])), "vce_peak_v": peak(columns, "vce_")}
 
 
+# POWER-UP
+
+def mean_current(columns, start, end):
+    """The sum of every rail's current, each averaged over time from start to end."""
+    time = need(columns, "time")
+    inside = (time >= start) & (time <= end)
+    if numpy.count_nonzero(inside) < 2:
+        raise FiguresError(f"no samples from {start:.4g} to {end:.4g} s")
+    span = time[inside][-1] - time[inside][0]
+    rails = group(columns, "idd_")
+    return sum(float(numpy.trapezoid(columns[name][inside], time[inside])) / span for name in rails)
+
+
+def powerup(columns):
+    """Current of every rail over the QUIET_WINDOW before the logic rail rises and over the end of the
+    run, and the larger of the two."""
+    time = need(columns, "time")
+    edge = rising_edge(time, need(columns, "vdd12")) - LOGIC_RAMP
+    if edge - QUIET_WINDOW < time[0] + QUIET_WINDOW or time[-1] - edge < 2 * QUIET_WINDOW:
+        raise FiguresError("the run leaves no quiet window before or after the logic rail rises")
+    absent = mean_current(columns, edge - QUIET_WINDOW, edge)
+    present = mean_current(columns, time[-1] - QUIET_WINDOW, time[-1])
+    return {"idd_absent_ua": 1e6 * absent, "idd_present_ua": 1e6 * present, "idd_no12_ua": 1e6 * max(absent, present)}
+
+
 # MOS STRESS
 
 def spice_lines(text, title=False):
@@ -425,7 +451,7 @@ def mos_stress(columns, devices):
     return worst
 
 
-BENCHES = {"chain": chain, "doubler": doubler, "stab": stab, "pa_cm": ring, "wake": wake, "pdown": pdown}
+BENCHES = {"chain": chain, "doubler": doubler, "stab": stab, "pa_cm": ring, "wake": wake, "pdown": pdown, "powerup": powerup}
 
 
 def read_text(path):

@@ -8,6 +8,14 @@ XMNI2 en_dbl_n en_dbl vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.10
 XMPI3 en_pa_n en_pa vdd12 vdd12 sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; twice the NMOS for even edges
 XMNI3 en_pa_n en_pa vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; small load, low leakage
 
+* LOGIC RAIL DETECTOR
+* no12 is high while vdd12 is absent and holds every shifter off, since the cross-coupled loads
+* otherwise come up enabled with the rail. With vdd12 present the weak PMOS still conducts a little
+* at up to 0.5 V of gate drive, against an NMOS that it can't lift.
+XMPD no12 vdd12 vdd vdd sg13_lv_pmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; 0.2 uA at most with vdd12 present, small gate so vdd12 kicks no12 little
+XMND no12 vdd12 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; overrides XMPD from 0.4 V of vdd12
+XCD no12 vdd cap_cmim w=4u l=4u ; lifts no12 with a fast rail, before XMPD conducts
+
 * LEVEL SHIFTERS
 * Cross-coupled PMOS loads, so no current flows once an output has settled. An output that
 * sits at vss floats while its input NMOS turns off, and the falling gate and the other output
@@ -16,20 +24,23 @@ XMNL1 bias_hi_n en_bias vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p
 XMNL2 bias_hi en_bias_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; overrides the PMOS with a 1.08 V gate
 XMPL1 bias_hi_n bias_hi vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; weak, loses to the NMOS
 XMPL2 bias_hi bias_hi_n vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; weak, loses to the NMOS
-XCL1 bias_hi_n vss cap_cmim w=4u l=4u ; 24 fF keeps the kick under 0.05 V
-XCL2 bias_hi vss cap_cmim w=4u l=4u ; as XCL1
+XCL1 bias_hi_n vss cap_cmim w=8u l=8u ; 96 fF keeps the kick near 12 mV
+XCL2 bias_hi vss cap_cmim w=8u l=8u ; as XCL1
+XMNL7 bias_hi no12 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; off without vdd12
 XMNL3 dbl_hi_n en_dbl vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; overrides the PMOS with a 1.08 V gate
 XMNL4 dbl_hi en_dbl_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; overrides the PMOS with a 1.08 V gate
 XMPL3 dbl_hi_n dbl_hi vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; weak, loses to the NMOS
 XMPL4 dbl_hi dbl_hi_n vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; weak, loses to the NMOS
-XCL3 dbl_hi_n vss cap_cmim w=4u l=4u ; 24 fF keeps the kick under 0.05 V
-XCL4 dbl_hi vss cap_cmim w=4u l=4u ; as XCL3
+XCL3 dbl_hi_n vss cap_cmim w=8u l=8u ; 96 fF keeps the kick near 12 mV
+XCL4 dbl_hi vss cap_cmim w=8u l=8u ; as XCL3
+XMNL8 dbl_hi no12 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; off without vdd12
 XMNL5 pa_hi_n en_pa vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; overrides the PMOS with a 1.08 V gate
 XMNL6 pa_hi en_pa_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; overrides the PMOS with a 1.08 V gate
 XMPL5 pa_hi_n pa_hi vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; weak, loses to the NMOS
 XMPL6 pa_hi pa_hi_n vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; weak, loses to the NMOS
-XCL5 pa_hi_n vss cap_cmim w=4u l=4u ; 24 fF keeps the kick under 0.05 V
-XCL6 pa_hi vss cap_cmim w=4u l=4u ; as XCL5
+XCL5 pa_hi_n vss cap_cmim w=8u l=8u ; 96 fF keeps the kick near 12 mV
+XCL6 pa_hi vss cap_cmim w=8u l=8u ; as XCL5
+XMNL9 pa_hi no12 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; off without vdd12
 
 * REFERENCE AND TEMPERATURE PROFILE
 * The reference quad runs at 18 times the density of the sixteen output devices, so each output
@@ -119,28 +130,29 @@ XMPU7 pcas_pa pa_hi vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p p
 * BRANCHES
 * The middle of a disabled branch is held at the rail. Left floating, or held by a small device,
 * it is pushed 0.1 to 0.2 V over the rail as the gate lines rise.
+* The line clamps take their gates from the shifters, so they also hold without vdd12.
 XMPF1 buf_x pgate vdd vdd sg13_lv_pmos w=256u l=0.5u ng=32 as=47.36p ad=47.36p ps=327.68u pd=327.68u ; twice XMPF0
 XMPC1 ib_buf pcas buf_x vdd sg13_lv_pmos w=256u l=0.26u ng=32 as=46.24p ad=46.24p ps=311.68u pd=311.68u ; twice XMPC0
 XMPU8 buf_x bias_hi vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; holds the stack at the rail, carries no current
-XMNP3 ib_buf en_bias_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; holds the line at vss, carries no current
+XMNP3 ib_buf bias_hi_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; holds the line at vss, carries no current
 XCB1 ib_buf vss cap_cmim w=32u l=32u ; 1.5 pF, as XCB2
 
 XMPF2 d40_x pgate_dbl vdd vdd sg13_lv_pmos w=512u l=0.5u ng=64 as=94.72p ad=94.72p ps=655.36u pd=655.36u ; four times XMPF0, the dbl40 diode needs the area
 XMPC2 ib_d40 pcas_dbl d40_x vdd sg13_lv_pmos w=512u l=0.26u ng=64 as=91.36p ad=91.36p ps=607.36u pd=607.36u ; four times XMPC0
 XMPU9 d40_x dbl_hi vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; holds the stack at the rail, carries no current
-XMNP4 ib_d40 en_dbl_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; holds the line at vss, carries no current
+XMNP4 ib_d40 dbl_hi_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; holds the line at vss, carries no current
 XCB2 ib_d40 vss cap_cmim w=45u l=45u ; 3 pF, holds the line against the kick of XMPC2's gate as the branch turns on
 
 XMPF3 d80_x pgate_dbl vdd vdd sg13_lv_pmos w=256u l=0.5u ng=32 as=47.36p ad=47.36p ps=327.68u pd=327.68u ; twice XMPF0
 XMPC3 ib_d80 pcas_dbl d80_x vdd sg13_lv_pmos w=256u l=0.26u ng=32 as=46.24p ad=46.24p ps=311.68u pd=311.68u ; twice XMPC0
 XMPU10 d80_x dbl_hi vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; holds the stack at the rail, carries no current
-XMNP5 ib_d80 en_dbl_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; holds the line at vss, carries no current
+XMNP5 ib_d80 dbl_hi_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; holds the line at vss, carries no current
 XCB3 ib_d80 vss cap_cmim w=32u l=32u ; 1.5 pF, as XCB2
 
 XMPF4 pa_x pgate_pa vdd vdd sg13_lv_pmos w=256u l=0.5u ng=32 as=47.36p ad=47.36p ps=327.68u pd=327.68u ; twice XMPF0
 XMPC4 ib_pa pcas_pa pa_x vdd sg13_lv_pmos w=256u l=0.26u ng=32 as=46.24p ad=46.24p ps=311.68u pd=311.68u ; twice XMPC0
 XMPU11 pa_x pa_hi vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; holds the stack at the rail, carries no current
-XMNP6 ib_pa en_pa_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; holds the line at vss, carries no current
-XCB4 ib_pa vss cap_cmim w=18u l=18u ; 0.5 pF, as XCB2
+XMNP6 ib_pa pa_hi_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; holds the line at vss, carries no current
+XCB4 ib_pa vss cap_cmim w=26u l=26u ; 1 pF, as XCB2
 
 .ends bias

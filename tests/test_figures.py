@@ -289,6 +289,60 @@ def test_bad_pdown_input_fails(tmp_path, damage):
     assert figures.main(["pdown", "--data", str(path)]) == 2
 
 
+def powerup_waves(absent=(1e-6, 2e-6), present=(3e-6, 4e-6), logic_at=400e-9, stop=700e-9):
+    """Two rails that draw one pair of currents before the logic rail rises and another after it,
+    with a start-up spike and a step at the logic edge that the windows must leave out."""
+    time = uneven_time(stop, 0.05e-9, 0.5e-9)
+    columns = {"time": time, "vdd12": 1.2 * numpy.clip((time - logic_at) / 10e-9, 0, 1)}
+    for index, (before, after) in enumerate(zip(absent, present)):
+        step = numpy.where(time < logic_at, before, after)
+        columns[f"idd_{index}"] = step + 1e-3 * numpy.exp(-time / 5e-9) + 1e-3 * numpy.exp(-numpy.clip(time - logic_at, 0, None) / 5e-9) * (time >= logic_at)
+    return columns
+
+
+def test_powerup_reads_the_rails_before_and_after_the_logic_rail():
+    found = figures.powerup(powerup_waves(absent=(1e-6, 2e-6), present=(3e-6, 4e-6)))
+    assert found["idd_absent_ua"] == pytest.approx(3.0, abs=0.01)
+    assert found["idd_present_ua"] == pytest.approx(7.0, abs=0.01)
+    assert found["idd_no12_ua"] == pytest.approx(7.0, abs=0.01)
+
+
+def test_powerup_takes_the_larger_window_in_either_order():
+    found = figures.powerup(powerup_waves(absent=(5e-6, 6e-6), present=(1e-6, 1e-6)))
+    assert found["idd_no12_ua"] == pytest.approx(11.0, abs=0.01)
+    found = figures.powerup(powerup_waves(absent=(1e-6, 1e-6), present=(5e-6, 6e-6)))
+    assert found["idd_no12_ua"] == pytest.approx(11.0, abs=0.01)
+
+
+def test_powerup_window_follows_the_logic_edge():
+    found = figures.powerup(powerup_waves(absent=(20e-6, 0.0), present=(1e-6, 0.0), logic_at=300e-9))
+    assert found["idd_absent_ua"] == pytest.approx(20.0, abs=0.01)
+
+
+@pytest.mark.parametrize("damage", ["no_logic", "logic_from_start", "logic_too_early", "logic_too_late", "no_rails"])
+def test_bad_powerup_input_fails(tmp_path, damage):
+    columns = powerup_waves()
+    if damage == "no_logic":
+        del columns["vdd12"]
+    if damage == "logic_from_start":
+        columns["vdd12"] = numpy.full_like(columns["time"], 1.2)
+    if damage == "logic_too_early":
+        columns = powerup_waves(logic_at=150e-9)
+    if damage == "logic_too_late":
+        columns = powerup_waves(logic_at=600e-9)
+    if damage == "no_rails":
+        columns = {name: values for name, values in columns.items() if not name.startswith("idd_")}
+    with pytest.raises(figures.FiguresError):
+        figures.powerup(columns)
+
+
+def test_powerup_reads_the_raw_file_and_the_deck(tmp_path, capsys):
+    assert figures.main(["powerup", *raw_bench(tmp_path, "powerup", powerup_waves(), spike=0.1)]) == 0
+    found = printed(capsys)
+    assert found["idd_no12_ua"] == pytest.approx(7.0, abs=0.01)
+    assert found["mos_peak_v"] == pytest.approx(1.4, abs=1e-6)
+
+
 def sparameters(s11, s12, s21, s22, count=50):
     frequency = numpy.linspace(1e9, 200e9, count)
     columns = {"frequency": frequency}
