@@ -8,7 +8,7 @@ LAYOUT := $(BUILD)/gds/dbl80.gds
 FLOW := $(BUILD)/flow
 KIT_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-.PHONY: all deps seq flow gds layout-png plots sim test unit signoff yield clean
+.PHONY: all deps seq flow gds layout-png plots sim test unit signoff yield crossings clean
 
 all: deps seq flow gds
 
@@ -54,10 +54,14 @@ unit: deps
 
 # The core's configuration starts first and runs beside the routed sequencer's flow and then the
 # chain's configuration, so its DRC, LVS and doubler runs fill cores that would wait. Its report
-# follows the chain's.
+# follows the chain's. It runs in a process group of its own, which is stopped if the flow fails
+# or make is interrupted, so that none of its simulations outlives the recipe.
 signoff: deps seq gds
-	@$(SIGNOFF) run $(CORE) > $(BUILD)/signoff-core.log 2>&1 & core=$$!; \
-	$(MAKE) --no-print-directory flow && $(SIGNOFF) run $(CONFIG); chain=$$?; \
+	@setsid $(SIGNOFF) run $(CORE) > $(BUILD)/signoff-core.log 2>&1 & core=$$!; \
+	stop() { kill -TERM -- -$$core 2>/dev/null; wait $$core; }; \
+	trap 'stop; exit 130' INT TERM HUP; \
+	if $(MAKE) --no-print-directory flow; then $(SIGNOFF) run $(CONFIG); chain=$$?; \
+	else chain=$$?; echo "flow failed, stopping the core's sign-off" >&2; stop; fi; \
 	wait $$core; status=$$?; cat $(BUILD)/signoff-core.log; \
 	test $$chain -eq 0 && test $$status -eq 0
 
@@ -80,6 +84,19 @@ yield: all
 	$(SIGNOFF) sim $(CONFIG) chain --corner fast_cold --at fin=19.0e9 --at iref=100e-6 --samples 16 --out $(YIELD)/fast_cold
 	$(PYTHON) benches/yield.py $(YIELD)/slow_hot/spec/chain --samples 16
 	$(PYTHON) benches/yield.py $(YIELD)/fast_cold/spec/chain --samples 16
+
+# Each block's shortest bench at every case of doc/crossings.toml, outside CI for its time. The
+# chain runs at 78.5 GHz and 100 uA of reference.
+CROSSINGS := doc/crossings.toml
+CASES := $(shell sed -n 's/^name = "\(.*\)"/\1/p' $(CROSSINGS) | paste -sd, -)
+CROSSING_BENCHES := chain wake powerup stab pa_cm
+
+crossings: all
+	$(SIGNOFF) sim $(CROSSINGS) chain --corner $(CASES) --samples 0 --at fin=19.625e9 --at iref=100e-6 --out $(BUILD)/crossings/chain
+	$(SIGNOFF) sim $(CROSSINGS) wake --corner $(CASES) --samples 0 --out $(BUILD)/crossings/wake
+	$(SIGNOFF) sim $(CROSSINGS) powerup --corner $(CASES) --out $(BUILD)/crossings/powerup
+	$(SIGNOFF) sim $(CROSSINGS) stab --corner $(CASES) --out $(BUILD)/crossings/stab
+	$(SIGNOFF) sim $(CROSSINGS) pa_cm --corner $(CASES) --out $(BUILD)/crossings/pa_cm
 
 test: unit signoff
 
