@@ -2,8 +2,9 @@
 .csparam fin={fin}
 
 * SOURCE, 0 DBM FROM 100 OHM DIFFERENTIAL
-Vsrc_p src_p 0 dc 0 sin(0 0.4472 {fin})
-Vsrc_n src_n 0 dc 0 sin(0 -0.4472 {fin})
+.param pin_dbm=0
+Vsrc_p src_p 0 dc 0 sin(0 {0.4472*pwr(10, pin_dbm/20)} {fin})
+Vsrc_n src_n 0 dc 0 sin(0 {-0.4472*pwr(10, pin_dbm/20)} {fin})
 Rsrc_p src_p rf_in_p 50
 Rsrc_n src_n rf_in_n 50
 

@@ -12,7 +12,7 @@ module model_tb;
   logic en_bias, en_dbl, en_pa, ready, usable;
   real pin_dbm = 0.0, fin_hz = 19.625e9;
   real pout_dbm, fout_hz, spur_f4_dbc, spur_f2_dbc, spur_3f4_dbc;
-  real wake_dbm, settled_dbm;
+  real wake_dbm, settled_dbm, low_dbm;
 
   always #(CLOCK_NS / 2) clk = ~clk;
 
@@ -20,6 +20,7 @@ module model_tb;
   pamquad_model chain (.*);
 
   initial begin
+    if (!$value$plusargs("low_dbm=%f", low_dbm)) $fatal(1, "model_tb: no +low_dbm given");
     #(CLOCK_NS * 2) rst_n = 1'b1;
     #(EDGE_NS - CLOCK_NS * 2) en = 1'b1;
     #(WAKE_NS) wake_dbm = pout_dbm;
@@ -31,6 +32,9 @@ module model_tb;
     #(1.0) $display("model_pout_76_dbm = %.4f", pout_dbm);
     fin_hz = 20.25e9;
     #(1.0) $display("model_pout_81_dbm = %.4f", pout_dbm);
+    fin_hz = 19.625e9;
+    pin_dbm = low_dbm;
+    #(1.0) $display("model_pout_low_dbm = %.4f", pout_dbm);
     $finish;
   end
 

@@ -16,8 +16,13 @@ FitError = figures.FiguresError
 
 STAGES = ("buf", "d40", "d80", "pa")
 ORDERS = (1, 2, 2, 1)  # the doublers follow the square of their drive
-LEVELS = (1.0, 0.6, 1.5)  # source EMF against 0 dBm, in the order of the block runs
-LEVEL_ENDS = (1.6e-9, 2.2e-9, 2.8e-9)
+LEVELS = (1.0, 0.8, 0.6, 0.5, 0.3, 1.5)  # source EMF against 0 dBm, in the order of the front run
+FRONT_ENDS = (1.6e-9, 2.2e-9, 2.8e-9, 3.4e-9, 4.0e-9, 4.6e-9)
+BACK_ENDS = (1.6e-9, 2.0e-9, 2.4e-9, 2.8e-9, 3.2e-9, 3.6e-9)
+LOW_DBM = -6.0
+# The chain at low drive is one more chain run, so it is made at these corners alone. They must
+# match the corners of the row model_drive.
+LOW_CORNERS = ("tt", "slow_hot")
 WINDOW_PERIODS = 6
 SAMPLES_PER_PERIOD = 256
 EMF_V = 0.8944  # differential EMF of 0 dBm from 100 ohm
@@ -25,8 +30,6 @@ FIT_HZ = 19.625e9
 GRID_HZ = numpy.linspace(17.5e9, 21.5e9, 9)  # must match grid_hz of the model
 ENABLES = {"buf": "en_bias", "d40": "en_dbl", "d80": "en_dbl", "pa": "en_pa"}
 SETTLED_NS = 5.0  # a stage current is settled over the end of the wake run
-SAT_SPAN = 50.0  # the largest limiting level tried, over the largest output seen
-SAT_STEPS = 2000
 
 
 # WINDOWS
@@ -47,34 +50,39 @@ def level_phasors(columns, name, fin, end, count=4):
             for k in range(1, count + 1)]
 
 
-def level_amplitudes(columns, name, fin, harmonic):
-    """The amplitude of one harmonic of fin at each drive level."""
-    return [abs(level_phasors(columns, name, fin, end)[harmonic - 1]) for end in LEVEL_ENDS]
+def level_amplitudes(columns, name, fin, harmonic, ends):
+    """The amplitude of one harmonic of fin at each drive level, the levels ending at ends."""
+    return [abs(level_phasors(columns, name, fin, end)[harmonic - 1]) for end in ends]
 
 
 # DRIVE CURVES
 
-def curve(gain, sat, order, drive):
-    return sat * math.tanh(gain * drive ** order / sat)
+def curve(drive_points, output_points, order, drive):
+    """A stage's output at a drive: straight in dB between its points, which rise in drive. Under
+    the lowest point it follows drive^order, and over the highest the slope of the last span."""
+    if drive <= 0:
+        return 0.0
+    if drive <= drive_points[0]:
+        return output_points[0] * (drive / drive_points[0]) ** order
+    span = 0
+    while span < len(drive_points) - 2 and drive > drive_points[span + 1]:
+        span += 1
+    slope = math.log(output_points[span + 1] / output_points[span]) / math.log(drive_points[span + 1] / drive_points[span])
+    return output_points[span] * (drive / drive_points[span]) ** slope
 
 
-def fit_curve(drive, output, order):
-    """(gain, sat) of sat tanh(gain x^order / sat) through the first point exactly, with the limiting
-    level that fits the other points best in dB."""
+def fit_curve(drive, output):
+    """The points of a drive curve in rising drive, from its block-run levels in any order."""
     if len(drive) != len(output) or len(drive) < 2:
         raise FitError("a drive curve needs at least two points of drive and output")
-    if min(drive) <= 0 or min(output) <= 0:
-        raise FitError("a drive curve has a point with no drive or no output")
     if not all(math.isfinite(value) for value in (*drive, *output)):
         raise FitError("a drive curve has a value that is not finite")
-    best = None
-    top = max(output)
-    for sat in top * numpy.geomspace(1.0005, SAT_SPAN, SAT_STEPS):
-        gain = sat * math.atanh(output[0] / sat) / drive[0] ** order
-        error = sum((20 * math.log10(curve(gain, sat, order, x) / y)) ** 2 for x, y in zip(drive[1:], output[1:]))
-        if best is None or error < best[0]:
-            best = (error, gain, float(sat))
-    return best[1], best[2]
+    if min(drive) <= 0 or min(output) <= 0:
+        raise FitError("a drive curve has a point with no drive or no output")
+    points = sorted(zip(drive, output))
+    if any(upper[0] <= lower[0] * (1 + 1e-6) for lower, upper in zip(points, points[1:])):
+        raise FitError("two levels of a drive curve have the same drive")
+    return [float(x) for x, _ in points], [float(y) for _, y in points]
 
 
 # FREQUENCY RESPONSE
@@ -156,12 +164,21 @@ def spice(folder, name, body, includes):
     return log
 
 
-def chain_deck():
-    """The chain bench's own deck, its benches' includes made absolute and its chain include dropped."""
+def chain_deck(pin_dbm=0.0):
+    """The chain bench's own deck at a source power, its benches' includes made absolute and its chain
+    include dropped."""
+    setup = (ROOT / "benches" / "chain_setup.sp").read_text()
+    if len(re.findall(r"(?im)^\.param\s+pin_dbm\s*=", setup)) != 1:
+        raise FitError("benches/chain_setup.sp does not set its source power once by the parameter pin_dbm")
     lines = (ROOT / "benches" / "chain.sp").read_text().split("\n")
     kept = [line for line in lines if not re.match(r"(?i)\.include\s+\S*pamquad\.sp", line)]
-    return "\n".join(re.sub(r"(?i)^\.include\s+(\w+\.sp)$", lambda match: f'.include "{ROOT / "benches" / match[1]}"', line)
-                     for line in kept)
+    deck = [re.sub(r"(?i)^\.include\s+(\w+\.sp)$", lambda match: f'.include "{ROOT / "benches" / match[1]}"', line)
+            for line in kept]
+    setups = [index for index, line in enumerate(deck) if re.match(r"(?i)\.include\s+\S*chain_setup\.sp", line)]
+    if len(setups) != 1:
+        raise FitError("benches/chain.sp does not include chain_setup.sp once")
+    # ngspice takes the last definition of a parameter, so this one, after the setup, sets the source.
+    return "\n".join([*deck[:setups[0] + 1], f".param pin_dbm={pin_dbm:g}", *deck[setups[0] + 1:]])
 
 
 def fixture(name):
@@ -185,16 +202,18 @@ def top_level(folder, netlist):
 
 
 def model_run(folder, parameters):
-    """Compile the model with the sequencer and its runner, and read what the runner prints."""
+    """Compile the model with the sequencer and its runner, and read what the runner prints, the
+    runner's second drive being LOW_DBM."""
     path = folder / "params.txt"
     path.write_text("".join(f"{name} {value:.9g}\n" for name, value in parameters.items()))
     binary = folder / "model.vvp"
     sources = [ROOT / "benches" / "model_tb.sv", ROOT / "model" / "pamquad_model.sv", ROOT / "rtl" / "pamquad_seq.sv"]
     subprocess.run(["iverilog", "-g2012", "-o", str(binary), *map(str, sources)], check=True, capture_output=True, text=True)
-    done = subprocess.run(["vvp", "-n", str(binary), f"+pamquad_params={path}"], capture_output=True, text=True)
+    done = subprocess.run(["vvp", "-n", str(binary), f"+pamquad_params={path}", f"+low_dbm={LOW_DBM:g}"],
+                          capture_output=True, text=True)
     (folder / "model.log").write_text(done.stdout + done.stderr)
     values = dict(re.findall(r"(?m)^(\w+) = (\S+)$", done.stdout))
-    wanted = ("model_pout_dbm", "model_wake_dbm", "model_spur_dbc", "model_pout_76_dbm", "model_pout_81_dbm")
+    wanted = ("model_pout_dbm", "model_wake_dbm", "model_spur_dbc", "model_pout_76_dbm", "model_pout_81_dbm", "model_pout_low_dbm")
     if done.returncode or any(name not in values for name in wanted):
         raise FitError(f"the model run failed or printed no {wanted}; see {folder / 'model.log'}")
     return {name: float(values[name]) for name in wanted}
@@ -202,22 +221,39 @@ def model_run(folder, parameters):
 
 # FIT
 
+def errors(model, chain_dbm, low_dbm=None):
+    """The model against the chain at 0 dBm, its output at wake-up against its settled output, and,
+    where the chain also ran at LOW_DBM, the model against the chain there."""
+    pairs = {"pout_err_db": ("model_pout_dbm", chain_dbm), "wake_err_db": ("model_pout_dbm", model.get("model_wake_dbm"))}
+    if low_dbm is not None:
+        pairs["drive_err_db"] = ("model_pout_low_dbm", low_dbm)
+    result = {}
+    for figure, (name, reference) in pairs.items():
+        value = model.get(name)
+        if not all(isinstance(number, float) and math.isfinite(number) for number in (value, reference)):
+            raise FitError(f"{figure} lacks a finite {name} or reference")
+        result[figure] = abs(value - reference)
+    return result
+
+
 def parameters(front, front_buf, front_d40, back, back_ac, wake):
     """The model's parameters from the block runs, and the measured points that they rest on."""
     fin = figures.input_frequency(front)
     if abs(fin - FIT_HZ) > 1e-6 * FIT_HZ or abs(figures.input_frequency(back) - FIT_HZ) > 1e-6 * FIT_HZ:
         raise FitError("the block runs are not at the fit frequency")
     emf = [EMF_V * level for level in LEVELS]
-    d40_bases, pa_bases = level_amplitudes(front, "in_d40", fin, 1), level_amplitudes(back, "in_pa", fin, 4)
+    d40_bases, pa_bases = level_amplitudes(front, "in_d40", fin, 1, FRONT_ENDS), level_amplitudes(back, "in_pa", fin, 4, BACK_ENDS)
     points = {
         "buf": (emf, d40_bases),
-        "d40": (d40_bases, level_amplitudes(front, "in_d80", fin, 2)),
-        "d80": (level_amplitudes(back, "in_d80", fin, 2), pa_bases),
-        "pa": (pa_bases, level_amplitudes(back, "out", fin, 4)),
+        "d40": (d40_bases, level_amplitudes(front, "in_d80", fin, 2, FRONT_ENDS)),
+        "d80": (level_amplitudes(back, "in_d80", fin, 2, BACK_ENDS), pa_bases),
+        "pa": (pa_bases, level_amplitudes(back, "out", fin, 4, BACK_ENDS)),
     }
     result = {"fit_hz": FIT_HZ}
-    for stage, (index, order) in zip(STAGES, enumerate(ORDERS)):
-        result[f"gain_{index}"], result[f"sat_{index}"] = fit_curve(*points[stage], order)
+    for index, stage in enumerate(STAGES):
+        drive, output = fit_curve(*points[stage])
+        result |= {f"drive_v_{index}_{point}": value for point, value in enumerate(drive)}
+        result |= {f"out_v_{index}_{point}": value for point, value in enumerate(output)}
     responses = [
         response_db(figures.need(front_buf, "frequency"), figures.need(front_buf, "h_buf"), 1),
         response_db(figures.need(front_d40, "frequency"), figures.need(front_d40, "h_d40"), 2),
@@ -231,19 +267,25 @@ def parameters(front, front_buf, front_d40, back, back_ac, wake):
         edge = figures.rising_edge(time, figures.need(wake, ENABLES[stage]))
         dead, tau = first_order(time, figures.need(wake, f"i_{stage}"), edge)
         result[f"dead_{index}"], result[f"tau_{index}"] = dead * 1e9, tau * 1e9
-    result |= spurs(level_phasors(front, "in_d80", fin, LEVEL_ENDS[0]), level_phasors(back, "in_d80", fin, LEVEL_ENDS[0]),
-                    level_phasors(back, "out", fin, LEVEL_ENDS[0]))
+    result |= spurs(level_phasors(front, "in_d80", fin, FRONT_ENDS[0]), level_phasors(back, "in_d80", fin, BACK_ENDS[0]),
+                    level_phasors(back, "out", fin, BACK_ENDS[0]))
     return result, points
 
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
+    low = os.environ["SIGNOFF_CORNER"] in LOW_CORNERS
     includes = [os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], top_level(folder, os.environ["SIGNOFF_NETLIST"])]
 
-    # The four decks share nothing, so they run side by side, each ngspice on one thread.
-    decks = {"front": fixture("front"), "back": fixture("back"), "wake": fixture("wake"), "chain": chain_deck()}
-    with ThreadPoolExecutor(len(decks)) as pool:
-        for job in [pool.submit(spice, folder, name, body, includes) for name, body in decks.items()]:
+    # The decks share nothing, so they run side by side, each ngspice on one thread. The chain at
+    # low drive writes the same file names, so it runs in a folder of its own.
+    runs = [(folder, "front", fixture("front")), (folder, "back", fixture("back")), (folder, "wake", fixture("wake")),
+            (folder, "chain", chain_deck())]
+    if low:
+        (folder / "low").mkdir(exist_ok=True)
+        runs.append((folder / "low", "chain", chain_deck(LOW_DBM)))
+    with ThreadPoolExecutor(len(runs)) as pool:
+        for job in [pool.submit(spice, where, name, body, includes) for where, name, body in runs]:
             job.result()
 
     front = figures.read_columns(folder / "front.dat")
@@ -254,6 +296,7 @@ def main():
     model = model_run(folder, fitted)
 
     chain_dbm = figures.chain(figures.read_columns(folder / "chain.dat"))["pout_dbm"]
+    low_dbm = figures.chain(figures.read_columns(folder / "low" / "chain.dat"))["pout_dbm"] if low else None
 
     for stage, (drive, output) in points.items():
         print(f"{stage}_drive_v = {drive[0]:.5g}")
@@ -264,8 +307,10 @@ def main():
     for name, value in model.items():
         print(f"{name} = {value:.4f}")
     print(f"chain_pout_dbm = {chain_dbm:.4f}")
-    print(f"pout_err_db = {abs(model['model_pout_dbm'] - chain_dbm):.4f}")
-    print(f"wake_err_db = {abs(model['model_pout_dbm'] - model['model_wake_dbm']):.4f}")
+    if low:
+        print(f"chain_pout_low_dbm = {low_dbm:.4f}")
+    for name, value in errors(model, chain_dbm, low_dbm).items():
+        print(f"{name} = {value:.4f}")
     return 0
 
 

@@ -17,16 +17,26 @@ module pamquad_model (
 );
 
   localparam int STAGES = 4;     // inbuf, dbl40, dbl80, pa
+  localparam int LEVELS = 6;     // measured points of each drive curve
   localparam int POINTS = 9;     // frequency grid of the transformer responses
   localparam real STEP_NS = 0.5;
   localparam real LOAD_OHMS = 100.0;
   localparam real FLOOR_DBM = -150.0;
 
   // PARAMETERS
-  // The typical fit of the model bench (signoff sim signoff/pamquad.toml model --corner tt, on commit
-  // 8e07bba). The model bench replaces every one of them from the file named by +pamquad_params.
-  real gain [STAGES] = '{1.07, 3.001, 1.554, 2.77};    // small-signal gain, V/V or V/V^2
-  real sat  [STAGES] = '{0.7157, 0.7055, 0.4062, 0.6545};  // output amplitude at full limiting, V
+  // The typical fit of the model bench (signoff sim signoff/pamquad.toml model --corner tt), the drive
+  // curves on commit 0000000 and the rest on commit 8e07bba. The model bench replaces every one of
+  // them from the file named by +pamquad_params.
+  real drive_v [STAGES][LEVELS] = '{                 // stage input amplitude, V, rising
+      '{0.2683, 0.4472, 0.5366, 0.7155, 0.8944, 1.342},
+      '{0.4004, 0.5367, 0.5782, 0.6329, 0.679, 0.7452},
+      '{0.3576, 0.4679, 0.5654, 0.6597, 0.7242, 0.795},
+      '{0.1831, 0.2379, 0.2783, 0.3106, 0.325, 0.3402}};
+  real out_v [STAGES][LEVELS] = '{                   // stage output amplitude at each drive, V
+      '{0.4004, 0.5367, 0.5782, 0.6329, 0.679, 0.7452},
+      '{0.5123, 0.6218, 0.6532, 0.6881, 0.7165, 0.7244},
+      '{0.1831, 0.2379, 0.2783, 0.3106, 0.325, 0.3402},
+      '{0.5219, 0.5775, 0.6025, 0.6198, 0.624, 0.6283}};
   real dead [STAGES] = '{2.48, 7.72, 5.8, 8.73};        // ns from the stage's enable to its first current
   real tau  [STAGES] = '{0.348, 4.43, 5.03, 3.49};     // ns, first-order wake-up constant
   real fit_hz = 19.625e9;                            // input frequency of the drive curves
@@ -38,13 +48,21 @@ module pamquad_model (
       '{-2.744, -1.906, -1.195, -0.601, -0.104, 0.312, 0.640, 0.825, 0.756}};
   real spur_dbc [3] = '{-88.9, -63.6, -71.9};        // f/4, f/2 and 3f/4 at the output, dBc
 
-  // Drive-to-output curve of a stage. The doublers (order 2) follow the square of their drive
-  // until their tail current limits them.
+  // Drive-to-output curve of a stage, straight in dB between its measured points. Under the
+  // lowest point a stage follows its small-signal law, the doublers the square of their drive, and
+  // over the highest it keeps the slope of its last span.
   function automatic real curve(input int stage, input real drive);
-    real order;
-    order = (stage == 1 || stage == 2) ? 2.0 : 1.0;
+    int k;
+    real order, slope;
     if (drive <= 0.0) return 0.0;
-    return sat[stage] * $tanh(gain[stage] * drive ** order / sat[stage]);
+    if (drive <= drive_v[stage][0]) begin
+      order = (stage == 1 || stage == 2) ? 2.0 : 1.0;
+      return out_v[stage][0] * (drive / drive_v[stage][0]) ** order;
+    end
+    k = 0;
+    while (k < LEVELS - 2 && drive > drive_v[stage][k+1]) k++;
+    slope = $ln(out_v[stage][k+1] / out_v[stage][k]) / $ln(drive_v[stage][k+1] / drive_v[stage][k]);
+    return out_v[stage][k] * (drive / drive_v[stage][k]) ** slope;
   endfunction
 
   // Response of a stage's transformer at input frequency f, linear in dB between grid points
@@ -82,7 +100,7 @@ module pamquad_model (
 
   // PARAMETER FILE
   // One "name value" pair a line. Names are the arrays above with their indices, for example
-  // gain_2 or response_db_1_4.
+  // drive_v_2_0 or response_db_1_4.
   initial begin
     string path, name;
     int file, found;
@@ -97,14 +115,23 @@ module pamquad_model (
       end
       $fclose(file);
     end
+
+    // The curves take logarithms of their points, so every point must lie above zero and the
+    // drives must rise.
+    for (int stage = 0; stage < STAGES; stage++)
+      for (int level = 0; level < LEVELS; level++)
+        if (drive_v[stage][level] <= (level > 0 ? drive_v[stage][level-1] : 0.0) || out_v[stage][level] <= 0.0)
+          $fatal(1, "pamquad_model: the drive curve of stage %0d does not rise from above zero", stage);
   end
 
   task automatic set_parameter(input string name, input real value);
     int stage, point, matched;
     matched = 0;
     for (stage = 0; stage < STAGES; stage++) begin
-      if (name == $sformatf("gain_%0d", stage)) begin gain[stage] = value; matched = 1; end
-      if (name == $sformatf("sat_%0d", stage)) begin sat[stage] = value; matched = 1; end
+      for (point = 0; point < LEVELS; point++) begin
+        if (name == $sformatf("drive_v_%0d_%0d", stage, point)) begin drive_v[stage][point] = value; matched = 1; end
+        if (name == $sformatf("out_v_%0d_%0d", stage, point)) begin out_v[stage][point] = value; matched = 1; end
+      end
       if (name == $sformatf("dead_%0d", stage)) begin dead[stage] = value; matched = 1; end
       if (name == $sformatf("tau_%0d", stage)) begin tau[stage] = value; matched = 1; end
       for (point = 0; point < POINTS; point++)
