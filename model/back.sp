@@ -1,15 +1,15 @@
-Pamquad model block run, dbl80 and PA driven at the xfmr40 primary at six levels
+Pamquad model block run, dbl80 and PA driven at the xfmr40 primary at five levels
 .param fin=19.625e9
 .csparam fin={fin}
 
-* DRIVE, SIX LEVELS AT THE XFMR40 PRIMARY
-* 0.33, 0.50, 0.42, 0.27, 0.21 and 0.15 V of 2 fin through a low impedance span the dbl40
-* collector swing of every corner from 0.3 to 1.5 times the 0 dBm drive. A 1% tone at fin stands
+* DRIVE, FIVE LEVELS AT THE XFMR40 PRIMARY
+* 0.33, 0.50, 0.42, 0.25 and 0.15 V of 2 fin through a low impedance span the dbl40 collector
+* swing of every corner from 0.3 to 1.5 times the 0 dBm drive. A 1% tone at fin stands
 * for the input frequency that leaks through dbl40, so the runs give its transfer to the output.
 * dbl80 and the PA follow a step of drive within 0.1 ns, so the levels after the first are
 * shorter than in the front run.
 Bdrv drv vdd_d40 V = pwl(time, 0, 0.33, 1.6e-9, 0.33, 1.62e-9, 0.50, 2.0e-9, 0.50, 2.02e-9, 0.42, 2.4e-9, 0.42,
-+ 2.42e-9, 0.27, 2.8e-9, 0.27, 2.82e-9, 0.21, 3.2e-9, 0.21, 3.22e-9, 0.15, 3.6e-9, 0.15)
++ 2.42e-9, 0.25, 2.8e-9, 0.25, 2.82e-9, 0.15, 3.2e-9, 0.15)
 + * (cos(12.56637061 * {fin} * time) + 0.01 * cos(6.283185307 * {fin} * time))
 Rdrv drv col40 5
 
@@ -40,7 +40,7 @@ ac lin 9 70g 86g
 let h_d80 = mag(v(sec80_p) - v(sec80_n))
 let h_pa = mag(v(lo_out_p) - v(lo_out_n)) / h_d80
 wrdata back_ac.dat h_d80 h_pa
-tran 0.2p 3.6n 0 0.2p
+tran 0.2p 3.2n 0 0.2p
 let fin_hz = 0*time + fin
 let in_d80 = v(sec40_p) - v(sec40_n)
 let in_pa = v(sec80_p) - v(sec80_n)

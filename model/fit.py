@@ -16,9 +16,9 @@ FitError = figures.FiguresError
 
 STAGES = ("buf", "d40", "d80", "pa")
 ORDERS = (1, 2, 2, 1)  # the doublers follow the square of their drive
-LEVELS = (1.0, 0.8, 0.6, 0.5, 0.3, 1.5)  # source EMF against 0 dBm, in the order of the front run
-FRONT_ENDS = (1.6e-9, 2.2e-9, 2.8e-9, 3.4e-9, 4.0e-9, 4.6e-9)
-BACK_ENDS = (1.6e-9, 2.0e-9, 2.4e-9, 2.8e-9, 3.2e-9, 3.6e-9)
+LEVELS = (1.0, 0.6, 0.5, 0.3, 1.5)  # source EMF against 0 dBm, in the order of the front run
+FRONT_ENDS = (1.6e-9, 2.2e-9, 2.8e-9, 3.4e-9, 4.0e-9)
+BACK_ENDS = (1.6e-9, 2.0e-9, 2.4e-9, 2.8e-9, 3.2e-9)
 LOW_DBM = -6.0
 # The chain at low drive is one more chain run, so it is made at these corners alone. They must
 # match the corners of the row model_drive.

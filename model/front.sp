@@ -1,13 +1,12 @@
-Pamquad model block run, inbuf and dbl40 at six drive levels, loaded by dbl80
+Pamquad model block run, inbuf and dbl40 at five drive levels, loaded by dbl80
 .param fin=19.625e9
 .csparam fin={fin}
 
 * SOURCE, 100 OHM DIFFERENTIAL
-* Level 1 is 0 dBm. Levels 0.8, 0.6, 0.5 and 0.3 follow in small falling steps, and 1.5 comes
-* last. Each is held long enough for the links and the bias feeds to settle.
-Bemf_p emf_p 0 V = pwl(time, 0, 1, 1.6e-9, 1, 1.62e-9, 0.8, 2.2e-9, 0.8, 2.22e-9, 0.6, 2.8e-9, 0.6,
-+ 2.82e-9, 0.5, 3.4e-9, 0.5, 3.42e-9, 0.3, 4.0e-9, 0.3, 4.02e-9, 1.5, 4.6e-9, 1.5)
-+ * 0.4472 * sin(6.283185307 * {fin} * time)
+* Level 1 is 0 dBm. Levels 0.6, 0.5 and 0.3 follow in falling steps, and 1.5 comes last. Each is
+* held long enough for the links and the bias feeds to settle.
+Bemf_p emf_p 0 V = pwl(time, 0, 1, 1.6e-9, 1, 1.62e-9, 0.6, 2.2e-9, 0.6, 2.22e-9, 0.5, 2.8e-9, 0.5,
++ 2.82e-9, 0.3, 3.4e-9, 0.3, 3.42e-9, 1.5, 4.0e-9, 1.5) * 0.4472 * sin(6.283185307 * {fin} * time)
 Bemf_n emf_n 0 V = -v(emf_p)
 Vac_p emf_p drv_p dc 0 ac 0.5
 Vac_n emf_n drv_n dc 0 ac 0.5 180
@@ -50,7 +49,7 @@ alter @iac40[acmag] = 1
 ac lin 9 35g 43g
 let h_d40 = mag(v(sec40_p) - v(sec40_n))
 wrdata front_d40.dat h_d40
-tran 0.2p 4.6n 0 0.2p
+tran 0.2p 4.0n 0 0.2p
 let fin_hz = 0*time + fin
 let emf = v(emf_p) - v(emf_n)
 let in_d40 = v(sec20_p) - v(sec20_n)
