@@ -25,18 +25,18 @@ module pamquad_model (
 
   // PARAMETERS
   // The typical fit of the model bench (signoff sim signoff/pamquad.toml model --corner tt), the drive
-  // curves on commit def4bdf and the rest on commit 8e07bba. The model bench replaces every one of
+  // curves on commit 6e7b030 and the rest on commit 8e07bba. The model bench replaces every one of
   // them from the file named by +pamquad_params.
   real drive_v [STAGES][LEVELS] = '{                 // stage input amplitude, V, rising
       '{0.2683, 0.4472, 0.5366, 0.8944, 1.342},
-      '{0.4002, 0.537, 0.5775, 0.679, 0.7448},
-      '{0.3576, 0.5652, 0.6597, 0.7945, 0.9089},
-      '{0.1829, 0.2781, 0.3106, 0.3388, 0.3508}};
+      '{0.4004, 0.5367, 0.5782, 0.679, 0.7452},
+      '{0.3573, 0.5333, 0.6597, 0.7945, 0.9089},
+      '{0.1826, 0.2656, 0.3106, 0.3388, 0.3508}};
   real out_v [STAGES][LEVELS] = '{                   // stage output amplitude at each drive, V
-      '{0.4002, 0.537, 0.5775, 0.679, 0.7448},
-      '{0.5126, 0.6221, 0.6516, 0.7165, 0.725},
-      '{0.1829, 0.2781, 0.3106, 0.3388, 0.3508},
-      '{0.5216, 0.6007, 0.6198, 0.6297, 0.6301}};
+      '{0.4004, 0.5367, 0.5782, 0.679, 0.7452},
+      '{0.5123, 0.6218, 0.6532, 0.7165, 0.7244},
+      '{0.1826, 0.2656, 0.3106, 0.3388, 0.3508},
+      '{0.5181, 0.5928, 0.6198, 0.6297, 0.6301}};
   real dead [STAGES] = '{2.48, 7.72, 5.8, 8.73};        // ns from the stage's enable to its first current
   real tau  [STAGES] = '{0.348, 4.43, 5.03, 3.49};     // ns, first-order wake-up constant
   real fit_hz = 19.625e9;                            // input frequency of the drive curves

@@ -145,18 +145,31 @@ The currents are those of an operating point of the chain at typical (the DC dec
 
 ## Model
 
-`model/pamquad_model.sv` is the real-number model of the chain for chip simulations, and runs in Icarus Verilog. It chains four stages, each a drive-to-output curve `sat tanh(gain x^n / sat)` (n = 2 for the doublers, which follow the square of their drive until the tail limits them), a transformer response in dB against the input frequency, a dead time after its enable and a first-order constant. The output scales with each stage's share of its settled current. The datasheet lists its ports. Its defaults are the typical fit, and `+pamquad_params=FILE` replaces them.
+`model/pamquad_model.sv` is the real-number model of the chain for chip simulations, and runs in Icarus Verilog. It chains four stages, each a drive-to-output curve, a transformer response in dB against the input frequency, a dead time after its enable and a first-order constant. A stage's curve is a table of its input and output amplitudes at five drive levels from 0.3 to 1.5 times the 0 dBm drive, and is straight in dB between them: between its points k and k+1 a stage gives `out_k (x / drive_k)^s_k`, where `s_k` is the slope of that span in dB per dB. Under its lowest point a stage follows its small-signal law (x for inbuf and the PA, x^2 for the doublers), and over its highest point it keeps the slope of its last span. The output scales with each stage's share of its settled current. The datasheet lists its ports. Its defaults are the typical fit, and `+pamquad_params=FILE` replaces them.
+
+The curve was `sat tanh(gain x^n / sat)` with n = 2 for the doublers up to commit 22f5929, fitted from 0.6 to 1.5 times the drive. Over 0.3 to 1.5 times the drive the doublers' output rises by 0.12 to 1.24 dB for each dB of drive, not by 2 dB, and that form, put through the 0 dBm point with the limiting level that fits the other four points best, misses the point at 0.3 times the drive by 2.2 dB (dbl40) and 3.3 dB (dbl80) at slow_hot. At -6 dBm the model of 22f5929 with its own fit read +2.55 dBm at tt and -3.14 dBm at slow_hot, against +2.80 and -1.76 dBm on the chain, so it missed by 0.25 and 1.38 dB. The points and slopes come from the runs of the table below at 6e7b030, and the old readings from the 22f5929 model in Icarus with the fits of `signoff sim signoff/pamquad.toml model --corner tt` (and `slow_hot`) at 22f5929.
 
 The `model` bench (`model/fit.py`) makes its own block runs at the corner from the sign-off netlist, in which dbl80 is the extracted core:
 
-- `model/front.sp` drives inbuf from the chain's source at 1.0, 0.6 and 1.5 times the 0 dBm EMF (1.6 ns at the first level, 0.6 ns at each of the others, measured over the last six input periods of each), through xfmr20 into dbl40, whose xfmr40 is loaded by dbl80. dbl80 sits there only as that load, with xfmr80 into 107 ohm of rppd. Two AC runs give the response of inbuf with xfmr20, and of xfmr40 into the dbl80 bases.
-- `model/back.sp` drives the xfmr40 primary through 5 ohm at 0.33, 0.24 and 0.42 V of 2 fin, which spans the dbl40 collector swing of every corner at 0 dBm (0.27 to 0.40 V in the front runs of the clean-clone run at 44691b5), with a 1% tone at fin, and loads dbl80 with the chain's own PA stage into 100 ohm. An AC run gives the responses of xfmr80 into the PA bases and of the PA with xfmr_out.
+- `model/front.sp` drives inbuf from the chain's source at 1.0, 0.6, 0.5, 0.3 and 1.5 times the 0 dBm EMF, in that order (1.6 ns at the first level, 0.6 ns at each of the others, measured over the last six input periods of each), through xfmr20 into dbl40, whose xfmr40 is loaded by dbl80. dbl80 sits there only as that load, with xfmr80 into 107 ohm of rppd. Two AC runs give the response of inbuf with xfmr20, and of xfmr40 into the dbl80 bases. The levels after the first fall in steps of at most 4.4 dB, and then the last rises to 1.5 times. The window of each level starts 0.3 ns after its step, by which time the dbl80 bases stand within 0.06 dB of their amplitude 1 ns after a falling step, and within 0.22 dB after the rising one (the same command at tt and slow_hot with levels of 1 ns, on 22f5929 with uncommitted changes, not kept).
+- `model/back.sp` drives the xfmr40 primary through 5 ohm at 0.33, 0.50, 0.42, 0.25 and 0.15 V of 2 fin (1.6 ns at the first level and 0.4 ns at each of the others), with a 1% tone at fin, and loads dbl80 with the chain's own PA stage into 100 ohm. An AC run gives the responses of xfmr80 into the PA bases and of the PA with xfmr_out. dbl80 and the PA follow a step of drive within 0.1 ns, so the levels after the first are shorter than in the front run. The levels span the dbl40 collector swing from 0.3 to 1.5 times the drive, 0.18 to 0.38 V in the front runs at tt, slow_hot and fast_cold below. The same front run at slow_cold and fast_hot (the command of the table on 22f5929 with uncommitted changes to the model bench, whose front run was already this one) gave 0.17 V at slow_cold and 0.3 times the drive, and 0.49 V at fast_hot and 1.5 times.
 - `model/wake.sp` is the chain with RF off and the enables one 10 ns clock apart. Each stage's constant comes from the 10 and 90% crossings of its rail current, and its dead time from its enable edge to the start of that exponential.
 - The chain bench's own deck at 78.5 GHz, without its stress probes.
+- At tt and slow_hot only, the same chain deck at -6 dBm, with its parameter `pin_dbm` set after `benches/chain_setup.sp`, in a folder of its own.
 
-Each stage's curve passes through its measured point at the first level and takes the limiting level that fits the other two points best. The spur at f/4 is the fin content that the front run leaves on the dbl80 bases times its transfer to the output in the back run, the spur at 3f/4 the same content times its mixing product with the drive, and the spur at f/2 the back run's own leakage of its drive. The model then runs with the sequencer RTL (`benches/model_tb.sv`), `en` rising just after a clock edge. `pout_err_db` is the model's settled output against the chain run at 78.5 GHz, and `wake_err_db` the model's output 100 ns after `en` against its settled output. The four decks share nothing, so they run side by side, each ngspice on one thread.
+Each stage's curve is its five measured points, its input and output amplitudes at each level, sorted by drive. The spur at f/4 is the fin content that the front run leaves on the dbl80 bases times its transfer to the output in the back run, the spur at 3f/4 the same content times its mixing product with the drive, and the spur at f/2 the back run's own leakage of its drive. The model then runs with the sequencer RTL (`benches/model_tb.sv`), `en` rising just after a clock edge, and is read again at -6 dBm. `pout_err_db` is the model's settled output against the chain run at 78.5 GHz, `wake_err_db` the model's output 100 ns after `en` against its settled output, and `drive_err_db` the model against the chain at -6 dBm and 78.5 GHz (row `model_drive`, at most 1 dB). The decks share nothing, so they run side by side, each ngspice on one thread.
 
-The model is built from the blocks, so a slip in the chain's own wiring is what sets it apart from the transistors. The planted fault `dbl40_on_d80_branch` wires dbl40 to the dbl80 branch of the bank, so both doublers share the dbl80 branch. Its command runs the model bench at slow_hot alone, the corner whose chain run is shortest, where the model stood 13.2 dB above the chain, against 0.10 dB without the fault, in the clean-clone run at 04b6e90.
+The chain at -6 dBm is one more chain run, so it is made only at the corners in `LOW_CORNERS` of `model/fit.py`, which a unit test holds to the corners of `model_drive`. `signoff sim` with `--corner` judges every row of the bench at the corners it names, so at any other corner it reports `model_drive` as not measured and exits 1 while `model_pout` and `model_wake` are met. `signoff run` judges the row at tt and slow_hot alone.
+
+| Corner | Chain, 0 dBm | Model, 0 dBm | `pout_err_db` | `wake_err_db` | Chain, -6 dBm | Model, -6 dBm | `drive_err_db` |
+|---|---|---|---|---|---|---|---|
+| tt | +2.91 dBm | +2.90 dBm | 0.015 dB | 0.018 dB | +2.80 dBm | +2.73 dBm | 0.069 dB |
+| slow_hot | -0.40 dBm | -0.45 dBm | 0.055 dB | 0.206 dB | -1.76 dBm | -1.98 dBm | 0.215 dB |
+| fast_cold | +1.98 dBm | +2.01 dBm | 0.029 dB | 0.001 dB | | +2.00 dBm | |
+
+The table comes from `signoff sim signoff/pamquad.toml model --corner tt` (and `slow_hot`, `fast_cold`) at commit 6e7b030. Run side by side with the same commands at 22f5929, the bench took 5.5 CPU minutes at tt and 4.7 at slow_hot against 3.7 and 3.3, and 1.5 and 1.4 minutes of wall time against 1.5 and 1.1 (`/usr/bin/time`). The longer block runs add 0.3 to 0.4 min to the front run and 0.1 min to the back run at each corner, and the chain at -6 dBm adds 1.3 min at tt and 1.0 at slow_hot (CPU time of each ngspice process), so a whole CI run, with its five corners and the fault's run at slow_hot, grows by about 6 CPU minutes. These runs were made on a lightly loaded machine, and the same commands took up to 1.5 times as much CPU time while other work was running.
+
+The model is built from the blocks, so a slip in the chain's own wiring is what sets it apart from the transistors. The planted fault `dbl40_on_d80_branch` wires dbl40 to the dbl80 branch of the bank, so both doublers share the dbl80 branch. Its command runs the model bench at slow_hot alone, the corner whose chain run is shortest, where the model stood 21.0 dB above the chain at 0 dBm and 21.2 dB at -6 dBm, against 0.055 and 0.215 dB without the fault (the fault's command on a copy of 6e7b030 with the patch applied).
 
 ## Sequencer
 
