@@ -54,11 +54,14 @@ unit: deps
 
 # The core's configuration starts first and runs beside the routed sequencer's flow and then the
 # chain's configuration, so its DRC, LVS and doubler runs fill cores that would wait. Its report
-# follows the chain's. It runs in a process group of its own, which is stopped if the flow fails
-# or make is interrupted, so that none of its simulations outlives the recipe.
+# follows the chain's. If the flow fails or make is interrupted, the core's run is frozen and its
+# process tree killed, so that none of its simulations outlives the recipe. signoff starts every
+# tool in a session of its own and holds SIGTERM until its tools end, so neither a signal to it nor
+# one to its process group reaches them.
 signoff: deps seq gds
-	@setsid $(SIGNOFF) run $(CORE) > $(BUILD)/signoff-core.log 2>&1 & core=$$!; \
-	stop() { kill -TERM -- -$$core 2>/dev/null; wait $$core; }; \
+	@$(SIGNOFF) run $(CORE) > $(BUILD)/signoff-core.log 2>&1 & core=$$!; \
+	tree() { for child in $$(ps -o pid= --ppid $$1); do tree $$child; done; kill -KILL $$1 2>/dev/null; }; \
+	stop() { kill -STOP $$core 2>/dev/null; tree $$core; wait $$core; }; \
 	trap 'stop; exit 130' INT TERM HUP; \
 	if $(MAKE) --no-print-directory flow; then $(SIGNOFF) run $(CONFIG); chain=$$?; \
 	else chain=$$?; echo "flow failed, stopping the core's sign-off" >&2; stop; fi; \
@@ -86,17 +89,19 @@ yield: all
 	$(PYTHON) benches/yield.py $(YIELD)/fast_cold/spec/chain --samples 16
 
 # Each block's shortest bench at every case of doc/crossings.toml, outside CI for its time. The
-# chain runs at 78.5 GHz and 100 uA of reference.
+# chain runs at 78.5 GHz and 100 uA of reference. Every bench runs even if one misses a row, and the
+# target fails if any did.
 CROSSINGS := doc/crossings.toml
 CASES := $(shell sed -n 's/^name = "\(.*\)"/\1/p' $(CROSSINGS) | paste -sd, -)
-CROSSING_BENCHES := chain wake powerup stab pa_cm
 
 crossings: all
-	$(SIGNOFF) sim $(CROSSINGS) chain --corner $(CASES) --samples 0 --at fin=19.625e9 --at iref=100e-6 --out $(BUILD)/crossings/chain
-	$(SIGNOFF) sim $(CROSSINGS) wake --corner $(CASES) --samples 0 --out $(BUILD)/crossings/wake
-	$(SIGNOFF) sim $(CROSSINGS) powerup --corner $(CASES) --out $(BUILD)/crossings/powerup
-	$(SIGNOFF) sim $(CROSSINGS) stab --corner $(CASES) --out $(BUILD)/crossings/stab
-	$(SIGNOFF) sim $(CROSSINGS) pa_cm --corner $(CASES) --out $(BUILD)/crossings/pa_cm
+	@status=0; \
+	$(SIGNOFF) sim $(CROSSINGS) chain --corner $(CASES) --samples 0 --at fin=19.625e9 --at iref=100e-6 --out $(BUILD)/crossings/chain || status=1; \
+	$(SIGNOFF) sim $(CROSSINGS) wake --corner $(CASES) --samples 0 --out $(BUILD)/crossings/wake || status=1; \
+	$(SIGNOFF) sim $(CROSSINGS) powerup --corner $(CASES) --out $(BUILD)/crossings/powerup || status=1; \
+	$(SIGNOFF) sim $(CROSSINGS) stab --corner $(CASES) --out $(BUILD)/crossings/stab || status=1; \
+	$(SIGNOFF) sim $(CROSSINGS) pa_cm --corner $(CASES) --out $(BUILD)/crossings/pa_cm || status=1; \
+	exit $$status
 
 test: unit signoff
 

@@ -107,8 +107,8 @@ XMPF0 p_x0 pgate vdd vdd sg13_lv_pmos w=128u l=0.5u ng=16 as=23.68p ad=23.68p ps
 XMPC0 pgate pcas p_x0 vdd sg13_lv_pmos w=128u l=0.26u ng=16 as=23.12p ad=23.12p ps=155.84u pd=155.84u ; half a branch cascode
 XRp pgate pcas vss rppd w=2u l=3.077u b=0 m=1 ; 400 ohm level shift, leaves the cascodes their room and the output quad's collector near its base
 XCp pcas vdd cap_cmim w=14u l=14u ; 300 fF to the rail, holds pcas as the reference turns on
-XMPU1 pgate bias_hi vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; holds the line at the rail, carries no current
-XMPU2 pcas bias_hi vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; holds the line at the rail, carries no current
+XMPU1 pgate bias_hi vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; holds the line at the rail while iref rises, carries no current
+XMPU2 pcas bias_hi vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; as XMPU1, against the output quad's base-collector charge
 XMPU3 p_x0 bias_hi vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; holds the stack at the rail, carries no current
 
 * GATE SWITCHES

@@ -240,3 +240,33 @@ Attempts:
 - Ten times the pivot threshold (`pivrel=1e-2`): the clean-clone `.ci/run` at commit ab53b4d lost mismatch sample 12 at typical, and took 174 CPU minutes against 158.
 Each attempt was then checked on the operating point alone of every KLU deck of that run, the faulted model run and the 32 runs of `make yield` (96 decks, a scratch script outside CI), which reproduced each failure of the clean-clone runs. `gmin=1e-10` failed one deck, `pivrel=1e-1` two, and `rshunt=1e14`, `1e15` and `1e16`, tighter `abstol` and `vntol`, and the default solver none.
 Fix: `rshunt=1e15` in every KLU deck, the middle of the three shunts that held, which carries femtoamperes.
+
+## Level shifters enabled without the logic rail
+The `powerup` bench at typical (`signoff sim signoff/pamquad.toml powerup --corner tt --schematic` at commit 22f5929) drew 18.6 mA with `vdd12` at 0 V and the other rails up.
+Cause: as the 1.5 V rail rose, the cross-coupled PMOS loads of each shifter settled with the enabled side high, since neither input NMOS had a gate voltage without `vdd12`. The line clamps took their gates from inverters on `vdd12`, so they were off too.
+Fix: a detector on the bias rail, a weak PMOS and an NMOS whose gates are `vdd12`, whose output `no12` is high while `vdd12` is absent and pulls every shifter's enabled output to vss. The line clamps take their gates from the shifters' disabled outputs. The same run then gave 0.51 uA before `vdd12` rose and 1.45 uA after (commit 2e7c0ca).
+
+## Logic rail detector kicked over the rail
+The first detector, with a 0.15 um by 10 um pull-up, gave 1.618 V from drain to source of its NMOS at fast_hot in the `powerup` run.
+Cause: as `vdd12` rose, the channel charge of the long pull-up's gate pushed `no12` 43 mV over the rail before the NMOS turned on.
+Fix: a 2 um pull-up, which leaves 0.2 uA at most with `vdd12` present: 1.594 V at fast_hot.
+
+## Shifter outputs and branch lines kicked under vss on enable
+`mos_stress_wake` read 1.608 V at fast_cold in the clean-clone `.ci/run` at commit ed9c311, 8 mV inside the 50 mV margin that the lv MOS keep under 1.65 V, from gate to source of XMPL5.
+Cause: the falling inverter output that turns the shifter's input NMOS off coupled through its gate-drain capacitance into `pa_hi`, which floats until the cross-coupled PMOS lifts it, 33 mV under vss on its 24 fF MIM.
+Fix: 96 fF on every shifter output, with 54 fF tried first (1.595 V). The PA line then dipped 22 mV under vss as its cascode gate fell (XMPC4, 1.597 V), so its MIM went from 0.5 to 1 pF. The wake run at fast_cold then gave 1.593 V, from drain to bulk of XMPC3 (`signoff sim ... wake --corner fast_cold --schematic` on the working tree after commit 2e7c0ca).
+
+## Bank lines over the rail at power-up
+The `powerup` run at the crossing `split_high_low_hot` (`make crossings` on the working tree after commit ed9685b) read 1.599 V, drain to bulk of XMNW2, with the `pdown` run at fast_hot close behind at 1.594 V.
+Cause: as the reference pin rose after the rails, the base-collector capacitance of the sixteen output devices pushed `pcas` and `pgate` 24 mV over the rail against their 0.5 um pull-ups.
+Fix: 4 um pull-ups on both lines: 1.585 V there and 1.582 V at fast_hot.
+
+## Operating point of the wake deck at a crossing
+The `wake` run at the crossing `split_low_high_hot` stopped with "Transient op failed, timestep too small" after a NaN in the HBT temperature limiter (`make crossings` on the working tree after commit ed9685b), while the chain decks converged at every crossing.
+Cause: with the rails held up and every enable low, the HBTs sit at zero current, the state in which the default solver's operating point had already failed at -40 C in the `pdown` deck. A 1 POhm shunt on every node, which holds the KLU decks, mended `split_low_high_hot` and broke `split_low_high_cold`.
+Fix: the wake deck's rails rise from zero over its first 10 ns, as the `pdown` deck's do, so its operating point is the trivial one at zero volts.
+
+## The core's sign-off outlived a failed flow
+With the sequencer's flow failing, `make signoff` left the core's `signoff run` writing into the build folder after make had stopped, which ended a later run in the same place in SIGNOFF ERROR.
+The first repair ran the core's sign-off in a process group of its own and sent SIGTERM to that group when the flow failed. With the flow made to fail after 20 s in a scratch clone, the core's DRC and five doubler runs went on to the end, because signoff starts every tool in a session of its own and did not act on SIGTERM or SIGINT while they ran.
+Fix: the recipe freezes the core's run with SIGSTOP, kills its whole process tree, and waits for it, both when the flow fails and when make is interrupted. In the scratch clone with the flow made to fail after 20 s, make stopped at 21 s with the core's DRC and five doubler runs started, and `ps` showed no sign-off process left. SIGTERM to make's process group 10 s into the run gave the same.
