@@ -263,8 +263,11 @@ Fix: 4 um pull-ups on both lines: 1.585 V there and 1.582 V at fast_hot.
 
 ## Operating point of the wake deck at a crossing
 The `wake` run at the crossing `split_low_high_hot` stopped with "Transient op failed, timestep too small" after a NaN in the HBT temperature limiter (`make crossings` on the working tree after commit ed9685b), while the chain decks converged at every crossing.
-Cause: with the rails held up and every enable low, the HBTs sit at zero current, the state in which the default solver's operating point had already failed at -40 C in the `pdown` deck. A 1 POhm shunt on every node, which holds the KLU decks, mended `split_low_high_hot` and broke `split_low_high_cold`.
-Fix: the wake deck's rails rise from zero over its first 10 ns, as the `pdown` deck's do, so its operating point is the trivial one at zero volts.
+Cause: with the rails held up and every enable low, the HBTs sit at zero current, the state in which the default solver's operating point had already failed at -40 C in the `pdown` deck.
+Attempts, each on the wake deck at the five corners and nine crossings:
+- A 1 POhm shunt on every node, which holds the KLU decks: `split_low_high_hot` converged and `split_low_high_cold` stopped.
+- Rails rising from zero over the first 10 ns, as in the `pdown` deck: slow_cold stopped in the operating point, and two crossings hung in their first nanoseconds.
+Fix: rails from zero, and no operating point (`uic`), so every node starts at zero with its rail. The bank has 90 ns to settle off before `en` rises. All five corners, the nine crossings and the 16 mismatch samples at typical ran through (`signoff sim` of the wake bench on the working tree after commit 4bfa990).
 
 ## The core's sign-off outlived a failed flow
 With the sequencer's flow failing, `make signoff` left the core's `signoff run` writing into the build folder after make had stopped, which ended a later run in the same place in SIGNOFF ERROR.
