@@ -117,6 +117,7 @@ SOURCES = {
     "doubler": "transistors, extracted dbl80",
     "wake": "transistors, extracted dbl80",
     "pdown": "transistors, extracted dbl80",
+    "powerup": "transistors, extracted dbl80, routed sequencer",
     "stab": "schematic",
     "pa_cm": "schematic",
     "model": "model against transistors",
@@ -206,6 +207,24 @@ def model_table(signoff, table):
     return lines
 
 
+def drive_table(signoff):
+    """The model against the chain at -6 dBm, from the model bench's logs at the corners that ran the chain there."""
+    lines = ["| Corner | Chain at -6 dBm (dBm) | Model at -6 dBm (dBm) | Error (dB) |", "|---" * 4 + "|"]
+    for corner in CORNERS:
+        log = (signoff / "model" / corner / "command.log").read_text()
+        found = dict(re.findall(r"(?m)^(\w+) = (\S+)$", log))
+        if "chain_pout_low_dbm" not in found:
+            continue
+        try:
+            chain, model, error = (float(found[name]) for name in ("chain_pout_low_dbm", "model_pout_low_dbm", "drive_err_db"))
+        except KeyError as missing:
+            raise SystemExit(f"datasheet: the model run at {corner} printed no {missing}")
+        lines.append(f"| {corner} | {chain:+.2f} | {model:+.2f} | {error:.2f} |")
+    if len(lines) == 2:
+        raise SystemExit("datasheet: no model run printed the chain at -6 dBm")
+    return lines
+
+
 def fill(path, name, lines, run):
     """Replace the block of the document between its markers for name."""
     text = path.read_text()
@@ -229,6 +248,7 @@ def main(build, sweep, run):
     fill(sheet, "rows", corner_table(table | core, bounds), run)
     fill(sheet, "stages", stage_table(signoff), run)
     fill(sheet, "model", model_table(signoff, table), run)
+    fill(sheet, "drive", drive_table(signoff), run)
     return 0
 
 
