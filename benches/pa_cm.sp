@@ -18,7 +18,7 @@ Ikp 0 in_p dc 0 pulse(0 2m 20p 2p 2p 2p)
 Ikn 0 in_n dc 0 pulse(0 2m 20p 2p 2p 2p)
 
 .save out_p out_n
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 rshunt=1e15
 .tran 0.1p 400p 0 0.2p
 
 .control

@@ -33,7 +33,7 @@ Xdut rf_in_p rf_in_n lo_out_p lo_out_n iref en_bias en_dbl en_pa
 * Every node is saved for the MOS stress figure, which reads the nets of each device from the deck.
 .save all
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 rshunt=1e15
 .tran 0.1n 700n 0 1n
 
 .control

@@ -204,6 +204,36 @@ run that covers it. A run named as not built yet is on the list of open items in
        their area.
      - Row ``stage_current_mismatch``, and ``make yield`` at slow_hot and 81 GHz, recorded in
        the README.
+   * - R24
+     - With ``vdd12`` at 0 V and the other rails ramped, the level shifters settled enabled and
+       the IP drew its whole active current, 37.3 mA at tt, with no sequencing.
+     - serious
+     - A detector on the bias rail, a weak PMOS and an NMOS whose gates are ``vdd12``, pulls the
+       enabled output of every shifter to vss while ``vdd12`` is absent.
+     - Rows ``idd_no12`` and ``mos_stress_powerup`` on the ``powerup`` bench at every corner,
+       and ``make crossings``.
+   * - R25
+     - The model's drive curves, a square law up to a limit fitted from 0.6 to 1.5 times the
+       drive, read 1.0 dB under the chain at -6 dBm at tt and 3.5 dB under it at slow_hot.
+     - serious
+     - Each curve is a table of five block-run points from 0.3 to 1.5 times the drive, straight
+       in dB between them. The model bench also runs the chain at -6 dBm at tt and slow_hot.
+     - Row ``model_drive`` at tt and slow_hot.
+   * - R26
+     - The wake-up stressed an lv MOS to within 0.6 mV of 1.65 V, and the crossings reached
+       1.648 V.
+     - minor
+     - 96 fF on every shifter output, 1 pF on the PA branch line and 4 um pull-ups on the bank's
+       leg lines, so every lv MOS keeps 50 mV under 1.65 V at every corner and crossing.
+     - Rows ``mos_stress_wake``, ``mos_stress_pdown`` and ``mos_stress_powerup``, and ``make
+       crossings``.
+   * - R27
+     - A failed flow step left the core's sign-off running in the background, which spoiled a
+       later run in the same build folder.
+     - minor
+     - The recipe freezes the core's run and kills its process tree when the flow fails or make
+       is interrupted.
+     - A run with the flow made to fail in a scratch clone, recorded in ``doc/failures.md``.
    * - R28
      - Long footers of 8 um2 units would put about 14 pF on the PA line and break the wake-up,
        and cannot give the followers 2%.
@@ -231,6 +261,13 @@ run that covers it. A run named as not built yet is on the list of open items in
      - minor
      - Eight thermal voltages with four instances a side, under 1% from the quads.
      - Row ``stage_current_mismatch``.
+   * - R36
+     - With KLU the chain's operating point failed at the crossing ``split_low_high_hot``, and
+       the crossings were not rerun on the design that CI judged.
+     - serious
+     - The KLU decks shunt every node by 1 POhm, and the wake deck starts from zero rails without
+       an operating point. ``make crossings`` reruns every block's shortest bench at every case.
+     - ``make crossings``, recorded in ``doc/crossings.md`` with its commit.
    * - R37
      - Every stage current followed the ratio of an rsil to an rppd resistor, whose sheets the
        kit's statistical library draws apart, so the ratio spreads 17% at three sigma while the
@@ -245,6 +282,13 @@ run that covers it. A run named as not built yet is on the list of open items in
      - Rows ``pout_ratio`` and ``vce_ratio`` on the ``chain_ratio`` bench, which sets the rsil
        sheet at the ratio's three-sigma points, and ``vce_iref_fast``: -2.59 dBm, 1.503 V and
        1.489 V in the clean-clone run at ed9c311.
+   * - R38
+     - Without ``vdd12`` the branch-line clamps, driven from inverters on that rail, were off
+       too, and the bank's switch line floated half on.
+     - serious
+     - The clamps take their gates from the shifters' disabled outputs, which the detector of
+       R24 holds at the bias rail.
+     - Rows ``idd_no12`` and ``mos_stress_powerup``.
    * - R39
      - The dbl80 line sat at 1.121 V at slow_hot, which left the bank cascode XMPC3 83 mV, so
        that branch gave 3.1% less than the reference leg at 100 uA and 5.4% less at 110 uA.

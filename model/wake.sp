@@ -12,7 +12,7 @@ Xdut rf_in_p rf_in_n lo_out_p lo_out_n iref en_bias en_dbl en_pa
 + vdd_buf vdd_d40 vdd_d80 vdd_bias vdd25 vdd12 0 pamquad
 
 .save en_bias en_dbl en_pa i(vbuf) i(vd40) i(vd80) i(v25)
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 rshunt=1e15
 
 .control
 set wr_vecnames

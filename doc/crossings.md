@@ -1,42 +1,51 @@
 # Crossings
 
-The five locked corners hold process, supply and temperature together. These runs take each block's shortest bench once, outside CI, at the crossings of the specification's ranges that the corners do not hold. The corners are defined in `doc/crossings.toml`, which includes `signoff/pamquad.toml`, and the runs were made on commit cd48858 with dbl80 extracted from its layout:
+The five locked corners hold process, supply and temperature together. The crossings of the specification's ranges that the corners do not hold are defined in `doc/crossings.toml`, which includes `signoff/pamquad.toml`, and `make crossings` runs each block's shortest bench at every one of them, outside CI, with dbl80 extracted from its layout:
 
 ```
-signoff sim doc/crossings.toml chain --corner CASES --samples 0 --at fin=19.625e9
-signoff sim doc/crossings.toml wake --corner CASES
+signoff sim doc/crossings.toml chain --corner CASES --samples 0 --at fin=19.625e9 --at iref=100e-6
+signoff sim doc/crossings.toml wake --corner CASES --samples 0
+signoff sim doc/crossings.toml powerup --corner CASES
 signoff sim doc/crossings.toml stab --corner CASES
 signoff sim doc/crossings.toml pa_cm --corner CASES
 ```
 
-The chain run carries inbuf, dbl40, dbl80 and the PA at 78.5 GHz, the wake run the bank and every stage's generators, and stab and pa_cm the PA stage. The stage-current figure uses the reference cell's own factor at each crossing, as the table in `benches/figures.py` gives it.
+The chain run carries inbuf, dbl40, dbl80 and the PA at 78.5 GHz, the wake and powerup runs the bank, every stage's generators and the sequencer, and stab and pa_cm the PA stage. The chain decks solve with KLU and a 1 POhm shunt on every node, the solver of CI. The stage-current figure uses the bank's own factor at each crossing, as the table in `benches/figures.py` gives it.
 
-| Case | Process | Passives, HBT | vdd | vdd25 | Temperature |
-|---|---|---|---|---|---|
-| `fast_hot_low` | ff | bcs | 1.425 V | 2.375 V | 125 C |
-| `split_low_high_cold` | tt | typical | 1.425 V | 2.625 V | -40 C |
-| `split_low_high_hot` | tt | typical | 1.425 V | 2.625 V | 125 C |
-| `split_high_low_cold` | tt | typical | 1.575 V | 2.375 V | -40 C |
-| `split_high_low_hot` | tt | typical | 1.575 V | 2.375 V | 125 C |
-| `sf` | sf | typical | 1.5 V | 2.5 V | 27 C |
-| `fs` | fs | typical | 1.5 V | 2.5 V | 27 C |
-| `wcs_passives_ff` | ff | res and cap wcs, HBT bcs | 1.5 V | 2.5 V | 27 C |
-| `bcs_passives_ss` | ss | res and cap bcs, HBT wcs | 1.5 V | 2.5 V | 27 C |
+| Case | Process | Passives, HBT | vdd | vdd25 | vdd12 | Temperature |
+|---|---|---|---|---|---|---|
+| `fast_hot_low` | ff | bcs | 1.425 V | 2.375 V | 1.08 V | 125 C |
+| `split_low_high_cold` | tt | typical | 1.425 V | 2.625 V | 1.2 V | -40 C |
+| `split_low_high_hot` | tt | typical | 1.425 V | 2.625 V | 1.2 V | 125 C |
+| `split_high_low_cold` | tt | typical | 1.575 V | 2.375 V | 1.2 V | -40 C |
+| `split_high_low_hot` | tt | typical | 1.575 V | 2.375 V | 1.2 V | 125 C |
+| `sf` | sf | typical | 1.5 V | 2.5 V | 1.2 V | 27 C |
+| `fs` | fs | typical | 1.5 V | 2.5 V | 1.2 V | 27 C |
+| `wcs_passives_ff` | ff | res and cap wcs, HBT bcs | 1.5 V | 2.5 V | 1.2 V | 27 C |
+| `bcs_passives_ss` | ss | res and cap bcs, HBT wcs | 1.5 V | 2.5 V | 1.2 V | 27 C |
 
 ## Figures
 
-| Case | pout (dBm) | spur (dBc) | peak VCE (V) | pdc (mW) | settle (%) | stage current (%) | MOS peak (V) | K min | B1 min | CM ring |
-|---|---|---|---|---|---|---|---|---|---|---|
-| `fast_hot_low` | +2.76 | -63.8 | 1.339 | 77.9 | 3e-6 | 5.8 | 1.473 | 13.0 | 0.0166 | 0.0080 |
-| `split_low_high_cold` | +1.39 | -62.5 | 1.378 | 60.7 | 5e-6 | 2.8 | 1.491 | 11.3 | 0.0143 | 0.0069 |
-| `split_low_high_hot` | +3.00 | -64.5 | 1.371 | 86.1 | 1e-5 | 2.1 | 1.476 | 15.7 | 0.0143 | 0.0107 |
-| `split_high_low_cold` | +1.49 | -62.2 | 1.393 | 62.0 | 4e-6 | 6.9 | 1.648 | 11.4 | 0.0143 | 0.0069 |
-| `split_high_low_hot` | +2.88 | -63.9 | 1.389 | 88.3 | 4e-6 | 6.6 | 1.627 | 16.2 | 0.0143 | 0.0117 |
-| `sf` | +2.40 | -63.9 | 1.382 | 71.7 | 4e-6 | 4.0 | 1.566 | 13.3 | 0.0143 | 0.0084 |
-| `fs` | +2.42 | -64.1 | 1.391 | 71.9 | 4e-6 | 4.2 | 1.567 | 13.3 | 0.0143 | 0.0085 |
-| `wcs_passives_ff` | +4.33 | -60.2 | 1.521 | 83.3 | 5e-6 | 4.0 | 1.564 | 13.3 | 0.0125 | 0.0061 |
-| `bcs_passives_ss` | -1.37 | -63.7 | 1.244 | 58.5 | 5e-6 | 6.0 | 1.567 | 13.9 | 0.0167 | 0.0112 |
+From `make crossings` at commit 3c3498f.
 
-Every binding row holds at every crossing: output power at least -1.37 dBm, spurs at most -60.2 dBc, peak VCE at most 1.521 V, K at least 11.3 and B1 positive, settle within 5%. The MOS stress row holds, with 1.648 V at high vdd and low vdd25 at -40 C as its closest case. The stage-current row misses at the crossings as it does at the corners (2.1 to 6.9%), for the reasons listed in `signoff/pending`, so no new row is added. The pdown bench was not run at the crossings; its row is set at 125 C and the fast corners hold its worst case.
+| Case | pout (dBm) | spur (dBc) | peak VCE (V) | pdc (mW) | settle (%) | stage current (%) | MOS peak, wake / power-up (V) | idd_no12 (uA) | K min | B1 min | CM ring |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| `fast_hot_low` | +4.27 | -64.2 | 1.428 | 96.1 | 0.03 | 4.0 | 1.436 / 1.433 | 13.52 | 23.6 | 0.0166 | 0.0033 |
+| `split_low_high_cold` | +1.43 | -61.8 | 1.388 | 63.9 | 0.32 | 2.6 | 1.444 / 1.439 | 1.34 | 20.5 | 0.0143 | 0.0036 |
+| `split_low_high_hot` | +3.44 | -63.9 | 1.425 | 96.0 | 0.14 | 4.6 | 1.438 / 1.436 | 4.86 | 29.0 | 0.0143 | 0.0055 |
+| `split_high_low_cold` | +1.69 | -61.3 | 1.406 | 66.2 | 0.06 | 3.5 | 1.593 / 1.587 | 1.35 | 19.7 | 0.0143 | 0.0035 |
+| `split_high_low_hot` | +3.53 | -62.2 | 1.446 | 99.0 | 0.05 | 2.7 | 1.588 / 1.585 | 5.10 | 28.2 | 0.0143 | 0.0055 |
+| `sf` | +2.89 | -62.6 | 1.427 | 78.9 | 0.06 | 0.4 | 1.516 / 1.513 | 1.45 | 24.1 | 0.0143 | 0.0043 |
+| `fs` | +2.95 | -62.8 | 1.437 | 79.4 | 0.19 | 0.6 | 1.518 / 1.511 | 1.50 | 23.6 | 0.0143 | 0.0044 |
+| `wcs_passives_ff` | +3.39 | -59.3 | 1.491 | 78.8 | 0.02 | 1.7 | 1.515 / 1.508 | 1.75 | 24.2 | 0.0125 | 0.0038 |
+| `bcs_passives_ss` | +1.59 | -64.2 | 1.381 | 79.5 | 0.57 | 1.8 | 1.521 / 1.516 | 1.37 | 25.0 | 0.0167 | 0.0047 |
 
-We note that `wcs_passives_ff` gives the highest VCE of all runs, 1.521 V, 0.03 V under the limit, because fast HBTs meet transformers tuned low by the larger MIMs. It stays a crossing and is not made a row, since it is met.
+Every run converged, including the chain at `split_low_high_hot`, whose operating point failed with KLU at commit 7954cfe before the node shunts. Every binding row holds at every crossing: output power at least +1.43 dBm, spurs at most -59.3 dBc, peak VCE at most 1.491 V, K at least 19.7 and B1 positive, settle within 0.6%, and at most 13.5 uA with the logic rail absent or present. The lv MOS keep 57 mV under 1.65 V at worst, at high vdd and low vdd25 at -40 C.
+
+Three rows that the command judges at every case read over their limits, and none of them is a miss of the specification:
+
+- `stage_current` reads 2.6 to 4.6% at the supply and temperature crossings, as it misses at the corners, for the reasons listed in `signoff/pending`, where the crossing figure is added.
+- `pdc` reads up to 99.0 mW at the hot crossings. The specification sets active power at typical, where it is 79 mW, and the hot corners draw more still (109 mW at fast_hot).
+- `pout_wide` is a stretch row at typical across 72 to 86 GHz, and the crossings run 78.5 GHz alone.
+
+`wcs_passives_ff` still gives the highest VCE of all runs, 1.491 V, because fast HBTs meet transformers tuned low by the larger MIMs. It stays a crossing and is not made a row, since it is met with 59 mV to spare. The pdown bench is not run at the crossings. Its row is set at 125 C, where the fast corners hold its worst case, and the last window of the powerup run, the same idle state, reads 13.5 uA at `fast_hot_low`, under the fast corners' figure.

@@ -273,3 +273,14 @@ Fix: rails from zero, and no operating point (`uic`), so every node starts at ze
 With the sequencer's flow failing, `make signoff` left the core's `signoff run` writing into the build folder after make had stopped, which ended a later run in the same place in SIGNOFF ERROR.
 The first repair ran the core's sign-off in a process group of its own and sent SIGTERM to that group when the flow failed. With the flow made to fail after 20 s in a scratch clone, the core's DRC and five doubler runs went on to the end, because signoff starts every tool in a session of its own and did not act on SIGTERM or SIGINT while they ran.
 Fix: the recipe freezes the core's run with SIGSTOP, kills its whole process tree, and waits for it, both when the flow fails and when make is interrupted. In the scratch clone with the flow made to fail after 20 s, make stopped at 21 s with the core's DRC and five doubler runs started, and `ps` showed no sign-off process left. SIGTERM to make's process group 10 s into the run gave the same.
+
+## KLU operating point after the power-up repairs
+The clean-clone `.ci/run` at commit 4604b71 lost every chain run at slow_hot at 100 uA (but not at 90 and 110 uA), the doubler run at slow_hot, the model bench's chain at slow_hot with the planted fault's run, and the `pdown` and `powerup` runs at slow_cold, each with "Transient op failed, timestep too small" after a NaN in the HBT temperature limiter. The bank's circuit had changed (the logic rail detector, larger MIMs and pull-ups), and the 1 POhm shunt that had held every KLU deck before no longer did.
+Cause: the KLU path of the operating point, as before, and the default solver from zero rails at -40 C.
+Each option set was checked on the operating point alone of the 79 decks of that run, the 32 decks of the yield sets (the typical sample decks with the headers of slow_hot and fast_cold) and the 9 chain decks of the crossings, by a scratch script outside CI:
+- KLU with `rshunt=1e15`, as built: 114 of 120.
+- KLU with `rshunt=1e14`: 119 of 120 (one yield deck at slow_hot).
+- KLU with `rshunt=1e16`: 71 of 79, every chain deck at typical lost.
+- KLU with `rshunt=1e15` and `noopiter`: 73 of 79. KLU without a shunt: every KLU deck held, and `pdown` and `powerup` at slow_cold still stopped with `gmin=1e-13`.
+- The default solver with `rshunt=1e15` in every deck: 120 of 120.
+Fix: the default solver with `rshunt=1e15` in every deck that computes an operating point. It had also held all 96 decks of the earlier check, so it is the only option set that held every deck of both. The RF decks take about 40% more time with it.
