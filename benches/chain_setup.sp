@@ -25,11 +25,11 @@ Xdut rf_in_p rf_in_n lo_out_p lo_out_n iref en_bias en_dbl en_pa
 .save lo_out_p lo_out_n vdd_buf vdd_d40 vdd_d80 vdd_bias vdd25 vdd12
 .save i(vbuf) i(vd40) i(vd80) i(vbias) i(v25) i(v12)
 
-* The operating point stops on a NaN in the HBT temperature limiter in some corners, samples and
-* faults with KLU, whatever its node shunt. The default solver with a 1 POhm shunt on every node,
-* which carries femtoamperes, converged in every deck of the sign-off, the yield sets and the
-* crossings, at about 40% more run time.
-.options method=gear reltol=1e-4 rshunt=1e15
+* With KLU alone the operating point stopped on a NaN in the HBT temperature limiter at some corners,
+* samples and faults. A 1 POhm shunt on every node and a tenth of the default junction gmin, each
+* far under any current of the chain, converged in every deck of the sign-off, the yield sets, the
+* crossings and the planted faults. The default solver also does, at about 40% more run time.
+.options method=gear reltol=1e-4 klu rshunt=1e15 gmin=1e-13
 .tran 0.2p 3n 0 0.2p
 
 .control

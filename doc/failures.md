@@ -280,7 +280,12 @@ Cause: the KLU path of the operating point, as before, and the default solver fr
 Each option set was checked on the operating point alone of the 79 decks of that run, the 32 decks of the yield sets (the typical sample decks with the headers of slow_hot and fast_cold) and the 9 chain decks of the crossings, by a scratch script outside CI:
 - KLU with `rshunt=1e15`, as built: 114 of 120.
 - KLU with `rshunt=1e14`: 119 of 120 (one yield deck at slow_hot).
-- KLU with `rshunt=1e16`: 71 of 79, every chain deck at typical lost.
-- KLU with `rshunt=1e15` and `noopiter`: 73 of 79. KLU without a shunt: every KLU deck held, and `pdown` and `powerup` at slow_cold still stopped with `gmin=1e-13`.
+- KLU with `rshunt=1e16`: 71 of 79, the chain decks at typical lost.
+- KLU with `rshunt=1e15` and `noopiter`: 73 of 79. KLU without a shunt held every KLU deck of the 79 (the yield and crossing decks were not run with it), and `pdown` and `powerup` at slow_cold still stopped with `gmin=1e-13` in place of the shunt.
 - The default solver with `rshunt=1e15` in every deck: 120 of 120.
 Fix: the default solver with `rshunt=1e15` in every deck that computes an operating point. It had also held all 96 decks of the earlier check, so it is the only option set that held every deck of both. The RF decks take about 40% more time with it.
+
+## CPU time on the default solver
+The clean-clone `.ci/run` at commit 61b4bf5, with every deck on the default solver, exited 0 with every row as before, but took 28 min 27 s and 204 CPU minutes, over the 200 allowed.
+Cause: the RF decks (chain, doubler and the model's block runs) take about 40% more time without KLU, and the model bench's longer block runs and the `powerup` runs added about 14 CPU minutes.
+Fix: KLU again in the RF decks, with the 1 POhm node shunts and a tenth of the default junction gmin (`gmin=1e-13`). On the operating-point check above, extended by the planted faults' decks (the rppd reference at slow_hot and 90 and 110 uA, and the model bench's chain with dbl40 on the dbl80 branch), it held 123 of 123, as the default solver did, while KLU with the shunts alone held 119 of 123 and with `gmin=1e-11` 122. The decks without RF keep the default solver with the shunts.
