@@ -124,6 +124,8 @@ The gain is the relative change of each stage's rail current over the relative c
 
 The factors are the bank leg's own current at each corner over its current at typical, and the stage-current row holds the blocks to them. Every branch follows the leg within 2.4% at every corner, with its cascode saturated. In inbuf and the PA each branch sets a cascode line and, one rppd drop below it, a footer line, so every footer works at its reference footer's drain voltage. Their diodes are four separate 107.5 uA unit stacks, with footers of 8 by 0.36 um (inbuf) and 4 by 0.26 um (PA). The doublers keep the two-device generator, a device over a footer with both gates on a diode line of four (dbl80) or eight (dbl40) separate unit stacks, because the follower emitters sit only 0.5 to 0.65 V above vss and must sink their current at the trough of a 0.3 V swing. dbl80's footers are twice its top devices, so its line sits 0.1 V lower and the bank's cascode keeps its room at slow_hot with 110 uA of reference. A branch pulled to vss leaves every generator off behind two stacked devices, and each branch line carries 0.5 to 3 pF of MIM so that the cascode gates of the bank, falling from the rail on enable, cannot kick it under vss. The lines are driven by branches four and eight times the first 100 uA, which charge them in a few ns, and every stage current is within 5% of its settled value 100 ns after its enable (`settle`). The sequencer releases `en_bias`, `en_dbl` and `en_pa` one 10 ns clock apart after a two-flop synchroniser and drops them in reverse order.
 
+The enables reach the bank through level shifters on the bias rail, cross-coupled PMOS loads over input NMOS driven from `vdd12`. Without `vdd12` neither input has a gate voltage, and the rising bias rail left the shifters enabled. A detector on the bias rail, a 2 um PMOS and an NMOS whose gates are both `vdd12`, holds the enabled output of every shifter at vss while `vdd12` is absent, and the branch-line clamps take their gates from the shifters' disabled outputs, so the IP draws no more than in power-down until the logic rail is up and the sequencer leaves reset. With `vdd12` present the detector's PMOS stays weakly on, and its current is part of `idd_pd`. Each shifter output carries 96 fF, so the inverter edge that releases it kicks it only about 12 mV under vss.
+
 ### Stage currents
 
 | Stage | Rail | Typical | Against the plan's 4, 5, 7 and 8 mA |
@@ -191,8 +193,9 @@ The sign-off command `signoff` is a tool the project needs; it must be on the PA
 | `make plots` | redraws the datasheet's curves and tables from a sign-off run's folder (`SIGNOFF_BUILD`, named by `RUN`), with a `pdown` sweep over temperature at tt and fast_hot |
 | `make layout-png` | redraws `doc/dbl80_layout.png` from the GDS |
 | `make yield` | runs the chain over the 16 fixed seeds at slow_hot and 81 GHz and at fast_cold and 76 GHz, outside CI for its time, and prints the mean, sigma and worst of the output, peak VCE and spurs of each (`benches/yield.py`) |
+| `make crossings` | runs the chain at 78.5 GHz, `wake`, `powerup`, `stab` and `pa_cm` at every case of `doc/crossings.toml`, outside CI for its time, and fails if any run misses a row or stops |
 
-`.ci/run` installs the Python packages, checks the tools, runs `make test` and prints `signoff/pending`.
+`.ci/run` installs the Python packages, checks the tools, runs `make test` and prints `signoff/pending`. `make test` starts the core's sign-off in the background beside the sequencer's flow and the chain's sign-off. If the flow fails or make is interrupted, the recipe freezes the core's run and kills its whole process tree, because `signoff` starts each tool in a session of its own and was seen to hold SIGTERM and SIGINT while its tools ran.
 
 ## Benches
 
@@ -205,11 +208,12 @@ The sign-off command `signoff` is a tool the project needs; it must be on the PA
 | `pa_cm` | the PA stage with a common-mode kick into its bases | `cm_ring_ratio` |
 | `wake` | the chain with the sequencer in d_cosim, RF off | `settle_pct`, `current_err_pct`, `vce_peak_v`, `mos_peak_v` |
 | `pdown` | the chain and the routed sequencer, `en` low and `clk` running from 175 ns, rails rising from zero over 10 ns, 300 ns | `idd_ua`, `viref_v`, `vce_peak_v`, `mos_peak_v` |
-| `model` | block runs, the model fitted to them and one chain run at 78.5 GHz (`model/fit.py`) | `pout_err_db`, `wake_err_db`, the fitted parameters |
+| `powerup` | the chain and the routed sequencer, `en` low, the 1.5 V and 2.5 V rails rising over 10 ns with `vdd12` at 0 V, `vdd12` rising at 400 ns and the reset released at 450 ns, 700 ns | `idd_absent_ua`, `idd_present_ua`, `idd_no12_ua`, `mos_peak_v` |
+| `model` | block runs, the model fitted to them and one chain run at 78.5 GHz (`model/fit.py`), and at tt and slow_hot a chain run at -6 dBm | `pout_err_db`, `wake_err_db`, `drive_err_db`, the fitted parameters |
 | `flow` | the sequencer through the stock OpenROAD flow (`flow/run.sh`), once | `setup_slack_ns`, `hold_slack_ns`, `violations` |
 | `seq` | the sequencer and the chain model in Icarus (`benches/seq.sh`), then the sequencer alone through reset | `failures`, `unknown_outputs` |
 
-Each deck writes its waveforms, and `benches/figures.py` turns them into figures. The RF decks (`chain`, `doubler` and the model's block runs) use ngspice's KLU solver, which gave the same figures to the last digit at slow_hot and 78.5 GHz in 96 s against 138 s (`signoff sim` of the chain at commit 44691b5, with and without it). The `wake` and `pdown` decks keep the default solver, because with KLU their operating point at -40 C fails. The spectrum is taken over the last 16 whole input periods, so f/4, f/2, 3f/4 and f are bins of one FFT. `vce_peak_v` is taken at the terminals over the whole run, `vbc_fwd_v` from each device's own base-collector voltage, which counts the drop in its collector resistance. `conversion` is the 80 GHz collector current of the dbl80 pair in phase with its collector voltage over its mean current, and `drive_ratio` the push-push base amplitude over the follower base amplitude. `current_err_pct` holds each stage's rail current at the end of the wake run against its typical value times the corner's factor. `mos_peak_v` is the largest voltage between any two terminals of any lv MOS of the IP at any instant, from the flattened deck and every saved node. `idd_ua` is the time average over the last 100 ns of every rail of the IP, the bias rail carrying the reference source's output device and `vdd12` the logic. The rails of the pdown bench rise from zero, because with the rails held up the HBTs at zero current at -40 C stop every operating-point method once the logic is in the deck. Nodes that only leakage charges are still settling at 300 ns, so the figure reads high: 6.09 uA at fast_hot against 5.71 uA from a held-up start on the first bank (`signoff sim signoff/pamquad.toml pdown --corner fast_hot`, on commits 44691b5 and 61016f6), whose stacks leaked less than the present 14.7 uA. The stab and pa_cm benches instantiate the chain's own PA stage (`pa_stage` in `circuits/pamquad.sp`). Every deck that holds the bank takes its reference from `benches/reference.sp`, a cascoded PMOS source on the bias rail whose current is the deck parameter `iref` (100 uA unless a row sets it).
+Each deck writes its waveforms, and `benches/figures.py` turns them into figures. The RF decks (`chain`, `chain_ratio`, `doubler` and the model's block runs) use ngspice's KLU solver, which runs them about 30% faster than the default solver to the same figures, with a 1 POhm shunt on every node (`rshunt=1e15`) and a tenth of the default junction gmin (`gmin=1e-13`). With KLU alone, or with the shunts alone, the operating point stopped on a NaN in the HBT temperature limiter at one corner, sample or fault or another after each change of the bank. With both it converged in all 123 decks of the sign-off, the yield sets, the crossings and the planted faults, as the default solver did (the check is in `doc/failures.md`). The other decks keep the default solver with the same shunts. The `wake` deck starts every node at zero with its rails and skips the operating point (`uic`), which failed there at a crossing with the rails held up and at slow_cold from zero rails. The spectrum is taken over the last 16 whole input periods, so f/4, f/2, 3f/4 and f are bins of one FFT. `vce_peak_v` is taken at the terminals over the whole run, `vbc_fwd_v` from each device's own base-collector voltage, which counts the drop in its collector resistance. `conversion` is the 80 GHz collector current of the dbl80 pair in phase with its collector voltage over its mean current, and `drive_ratio` the push-push base amplitude over the follower base amplitude. `current_err_pct` holds each stage's rail current at the end of the wake run against its typical value times the corner's factor. `mos_peak_v` is the largest voltage between any two terminals of any lv MOS of the IP at any instant, from the flattened deck and every saved node. `idd_ua` is the time average over the last 100 ns of every rail of the IP, the bias rail carrying the reference source's output device and `vdd12` the logic. `idd_no12_ua` is the larger of the same sum over the 100 ns before `vdd12` starts to rise and over the last 100 ns of the powerup run. The rails of the pdown bench rise from zero, because with the rails held up the HBTs at zero current at -40 C stop every operating-point method once the logic is in the deck. Nodes that only leakage charges are still settling at 300 ns, so the figure reads high: 6.09 uA at fast_hot against 5.71 uA from a held-up start on the first bank (`signoff sim signoff/pamquad.toml pdown --corner fast_hot`, on commits 44691b5 and 61016f6), whose stacks leaked less than the present 14.7 uA. The stab and pa_cm benches instantiate the chain's own PA stage (`pa_stage` in `circuits/pamquad.sp`). Every deck that holds the bank takes its reference from `benches/reference.sp`, a cascoded PMOS source on the bias rail whose current is the deck parameter `iref` (100 uA unless a row sets it).
 
 The seq bench drives `en` through clean sequences and through sequences broken by `en` at five phases against the clock, including pulses shorter than a clock, and checks the final state 150 ns after each. The settled output is the model's output after every enable has been high for 1 us. Each of these counts as a failure:
 

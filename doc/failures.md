@@ -288,4 +288,4 @@ Fix: the default solver with `rshunt=1e15` in every deck that computes an operat
 ## CPU time on the default solver
 The clean-clone `.ci/run` at commit 61b4bf5, with every deck on the default solver, exited 0 with every row as before, but took 28 min 27 s and 204 CPU minutes, over the 200 allowed.
 Cause: the RF decks (chain, doubler and the model's block runs) take about 40% more time without KLU, and the model bench's longer block runs and the `powerup` runs added about 14 CPU minutes.
-Fix: KLU again in the RF decks, with the 1 POhm node shunts and a tenth of the default junction gmin (`gmin=1e-13`). On the operating-point check above, extended by the planted faults' decks (the rppd reference at slow_hot and 90 and 110 uA, and the model bench's chain with dbl40 on the dbl80 branch), it held 123 of 123, as the default solver did, while KLU with the shunts alone held 119 of 123 and with `gmin=1e-11` 122. The decks without RF keep the default solver with the shunts.
+Fix: KLU again in the RF decks, with the 1 POhm node shunts and a tenth of the default junction gmin (`gmin=1e-13`). On the operating-point check above, extended by the planted faults' decks (the rppd reference at slow_hot and 90 and 110 uA, and the model bench's chain with dbl40 on the dbl80 branch), it held 123 of 123, as the default solver did. On the 120 decks without the faults' ones, KLU with the shunts alone held 116 and with `gmin=1e-11` 119. The decks without RF keep the default solver with the shunts.
