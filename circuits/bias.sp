@@ -12,8 +12,8 @@ XMNI3 en_pa_n en_pa vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p
 * no12 is high while vdd12 is absent and holds every shifter off, since the cross-coupled loads
 * otherwise come up enabled with the rail. With vdd12 present the weak PMOS still conducts a little
 * at up to 0.5 V of gate drive, against an NMOS that it can't lift.
-XMPD no12 vdd12 vdd vdd sg13_lv_pmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; 0.2 uA at most with vdd12 present, small gate so vdd12 kicks no12 little
-XMND no12 vdd12 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; overrides XMPD from 0.4 V of vdd12
+XMPD no12 vdd12 vdd vdd sg13_lv_pmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; weak against XMND, small gate so vdd12 kicks no12 little
+XMND no12 vdd12 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; pulls no12 low once vdd12 is up
 XCD no12 vdd cap_cmim w=4u l=4u ; lifts no12 with a fast rail, before XMPD conducts
 
 * LEVEL SHIFTERS

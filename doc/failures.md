@@ -249,7 +249,7 @@ Fix: a detector on the bias rail, a weak PMOS and an NMOS whose gates are `vdd12
 ## Logic rail detector kicked over the rail
 The first detector, with a 0.15 um by 10 um pull-up, gave 1.618 V from drain to source of its NMOS at fast_hot in the `powerup` run.
 Cause: as `vdd12` rose, the channel charge of the long pull-up's gate pushed `no12` 43 mV over the rail before the NMOS turned on.
-Fix: a 2 um pull-up, which leaves 0.2 uA at most with `vdd12` present: 1.594 V at fast_hot.
+Fix: a 2 um pull-up, with a fifth of the gate charge: 1.594 V at fast_hot, now from XMNW2 (`signoff sim ... powerup --corner fast_hot --schematic` on the working tree after commit 22f5929).
 
 ## Shifter outputs and branch lines kicked under vss on enable
 `mos_stress_wake` read 1.608 V at fast_cold in the clean-clone `.ci/run` at commit ed9c311, 8 mV inside the 50 mV margin that the lv MOS keep under 1.65 V, from gate to source of XMPL5.
