@@ -29,7 +29,7 @@ Xdut rf_in_p rf_in_n lo_out_p lo_out_n iref en_bias en_dbl en_pa
 .save lo_out_p lo_out_n i(vd80)
 .save @q.xdut.xd80.xq3.qnpn13g2[ic] @q.xdut.xd80.xq4.qnpn13g2[ic]
 
-.options method=gear reltol=1e-4 klu rshunt=1e15 gmin=1e-13
+.options method=gear reltol=1e-4 klu rshunt=1e13
 .tran 0.2p 3n 0 0.2p
 
 .control

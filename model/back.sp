@@ -31,7 +31,7 @@ Rload lo_out_p lo_out_n 100
 Iac80 vdd_d80 col80 dc 0 ac 1
 
 .save sec40_p sec40_n sec80_p sec80_n lo_out_p lo_out_n
-.options method=gear reltol=1e-4 klu rshunt=1e15 gmin=1e-13
+.options method=gear reltol=1e-4 klu rshunt=1e13
 
 .control
 set wr_vecnames

@@ -35,7 +35,7 @@ XRl80 sec80_p sec80_n 0 rppd w=3u l=1u b=0 m=1
 Iac40 vdd_d40 col40 dc 0 ac 0
 
 .save emf_p emf_n sec20_p sec20_n sec40_p sec40_n col40 vdd_d40
-.options method=gear reltol=1e-4 klu rshunt=1e15 gmin=1e-13
+.options method=gear reltol=1e-4 klu rshunt=1e13
 
 .control
 set wr_vecnames
