@@ -38,7 +38,9 @@ Xdut rf_in_p rf_in_n lo_out_p lo_out_n iref en_bias en_dbl en_pa
 .save all
 
 .options method=gear reltol=1e-4
-.tran 0.05n 350n uic
+* Steps may grow to 0.25 ns between the edges, which left every figure within 0.1% of the run at
+* 0.05 ns in half the time.
+.tran 0.05n 350n 0 0.25n uic
 
 .control
 run
