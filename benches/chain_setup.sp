@@ -28,7 +28,7 @@ Xdut rf_in_p rf_in_n lo_out_p lo_out_n iref en_bias en_dbl en_pa
 * With KLU alone the operating point stopped on a NaN in the HBT temperature limiter at some corners,
 * samples and faults. A 10 TOhm shunt on every node, 0.15 pA at the rail, converged in every deck of
 * the sign-off, the yield sets, the crossings and the planted faults. The default solver also does,
-* at about 40% more run time.
+* at 20 to 80% more run time.
 .options method=gear reltol=1e-4 klu rshunt=1e13
 .tran 0.2p 3n 0 0.2p
 

@@ -10,7 +10,7 @@ signoff sim doc/crossings.toml stab --corner CASES
 signoff sim doc/crossings.toml pa_cm --corner CASES
 ```
 
-The chain run carries inbuf, dbl40, dbl80 and the PA at 78.5 GHz, the wake and powerup runs the bank, every stage's generators and the sequencer, and stab and pa_cm the PA stage. The chain decks solve with KLU and a 1 POhm shunt on every node, the solver of CI. The stage-current figure uses the bank's own factor at each crossing, as the table in `benches/figures.py` gives it.
+The chain run carries inbuf, dbl40, dbl80 and the PA at 78.5 GHz, the wake and powerup runs the bank, every stage's generators and the sequencer, and stab and pa_cm the PA stage. The stage-current figure uses the bank's own factor at each crossing, as the table in `benches/figures.py` gives it.
 
 | Case | Process | Passives, HBT | vdd | vdd25 | vdd12 | Temperature |
 |---|---|---|---|---|---|---|
@@ -26,7 +26,7 @@ The chain run carries inbuf, dbl40, dbl80 and the PA at 78.5 GHz, the wake and p
 
 ## Figures
 
-From `make crossings` at commit 3c3498f.
+From `make crossings` at commit 3c3498f. The circuits are those of the final design, but three decks changed after that run, and the set was not run again with them for lack of time: the RF decks moved from KLU with 1 POhm node shunts to KLU with 10 TOhm shunts, the wake deck's steps may grow to 0.25 ns between edges (every figure within 0.1% at fast_cold), and the powerup run is 500 ns long with `vdd12` rising at 250 ns. The operating points of the nine chain decks were checked again with the final solver options, in the check recorded in `doc/failures.md`, and all converged.
 
 | Case | pout (dBm) | spur (dBc) | peak VCE (V) | pdc (mW) | settle (%) | stage current (%) | MOS peak, wake / power-up (V) | idd_no12 (uA) | K min | B1 min | CM ring |
 |---|---|---|---|---|---|---|---|---|---|---|---|

@@ -289,8 +289,8 @@ Fix: the default solver with `rshunt=1e15` in every deck that computes an operat
 The clean-clone `.ci/run` at commit 61b4bf5, with every deck on the default solver, exited 0 with every row as before, but took 28 min 27 s and 204 CPU minutes, over the 200 allowed.
 Cause: the RF decks (chain, doubler and the model's block runs) take about 40% more time without KLU, and the model bench's longer block runs and the `powerup` runs added about 14 CPU minutes.
 The operating-point check above was extended by the planted faults' decks (the rppd reference at slow_hot and 90 and 110 uA, and the model bench's chain with dbl40 on the dbl80 branch), 123 decks in all, with the RF decks on KLU:
-- `rshunt=1e15` and a tenth of the default junction gmin (`gmin=1e-13`): 123 of 123, but the clean-clone `.ci/run` at commit d1bd781 took 33 min 5 s and 242 CPU minutes, slower than the default solver.
+- `rshunt=1e15` and a tenth of the default junction gmin (`gmin=1e-13`): 123 of 123. The clean-clone `.ci/run` at commit d1bd781 with it exited 0 in 33 min 5 s and 242 CPU minutes, but these checks ran beside it, so that time is no fair reading.
 - `rshunt=1e15` with `gmin=1e-11`: 119 of the 120 without the faults' decks. With `pivrel=1e-2`: 118 of them.
 - `rshunt=1e14`: 122 of 123, and `5e14` 121, each losing yield decks at slow_hot.
 - `rshunt=2e15` and `rshunt=1e13`: 123 of 123.
-Fix: KLU again in the RF decks with a 10 TOhm shunt on every node (`rshunt=1e13`), 0.15 pA at the rail. The decks without RF keep the default solver with 1 POhm shunts. The result depends on the shunt's value in no orderly way, so the check is to be repeated with every change of the circuits.
+Fix: KLU again in the RF decks with a 10 TOhm shunt on every node (`rshunt=1e13`), 0.15 pA at the rail. The decks without RF keep the default solver with 1 POhm shunts. One chain deck took 55 s with it against 97.5 s on the default solver at slow_hot and 81 GHz, and 160 s against 191 s at fast_cold and 76 GHz (four decks side by side on an otherwise idle machine). The clean-clone `.ci/run` at commit 2349e00 with it read 28 min 22 s and 205 CPU minutes, with these timing runs beside it for part of the time. The wake deck's steps may now grow to 0.25 ns between edges, which halved its time with every figure within 0.1% at fast_cold, and the powerup run is 500 ns long. The clean-clone `.ci/run` at commit 500e8bd took 17 min 13 s and 118 CPU minutes. The result depends on the shunt's value in no orderly way, so the check is to be repeated with every change of the circuits.
