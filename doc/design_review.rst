@@ -210,23 +210,25 @@ run that covers it. A run named as not built yet is on the list of open items in
      - serious
      - A detector on the bias rail, a weak PMOS and an NMOS whose gates are ``vdd12``, pulls the
        enabled output of every shifter to vss while ``vdd12`` is absent.
-     - Rows ``idd_no12`` and ``mos_stress_powerup`` on the ``powerup`` bench at every corner,
-       and ``make crossings``.
+     - Rows ``idd_no12`` and ``mos_stress_powerup`` on the ``powerup`` bench at every corner:
+       at most 14.6 uA and 1.587 V in the clean-clone run at 500e8bd. ``make crossings``.
    * - R25
      - The model's drive curves, a square law up to a limit fitted from 0.6 to 1.5 times the
        drive, read 1.0 dB under the chain at -6 dBm at tt and 3.5 dB under it at slow_hot.
      - serious
      - Each curve is a table of five block-run points from 0.3 to 1.5 times the drive, straight
        in dB between them. The model bench also runs the chain at -6 dBm at tt and slow_hot.
-     - Row ``model_drive`` at tt and slow_hot.
+     - Row ``model_drive`` at tt and slow_hot: 0.06 and 0.21 dB in the clean-clone run at
+       500e8bd.
    * - R26
      - The wake-up stressed an lv MOS to within 0.6 mV of 1.65 V, and the crossings reached
        1.648 V.
      - minor
      - 96 fF on every shifter output, 1 pF on the PA branch line and 4 um pull-ups on the bank's
        leg lines, so every lv MOS keeps 50 mV under 1.65 V at every corner and crossing.
-     - Rows ``mos_stress_wake``, ``mos_stress_pdown`` and ``mos_stress_powerup``, and ``make
-       crossings``.
+     - Rows ``mos_stress_wake``, ``mos_stress_pdown`` and ``mos_stress_powerup``: 1.593, 1.582
+       and 1.587 V at worst in the clean-clone run at 500e8bd, so 57 mV or more under 1.65 V.
+       ``make crossings``.
    * - R27
      - A failed flow step left the core's sign-off running in the background, which spoiled a
        later run in the same build folder.
@@ -288,7 +290,8 @@ run that covers it. A run named as not built yet is on the list of open items in
      - serious
      - The clamps take their gates from the shifters' disabled outputs, which the detector of
        R24 holds at the bias rail.
-     - Rows ``idd_no12`` and ``mos_stress_powerup``.
+     - Rows ``idd_no12`` and ``mos_stress_powerup``, whose ``powerup`` runs also read every
+       rail before ``vdd12`` rises: at most 12.4 uA, at fast_hot.
    * - R39
      - The dbl80 line sat at 1.121 V at slow_hot, which left the bank cascode XMPC3 83 mV, so
        that branch gave 3.1% less than the reference leg at 100 uA and 5.4% less at 110 uA.

@@ -16,34 +16,37 @@ The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the ports, the operat
 
 ## Results
 
-The figures come from `.ci/run` on a clean clone at commit ed9c311 with an empty HOME (`signoff run signoff/pamquad.toml` and `signoff run signoff/dbl80.toml`), with dbl80 simulated from its extracted layout in every chain, doubler and model run and the other blocks from their schematics. It exited 0, and both configurations end SIGNOFF OPEN: the rows and the fault that are not met are listed in `signoff/pending` with their figures.
+The figures come from `.ci/run` on a clean clone at commit 500e8bd with an empty HOME (`signoff run signoff/pamquad.toml` and `signoff run signoff/dbl80.toml`), with dbl80 simulated from its extracted layout in every chain, doubler and model run and the other blocks from their schematics. It exited 0, and both configurations end SIGNOFF OPEN: the rows and the fault that are not met are listed in `signoff/pending` with their figures.
 
 | Row | Limit | Worst figure | Where | From | Status |
 |---|---|---|---|---|---|
 | Output power at 76, 78.5 and 81 GHz, typical (`pout_typ`) | at least -3 dBm | +2.47 dBm | tt, 76 GHz | transistors, extracted dbl80 | met |
 | Output power at 76, 78.5 and 81 GHz, every corner (`pout`) | at least -3 dBm | -1.22 dBm | slow_hot, 81 GHz | transistors, extracted dbl80 | met |
-| Output power across 72 to 86 GHz, typical (`pout_wide`, stretch) | at least +3 dBm | +1.45 dBm | tt, 72 GHz | transistors, extracted dbl80 | missed, gates nothing |
+| Output power across 72 to 86 GHz, typical (`pout_wide`, stretch) | at least +3 dBm | +1.46 dBm | tt, 72 GHz | transistors, extracted dbl80 | missed, gates nothing |
 | Output power at 81 GHz, slow_hot, `iref` 90 and 110 uA (`pout_iref_slow`, project row) | at least -3 dBm | -2.09 dBm | 90 uA | transistors, extracted dbl80 | met |
 | Peak VCE at 81 GHz, slow_hot, `iref` 90 and 110 uA (`vce_iref`, project row) | at most 1.55 V | 1.440 V | 110 uA | transistors, extracted dbl80 | met |
 | Peak VCE at 76 GHz, fast_cold, `iref` 90 and 110 uA (`vce_iref_fast`, project row) | at most 1.55 V | 1.489 V | 110 uA | transistors, extracted dbl80 | met |
-| Output power at 76 GHz, fast_cold, `iref` 90 and 110 uA (`pout_iref_fast`, project row) | at least -3 dBm | +0.84 dBm | 90 uA | transistors, extracted dbl80 | met |
+| Output power at 76 GHz, fast_cold, `iref` 90 and 110 uA (`pout_iref_fast`, project row) | at least -3 dBm | +0.86 dBm | 90 uA | transistors, extracted dbl80 | met |
 | Output power at 81 GHz, slow_hot, copy ratio three sigma low (`pout_ratio`, project row) | at least -3 dBm | -2.59 dBm | rsil 6.38 ohm/sq | transistors, extracted dbl80 | met |
-| Peak VCE at 76 GHz, fast_cold, copy ratio three sigma high (`vce_ratio`, project row) | at most 1.55 V | 1.503 V | rsil 7.38 ohm/sq | transistors, extracted dbl80 | met |
-| Spurs at f/4, f/2 and 3f/4, every corner (`spur`) | at most -25 dBc | -57.1 dBc | fast_cold, 81 GHz | transistors, extracted dbl80 | met |
-| Spurs at 78.5 GHz, 16 mismatch samples (`spur_mismatch`) | at most -20 dBc | -46.5 dBc | tt, sample 16 | transistors, extracted dbl80 | met |
+| Peak VCE at 76 GHz, fast_cold, copy ratio three sigma high (`vce_ratio`, project row) | at most 1.55 V | 1.502 V | rsil 7.38 ohm/sq | transistors, extracted dbl80 | met |
+| Spurs at f/4, f/2 and 3f/4, every corner (`spur`) | at most -25 dBc | -57.2 dBc | fast_cold, 81 GHz | transistors, extracted dbl80 | met |
+| Spurs at 78.5 GHz, 16 mismatch samples (`spur_mismatch`) | at most -20 dBc | -44.7 dBc | tt, sample 11 | transistors, extracted dbl80 | met |
 | Peak VCE of every HBT, every corner (`vce`) | at most 1.55 V | 1.467 V | fast_cold, 76 GHz | transistors, extracted dbl80 | met |
 | PA Rollet K, 1 to 200 GHz (`pa_k`) | above 1 | 16.1 | fast_cold | schematic | met |
 | PA B1, 1 to 200 GHz (`pa_b1`) | above 0 | 0.0126 | slow_cold | schematic | met |
 | PA common-mode ringing after a kick (`pa_cm_ring`, project row) | at most 0.1 | 0.0089 | slow_hot | schematic | met |
-| Stage current error 100 ns after its enable (`settle`) | at most 5% | 1.46% | slow_cold | transistors, extracted dbl80 | met |
+| Stage current error 100 ns after its enable (`settle`) | at most 5% | 1.51% | slow_cold | transistors, extracted dbl80 | met |
 | Stage currents at the end of the wake run against their design values (`stage_current`, project row) | at most 3% | 5.40% | slow_hot | transistors, extracted dbl80 | open |
-| Worst stage current against its design value, 16 mismatch samples at typical (`stage_current_mismatch`, project row) | at most 8% | 3.31% | tt, sample 4 | transistors, extracted dbl80 | met |
-| Peak lv MOS terminal voltage through the wake-up (`mos_stress_wake`, project row) | at most 1.65 V | 1.608 V | fast_cold | transistors, extracted dbl80 | met |
-| Peak lv MOS terminal voltage in power-down (`mos_stress_pdown`, project row) | at most 1.65 V | 1.594 V | fast_hot | transistors, extracted dbl80 | met |
+| Worst stage current against its design value, 16 mismatch samples at typical (`stage_current_mismatch`, project row) | at most 8% | 4.00% | tt, sample 12 | transistors, extracted dbl80 | met |
+| Peak lv MOS terminal voltage through the wake-up (`mos_stress_wake`, project row) | at most 1.65 V | 1.593 V | fast_cold | transistors, extracted dbl80 | met |
+| Peak lv MOS terminal voltage in power-down (`mos_stress_pdown`, project row) | at most 1.65 V | 1.582 V | fast_hot | transistors, extracted dbl80 | met |
+| Current of every rail with `vdd12` absent and after it rises, `en` low (`idd_no12`, project row) | at most 20 uA | 14.6 uA | fast_hot, after `vdd12` rises | transistors, extracted dbl80, routed sequencer | met |
+| Peak lv MOS terminal voltage through the power-up (`mos_stress_powerup`, project row) | at most 1.65 V | 1.587 V | fast_cold | transistors, extracted dbl80, routed sequencer | met |
 | Active power of both rails, 78.5 GHz (`pdc`) | at most 90 mW | 79.1 mW | tt | transistors, extracted dbl80 | met |
 | Power-down current of every rail at 125 C, logic with its clock running (`idd_pd`) | at most 20 uA | 14.8 uA | fast_cold and fast_hot, both at 125 C | transistors, extracted dbl80, routed sequencer | met |
-| Model against the chain, output power at 78.5 GHz (`model_pout`) | at most 1 dB | 0.27 dB | slow_cold | model against transistors | met |
-| Model output 100 ns after `en` against its settled power (`model_wake`) | at most 1 dB | 0.29 dB | slow_cold | model | met |
+| Model against the chain, output power at 78.5 GHz (`model_pout`) | at most 1 dB | 0.18 dB | slow_cold | model against transistors | met |
+| Model against the chain at -6 dBm, 78.5 GHz, tt and slow_hot (`model_drive`, project row) | at most 1 dB | 0.21 dB | slow_hot | model against transistors | met |
+| Model output 100 ns after `en` against its settled power (`model_wake`) | at most 1 dB | 0.28 dB | slow_cold | model | met |
 | Sequencer bench failures (`seq_bench`) | 0 | 0 | | RTL with the model | met |
 | Unknown sequencer outputs after reset (`seq_reset`) | 0 | 0 | | RTL | met |
 | Setup slack at the slow and fast corners, 5% derate (`flow_setup`) | at least 0 ns | 3.82 ns | slow | routed sequencer | met |
@@ -67,15 +70,17 @@ Output power, worst of 76, 78.5 and 81 GHz at each corner, and the model against
 
 | Corner | tt | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|
-| Worst output power (dBm) | +2.47 | +0.05 | -1.22 | +1.33 | +3.74 |
-| Chain at 78.5 GHz, model bench (dBm) | +2.91 | +0.19 | -0.40 | +1.98 | +4.49 |
-| Model at 78.5 GHz (dBm) | +2.90 | -0.08 | -0.45 | +2.06 | +4.50 |
+| Worst output power (dBm) | +2.48 | +0.05 | -1.22 | +1.35 | +3.75 |
+| Chain at 78.5 GHz, model bench (dBm) | +2.92 | +0.19 | -0.39 | +2.00 | +4.50 |
+| Model at 78.5 GHz (dBm) | +2.90 | +0.01 | -0.45 | +2.03 | +4.45 |
+| Chain at -6 dBm and 78.5 GHz, model bench (dBm) | +2.80 | | -1.76 | | |
+| Model at -6 dBm and 78.5 GHz (dBm) | +2.74 | -0.45 | -1.97 | +2.02 | +4.47 |
 
-Over the 16 mismatch samples of the same run (typical, 78.5 GHz) `pout_dbm` spreads from +2.57 to +3.14 dBm, against +2.91 dBm without mismatch.
+Over the 16 mismatch samples of the same run (typical, 78.5 GHz) `pout_dbm` spreads from +2.68 to +3.26 dBm, against +2.92 dBm without mismatch. The devices added to the bank for power-up shift the draws of the fixed seeds, so these samples are not those of runs before commit 2e7c0ca.
 
 ### Reference tolerance, process spread and mismatch
 
-The chain with the bank of commit aa2d13d, whose copy rested on an rsil to rppd ratio alone, against the chain as built. The rows come from the clean-clone run above. The first four rows under "before" come from runs with a copy of the chain deck that set the rsil sheet, the others from the clean-clone run at 8ab3a27. The 16 seeds come from `make yield`, at 8ab3a27 before and at aed11f4 now, whose circuits are those of the clean-clone run.
+The chain with the bank of commit aa2d13d, whose copy rested on an rsil to rppd ratio alone, against the chain as built. The rows come from the clean-clone run above. The first four rows under "before" come from runs with a copy of the chain deck that set the rsil sheet, the others from the clean-clone run at 8ab3a27. The 16 seeds come from `make yield`, at 8ab3a27 before and at aed11f4 now. The circuits of aed11f4 differ from those of the clean-clone run only in the bank's power-up devices, which leave the operating point alone but shift the draws of the fixed seeds, and `make yield` has not been run again on them.
 
 | Case | Output, before | Output, now | Peak VCE, before | Peak VCE, now | Power, now |
 |---|---|---|---|---|---|
@@ -101,11 +106,11 @@ The window of stage current that the chain tolerates was found with the `chain_r
 
 The stage shares are each tolerance's move of the four stage currents in the DC deck of the chain with the circuits of the clean-clone run, outside CI. The mismatch shares are three sigma of each tail's spread over 120 DC samples at tt (below), and three sigma of the output and peak VCE over the 16 seeds of `make yield`. At fast_cold the VCE spread comes mostly from the push-push pair's own mismatch, not from the stage currents. Taken together at three sigma each, the three fill 1.76 dB of the 1.78 dB between the output at slow_hot and its row, and 75 mV of the 83 mV between the peak VCE at fast_cold and its row, when summed as independent spreads. Summed as worst cases they exceed both.
 
-The DC deck of the chain over 120 mismatch samples at tt, outside CI (`signoff sim` of a scratch configuration with `--samples 120 --schematic`, at commit aed11f4), spread the tails by 1.35% (inbuf), 1.84% (dbl40), 2.21% (dbl80) and 1.49% (PA), the followers by 1.90% (dbl40) and 2.18% (dbl80), and the bank's leg by 1.01%, one sigma. The dbl40 tail now meets the 2% goal with its eight separate diode stacks. The dbl80 tail lies over it: its diode is four 1 um stacks whose footers are now twice their top devices, so the small top devices set more of the copy than before (1.77% at commit aa2d13d, with equal footers and a tail of 25 units, in the review's own run). It stays over the goal, and `stage_current_mismatch` holds. The 16 fixed seeds of the clean-clone run at typical keep every stage current within 3.31% of its design value (`stage_current_mismatch`).
+The DC deck of the chain over 120 mismatch samples at tt, outside CI (`signoff sim` of a scratch configuration with `--samples 120 --schematic`, at commit aed11f4), spread the tails by 1.35% (inbuf), 1.84% (dbl40), 2.21% (dbl80) and 1.49% (PA), the followers by 1.90% (dbl40) and 2.18% (dbl80), and the bank's leg by 1.01%, one sigma. The dbl40 tail now meets the 2% goal with its eight separate diode stacks. The dbl80 tail lies over it: its diode is four 1 um stacks whose footers are now twice their top devices, so the small top devices set more of the copy than before (1.77% at commit aa2d13d, with equal footers and a tail of 25 units, in the review's own run). It stays over the goal, and `stage_current_mismatch` holds. The 16 fixed seeds of the clean-clone run at typical keep every stage current within 4.00% of its design value (`stage_current_mismatch`).
 
 Forward base-collector voltage counted inside the device reaches 0.91 V at fast_cold. A trial copy whose push-push and PA collector taps sit 0.3 V higher, which takes the junctions out of forward bias, gave 2.158 dBm at typical and -0.564 dBm at fast and cold at 78.5 GHz, against 2.164 and -0.544 dBm as built then (`signoff sim signoff/pamquad.toml chain --corner tt,fast_cold --samples 0 --at fin=19.625e9` on both, with the layout of commit 87b26ec), so forward bias cost under 0.05 dB. That trial has not been repeated at the raised fast_cold current of the new bank.
 
-The whole `.ci/run` at ed9c311 took 23 min 18 s on the 8 cores of this machine and 165 CPU minutes (user and system time of the run and every process under it, from `/usr/bin/time`), under the 30 minutes aimed at and the 200 CPU minutes allowed. On two cores that is about 85 minutes. The run takes more than at 0cbb6d1 (17 min 50 s and 127 CPU minutes) for the two `chain_ratio` runs, the twenty devices of the bank's quads in every chain run, and the node shunts that the KLU decks need for their operating point (`doc/failures.md`). A rerun on a clean clone at commit 0065a42, after changes to the documents and the datasheet generator only, gave the same figures in 20 min 48 s and 150 CPU minutes. The chain runs 3 ns from the operating point with a 0.2 ps maximum step. A 6 ns run at slow and hot at 81 GHz, the worst point, read 0.09 dB lower than the 3 ns run on the design of commit cd48858 (-1.55 against -1.45 dBm, with a copy of the chain deck), so the output of that corner is still settling by that much at 3 ns. A 0.4 ps maximum step read 0.16 to 0.34 dB lower at slow_hot and changed nothing at typical (`signoff sim` of a copy of the chain deck at 78.5 and 81 GHz, at commit 8e07bba), so the 0.2 ps step is kept.
+The whole `.ci/run` at 500e8bd took 17 min 13 s on the 8 cores of this machine and 118 CPU minutes (user and system time of the run and every process under it, from `/usr/bin/time`), under the 30 minutes aimed at and the 200 CPU minutes allowed. On two cores that is about 60 minutes. Passing runs at earlier commits of this change took 28 to 33 minutes and 204 to 242 CPU minutes, on the default solver or with other work beside them (`doc/failures.md`). The chain runs 3 ns from the operating point with a 0.2 ps maximum step. A 6 ns run at slow and hot at 81 GHz, the worst point, read 0.09 dB lower than the 3 ns run on the design of commit cd48858 (-1.55 against -1.45 dBm, with a copy of the chain deck), so the output of that corner is still settling by that much at 3 ns. A 0.4 ps maximum step read 0.16 to 0.34 dB lower at slow_hot and changed nothing at typical (`signoff sim` of a copy of the chain deck at 78.5 and 81 GHz, at commit 8e07bba), so the 0.2 ps step is kept.
 
 ## Design
 
@@ -124,7 +129,7 @@ The gain is the relative change of each stage's rail current over the relative c
 
 The factors are the bank leg's own current at each corner over its current at typical, and the stage-current row holds the blocks to them. Every branch follows the leg within 2.4% at every corner, with its cascode saturated. In inbuf and the PA each branch sets a cascode line and, one rppd drop below it, a footer line, so every footer works at its reference footer's drain voltage. Their diodes are four separate 107.5 uA unit stacks, with footers of 8 by 0.36 um (inbuf) and 4 by 0.26 um (PA). The doublers keep the two-device generator, a device over a footer with both gates on a diode line of four (dbl80) or eight (dbl40) separate unit stacks, because the follower emitters sit only 0.5 to 0.65 V above vss and must sink their current at the trough of a 0.3 V swing. dbl80's footers are twice its top devices, so its line sits 0.1 V lower and the bank's cascode keeps its room at slow_hot with 110 uA of reference. A branch pulled to vss leaves every generator off behind two stacked devices, and each branch line carries 0.5 to 3 pF of MIM so that the cascode gates of the bank, falling from the rail on enable, cannot kick it under vss. The lines are driven by branches four and eight times the first 100 uA, which charge them in a few ns, and every stage current is within 5% of its settled value 100 ns after its enable (`settle`). The sequencer releases `en_bias`, `en_dbl` and `en_pa` one 10 ns clock apart after a two-flop synchroniser and drops them in reverse order.
 
-The enables reach the bank through level shifters on the bias rail, cross-coupled PMOS loads over input NMOS driven from `vdd12`. Without `vdd12` neither input has a gate voltage, and the rising bias rail left the shifters enabled. A detector on the bias rail, a 2 um PMOS and an NMOS whose gates are both `vdd12`, holds the enabled output of every shifter at vss while `vdd12` is absent, and the branch-line clamps take their gates from the shifters' disabled outputs, so the IP draws no more than in power-down until the logic rail is up and the sequencer leaves reset. With `vdd12` present the detector's PMOS stays weakly on, and its current is part of `idd_pd`. Each shifter output carries 96 fF, so the inverter edge that releases it kicks it only about 12 mV under vss.
+The enables reach the bank through level shifters on the bias rail, cross-coupled PMOS loads over input NMOS driven from `vdd12`. Without `vdd12` neither input has a gate voltage, and the rising bias rail left the shifters enabled. A detector on the bias rail, a 2 um PMOS and an NMOS whose gates are both `vdd12`, holds the enabled output of every shifter at vss while `vdd12` is absent, and the branch-line clamps take their gates from the shifters' disabled outputs, so the IP draws no more than in power-down until the logic rail is up and the sequencer leaves reset. With `vdd12` present the detector's PMOS stays weakly on, and its current is part of `idd_pd`. Each shifter output carries 96 fF, so the inverter edge that releases it kicks it at most 13 mV under vss, and the branch lines dip at most 18 mV under vss as the bank's cascode gates fall (the wake run at fast_cold of the clean-clone run).
 
 ### Stage currents
 
@@ -208,7 +213,7 @@ The sign-off command `signoff` is a tool the project needs; it must be on the PA
 | `pa_cm` | the PA stage with a common-mode kick into its bases | `cm_ring_ratio` |
 | `wake` | the chain with the sequencer in d_cosim, RF off | `settle_pct`, `current_err_pct`, `vce_peak_v`, `mos_peak_v` |
 | `pdown` | the chain and the routed sequencer, `en` low and `clk` running from 175 ns, rails rising from zero over 10 ns, 300 ns | `idd_ua`, `viref_v`, `vce_peak_v`, `mos_peak_v` |
-| `powerup` | the chain and the routed sequencer, `en` low, the 1.5 V and 2.5 V rails rising over 10 ns with `vdd12` at 0 V, `vdd12` rising at 400 ns and the reset released at 450 ns, 700 ns | `idd_absent_ua`, `idd_present_ua`, `idd_no12_ua`, `mos_peak_v` |
+| `powerup` | the chain and the routed sequencer, `en` low, the 1.5 V and 2.5 V rails rising over 10 ns with `vdd12` at 0 V, `vdd12` rising at 250 ns and the reset released at 300 ns, 500 ns | `idd_absent_ua`, `idd_present_ua`, `idd_no12_ua`, `mos_peak_v` |
 | `model` | block runs, the model fitted to them and one chain run at 78.5 GHz (`model/fit.py`), and at tt and slow_hot a chain run at -6 dBm | `pout_err_db`, `wake_err_db`, `drive_err_db`, the fitted parameters |
 | `flow` | the sequencer through the stock OpenROAD flow (`flow/run.sh`), once | `setup_slack_ns`, `hold_slack_ns`, `violations` |
 | `seq` | the sequencer and the chain model in Icarus (`benches/seq.sh`), then the sequencer alone through reset | `failures`, `unknown_outputs` |

@@ -26,26 +26,26 @@ The chain run carries inbuf, dbl40, dbl80 and the PA at 78.5 GHz, the wake and p
 
 ## Figures
 
-From `make crossings` at commit 3c3498f. The circuits are those of the final design, but three decks changed after that run, and the set was not run again with them for lack of time: the RF decks moved from KLU with 1 POhm node shunts to KLU with 10 TOhm shunts, the wake deck's steps may grow to 0.25 ns between edges (every figure within 0.1% at fast_cold), and the powerup run is 500 ns long with `vdd12` rising at 250 ns. The operating points of the nine chain decks were checked again with the final solver options, in the check recorded in `doc/failures.md`, and all converged.
+From `make crossings` at commit 500e8bd, the decks and circuits of the clean-clone run in the README.
 
 | Case | pout (dBm) | spur (dBc) | peak VCE (V) | pdc (mW) | settle (%) | stage current (%) | MOS peak, wake / power-up (V) | idd_no12 (uA) | K min | B1 min | CM ring |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| `fast_hot_low` | +4.27 | -64.2 | 1.428 | 96.1 | 0.03 | 4.0 | 1.436 / 1.433 | 13.52 | 23.6 | 0.0166 | 0.0033 |
-| `split_low_high_cold` | +1.43 | -61.8 | 1.388 | 63.9 | 0.32 | 2.6 | 1.444 / 1.439 | 1.34 | 20.5 | 0.0143 | 0.0036 |
-| `split_low_high_hot` | +3.44 | -63.9 | 1.425 | 96.0 | 0.14 | 4.6 | 1.438 / 1.436 | 4.86 | 29.0 | 0.0143 | 0.0055 |
-| `split_high_low_cold` | +1.69 | -61.3 | 1.406 | 66.2 | 0.06 | 3.5 | 1.593 / 1.587 | 1.35 | 19.7 | 0.0143 | 0.0035 |
-| `split_high_low_hot` | +3.53 | -62.2 | 1.446 | 99.0 | 0.05 | 2.7 | 1.588 / 1.585 | 5.10 | 28.2 | 0.0143 | 0.0055 |
-| `sf` | +2.89 | -62.6 | 1.427 | 78.9 | 0.06 | 0.4 | 1.516 / 1.513 | 1.45 | 24.1 | 0.0143 | 0.0043 |
-| `fs` | +2.95 | -62.8 | 1.437 | 79.4 | 0.19 | 0.6 | 1.518 / 1.511 | 1.50 | 23.6 | 0.0143 | 0.0044 |
-| `wcs_passives_ff` | +3.39 | -59.3 | 1.491 | 78.8 | 0.02 | 1.7 | 1.515 / 1.508 | 1.75 | 24.2 | 0.0125 | 0.0038 |
-| `bcs_passives_ss` | +1.59 | -64.2 | 1.381 | 79.5 | 0.57 | 1.8 | 1.521 / 1.516 | 1.37 | 25.0 | 0.0167 | 0.0047 |
+| `fast_hot_low` | +4.27 | -64.1 | 1.428 | 96.1 | 0.03 | 4.0 | 1.436 / 1.433 | 13.58 | 23.6 | 0.0166 | 0.0033 |
+| `split_low_high_cold` | +1.43 | -61.8 | 1.388 | 63.9 | 0.32 | 2.6 | 1.444 / 1.438 | 1.43 | 20.5 | 0.0143 | 0.0036 |
+| `split_low_high_hot` | +3.44 | -63.9 | 1.425 | 96.0 | 0.14 | 4.6 | 1.438 / 1.436 | 4.95 | 29.0 | 0.0143 | 0.0055 |
+| `split_high_low_cold` | +1.69 | -61.4 | 1.406 | 66.2 | 0.06 | 3.5 | 1.593 / 1.587 | 1.44 | 19.7 | 0.0143 | 0.0035 |
+| `split_high_low_hot` | +3.53 | -62.2 | 1.446 | 99.0 | 0.05 | 2.7 | 1.588 / 1.585 | 5.19 | 28.2 | 0.0143 | 0.0055 |
+| `sf` | +2.89 | -62.9 | 1.427 | 78.9 | 0.06 | 0.4 | 1.516 / 1.513 | 1.56 | 24.1 | 0.0143 | 0.0043 |
+| `fs` | +2.95 | -63.1 | 1.437 | 79.4 | 0.19 | 0.6 | 1.518 / 1.511 | 1.61 | 23.6 | 0.0143 | 0.0044 |
+| `wcs_passives_ff` | +3.39 | -59.3 | 1.491 | 78.8 | 0.02 | 1.7 | 1.515 / 1.508 | 1.87 | 24.2 | 0.0125 | 0.0038 |
+| `bcs_passives_ss` | +1.59 | -64.2 | 1.381 | 79.5 | 0.57 | 1.8 | 1.521 / 1.516 | 1.47 | 25.0 | 0.0167 | 0.0047 |
 
-Every run converged, including the chain at `split_low_high_hot`, whose operating point failed with KLU at commit 7954cfe before the node shunts. Every binding row holds at every crossing: output power at least +1.43 dBm, spurs at most -59.3 dBc, peak VCE at most 1.491 V, K at least 19.7 and B1 positive, settle within 0.6%, and at most 13.5 uA with the logic rail absent or present. The lv MOS keep 57 mV under 1.65 V at worst, at high vdd and low vdd25 at -40 C.
+Every run converged, including the chain at `split_low_high_hot`, whose operating point failed with KLU at commit 7954cfe before the node shunts, and the wake run there, which failed with its rails held up (`doc/failures.md`). Every binding row holds at every crossing: output power at least +1.43 dBm, spurs at most -59.3 dBc, peak VCE at most 1.491 V, K at least 19.7 and B1 positive, settle within 0.6%, and at most 13.6 uA with the logic rail absent or present. The lv MOS keep 57 mV under 1.65 V at worst, at high vdd and low vdd25 at -40 C.
 
-Three rows that the command judges at every case read over their limits, and none of them is a miss of the specification:
+Three rows that the command judges at every case read over their limits there. Only the first applies at the crossings, and it is open already:
 
 - `stage_current` reads 2.6 to 4.6% at the supply and temperature crossings, as it misses at the corners, for the reasons listed in `signoff/pending`, where the crossing figure is added.
 - `pdc` reads up to 99.0 mW at the hot crossings. The specification sets active power at typical, where it is 79 mW, and the hot corners draw more still (109 mW at fast_hot).
 - `pout_wide` is a stretch row at typical across 72 to 86 GHz, and the crossings run 78.5 GHz alone.
 
-`wcs_passives_ff` still gives the highest VCE of all runs, 1.491 V, because fast HBTs meet transformers tuned low by the larger MIMs. It stays a crossing and is not made a row, since it is met with 59 mV to spare. The pdown bench is not run at the crossings. Its row is set at 125 C, where the fast corners hold its worst case, and the last window of the powerup run, the same idle state, reads 13.5 uA at `fast_hot_low`, under the fast corners' figure.
+`wcs_passives_ff` still gives the highest VCE of all runs, 1.491 V, because fast HBTs meet transformers tuned low by the larger MIMs. It stays a crossing and is not made a row, since it is met with 59 mV to spare. The pdown bench is not run at the crossings. Its row is set at 125 C, where the fast corners hold its worst case, and the last window of the powerup run, the same idle state, reads 13.6 uA at `fast_hot_low`, under the fast corners' figure.
