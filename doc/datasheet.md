@@ -140,7 +140,7 @@ In power-down every enable is low, each branch line is pulled to vss, every gene
 
 The rails may come up in any order. While `vdd12` is absent, a detector on `vdd_bias` pulls the enabled output of every level shifter to vss, so the bank and every branch line stay off and the IP draws no more than in power-down. Once `vdd12` is up, the detector lets go and the shifters follow the enables, which the sequencer holds low through its reset.
 
-The `powerup` bench raises the 1.5 V and 2.5 V rails over 10 ns with `vdd12` at 0 V and `en` low, raises `vdd12` at 400 ns and releases the sequencer's reset 40 ns later. `idd_no12` is the larger of the sum of every rail's mean current over the 100 ns before `vdd12` rises and over the last 100 ns of the run, and `mos_stress_powerup` the peak lv MOS terminal voltage through the whole run.
+The `powerup` bench raises the 1.5 V and 2.5 V rails over 10 ns with `vdd12` at 0 V and `en` low, raises `vdd12` at 250 ns and releases the sequencer's reset 40 ns after it is up. `idd_no12` is the larger of the sum of every rail's mean current over the 100 ns before `vdd12` rises and over the last 100 ns of the run, and `mos_stress_powerup` the peak lv MOS terminal voltage through the whole run.
 
 | Corner | tt | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|
