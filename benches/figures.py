@@ -313,22 +313,9 @@ def wake(columns, corner):
 
 # PDOWN
 
-def pdown(columns):
-    """Power-down current of every rail, each taken as the mean over the end of the run."""
-    time = need(columns, "time")
-    if time[-1] - time[0] < 2 * QUIET_WINDOW:
-        raise FiguresError("the run is too short for a quiet window")
-    quiet = time >= time[-1] - QUIET_WINDOW
-    # The clock edges crowd the time steps, so the mean is taken over time, not over samples.
-    span = time[quiet][-1] - time[quiet][0]
-    total = sum(float(numpy.trapezoid(columns[name][quiet], time[quiet])) / span for name in group(columns, "idd_"))
-    return {"idd_ua": 1e6 * total, "viref_v": float(numpy.max(need(columns, "v_iref")[quiet])), "vce_peak_v": peak(columns, "vce_")}
-
-
-# POWER-UP
-
 def mean_current(columns, start, end):
-    """The sum of every rail's current, each averaged over time from start to end."""
+    """The sum of every rail's current, each averaged over time from start to end. Clock edges crowd
+    the time steps, so the mean is taken over time, not over samples."""
     time = need(columns, "time")
     inside = (time >= start) & (time <= end)
     if numpy.count_nonzero(inside) < 2:
@@ -337,6 +324,18 @@ def mean_current(columns, start, end):
     rails = group(columns, "idd_")
     return sum(float(numpy.trapezoid(columns[name][inside], time[inside])) / span for name in rails)
 
+
+def pdown(columns):
+    """Power-down current of every rail, each taken as the mean over the end of the run."""
+    time = need(columns, "time")
+    if time[-1] - time[0] < 2 * QUIET_WINDOW:
+        raise FiguresError("the run is too short for a quiet window")
+    quiet = time >= time[-1] - QUIET_WINDOW
+    total = mean_current(columns, time[-1] - QUIET_WINDOW, time[-1])
+    return {"idd_ua": 1e6 * total, "viref_v": float(numpy.max(need(columns, "v_iref")[quiet])), "vce_peak_v": peak(columns, "vce_")}
+
+
+# POWER-UP
 
 def powerup(columns):
     """Current of every rail over the QUIET_WINDOW before the logic rail rises and over the end of the

@@ -7,16 +7,10 @@ Rsrc_p rf_in_p 0 50
 Rsrc_n rf_in_n 0 50
 Rload lo_out_p lo_out_n 100
 
-* SUPPLIES, RISING OVER THE FIRST 10 NS
+* SUPPLIES
 * From rails at zero the cold operating point converges in gmin steps. With the rails held up,
 * the HBTs at zero current at -40 C stop every operating-point method.
-Vbuf vdd_buf 0 pwl(0 0 10n {vdd})
-Vd40 vdd_d40 0 pwl(0 0 10n {vdd})
-Vd80 vdd_d80 0 pwl(0 0 10n {vdd})
-Vbias vdd_bias 0 pwl(0 0 10n {vdd})
-V25 vdd25 0 pwl(0 0 10n {vdd25})
-V12 vdd12 0 pwl(0 0 10n {vdd12})
-.include reference.sp
+.include rails_ramp.sp
 
 * SEQUENCER
 * The routed gate netlist on the logic rail. en stays low, so the clock gate

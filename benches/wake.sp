@@ -6,17 +6,11 @@ Rsrc_p rf_in_p 0 50
 Rsrc_n rf_in_n 0 50
 Rload lo_out_p lo_out_n 100
 
-* SUPPLIES, RISING OVER THE FIRST 10 NS
+* SUPPLIES
 * With the rails held up and every enable low, the HBTs sit at zero current, and the operating point
 * failed at a crossing, and from rails at zero at slow_cold. So the run skips it (uic) and starts
 * every node at zero with the rails, and the bank has 90 ns to settle off before en rises.
-Vbuf vdd_buf 0 pwl(0 0 10n {vdd})
-Vd40 vdd_d40 0 pwl(0 0 10n {vdd})
-Vd80 vdd_d80 0 pwl(0 0 10n {vdd})
-Vbias vdd_bias 0 pwl(0 0 10n {vdd})
-V25 vdd25 0 pwl(0 0 10n {vdd25})
-V12 vdd12 0 pwl(0 0 10n {vdd12})
-.include reference.sp
+.include rails_ramp.sp
 
 * SEQUENCER
 Vclk clk 0 pulse(0 {vdd12} 5n 100p 100p 4.9n 10n)
