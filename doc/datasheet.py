@@ -188,14 +188,18 @@ def stage_table(signoff):
     return lines
 
 
+def model_log(signoff, corner):
+    """{name: text} of every figure that the model bench printed at a corner."""
+    return dict(re.findall(r"(?m)^(\w+) = (\S+)$", (signoff / "model" / corner / "command.log").read_text()))
+
+
 def model_table(signoff, table):
     """The model's output against the chain's at each corner, from the model bench's own log and the chain rows."""
     chain = by_corner(table.get("pout", []))
     lines = ["| Corner | Chain, 76 / 78.5 / 81 GHz (dBm) | Model, 76 / 78.5 / 81 GHz (dBm) | Chain run of the model bench, 78.5 GHz (dBm) |",
              "|---" * 4 + "|"]
     for corner in CORNERS:
-        log = (signoff / "model" / corner / "command.log").read_text()
-        found = dict(re.findall(r"(?m)^(\w+) = (\S+)$", log))
+        found = model_log(signoff, corner)
         try:
             model = [float(found[name]) for name in ("model_pout_76_dbm", "model_pout_dbm", "model_pout_81_dbm")]
             reference = float(found["chain_pout_dbm"])
@@ -211,8 +215,7 @@ def drive_table(signoff):
     """The model against the chain at -6 dBm, from the model bench's logs at the corners that ran the chain there."""
     lines = ["| Corner | Chain at -6 dBm (dBm) | Model at -6 dBm (dBm) | Error (dB) |", "|---" * 4 + "|"]
     for corner in CORNERS:
-        log = (signoff / "model" / corner / "command.log").read_text()
-        found = dict(re.findall(r"(?m)^(\w+) = (\S+)$", log))
+        found = model_log(signoff, corner)
         if "chain_pout_low_dbm" not in found:
             continue
         try:
