@@ -110,7 +110,7 @@ The DC deck of the chain over 120 mismatch samples at tt, outside CI (`signoff s
 
 Forward base-collector voltage counted inside the device reaches 0.91 V at fast_cold. A trial copy whose push-push and PA collector taps sit 0.3 V higher, which takes the junctions out of forward bias, gave 2.158 dBm at typical and -0.564 dBm at fast and cold at 78.5 GHz, against 2.164 and -0.544 dBm as built then (`signoff sim signoff/pamquad.toml chain --corner tt,fast_cold --samples 0 --at fin=19.625e9` on both, with the layout of commit 87b26ec), so forward bias cost under 0.05 dB. That trial has not been repeated at the raised fast_cold current of the new bank.
 
-The whole `.ci/run` at 500e8bd took 17 min 13 s on the 8 cores of this machine and 118 CPU minutes (user and system time of the run and every process under it, from `/usr/bin/time`), under the 30 minutes aimed at and the 200 CPU minutes allowed. On two cores that is about 60 minutes. A rerun on a clean clone at commit 9a13cb5, after changes to the documents and comments only, gave the same figures in 16 min 42 s and 114 CPU minutes. Passing runs at earlier commits of this change took 28 to 33 minutes and 204 to 242 CPU minutes, on the default solver or with other work beside them (`doc/failures.md`). The chain runs 3 ns from the operating point with a 0.2 ps maximum step. A 6 ns run at slow and hot at 81 GHz, the worst point, read 0.09 dB lower than the 3 ns run on the design of commit cd48858 (-1.55 against -1.45 dBm, with a copy of the chain deck), so the output of that corner is still settling by that much at 3 ns. A 0.4 ps maximum step read 0.16 to 0.34 dB lower at slow_hot and changed nothing at typical (`signoff sim` of a copy of the chain deck at 78.5 and 81 GHz, at commit 8e07bba), so the 0.2 ps step is kept.
+The whole `.ci/run` at 500e8bd took 17 min 13 s on the 8 cores of this machine and 118 CPU minutes (user and system time of the run and every process under it, from `/usr/bin/time`), under the 30 minutes aimed at and the 200 CPU minutes allowed. On two cores that is about 60 minutes. A rerun on a clean clone at commit 9a13cb5, after changes to the documents and comments only, gave the same figures in 16 min 42 s and 114 CPU minutes, and so did one at c7717ca, after the benches' script and decks were tidied without a change of behaviour, in 16 min 44 s and 115 CPU minutes (cloned outside the workspace, so its lock check had no lock to compare). Passing runs at earlier commits of this change took 28 to 33 minutes and 204 to 242 CPU minutes, on the default solver or with other work beside them (`doc/failures.md`). The chain runs 3 ns from the operating point with a 0.2 ps maximum step. A 6 ns run at slow and hot at 81 GHz, the worst point, read 0.09 dB lower than the 3 ns run on the design of commit cd48858 (-1.55 against -1.45 dBm, with a copy of the chain deck), so the output of that corner is still settling by that much at 3 ns. A 0.4 ps maximum step read 0.16 to 0.34 dB lower at slow_hot and changed nothing at typical (`signoff sim` of a copy of the chain deck at 78.5 and 81 GHz, at commit 8e07bba), so the 0.2 ps step is kept.
 
 ## Design
 
