@@ -1,14 +1,12 @@
 PA common-mode kick into the bases, no drive, ringing at the collectors
 .include ../circuits/pamquad.sp
 
-* SUPPLIES AND BIAS
-Vdd vdd 0 {vdd}
-Vcc vcc 0 {vdd25}
-Iib 0 ib 100u
+* SUPPLIES AND THE BANK
+.include pa_bias.sp
 
 * PA STAGE OF THE CHAIN, UNDRIVEN
 Cdrv p 0 20f
-Xstage p vdd in_p in_n out_p out_n s1 s2 vcc 0 ib pa_stage
+Xstage p vdd_d80 in_p in_n out_p out_n s1 s2 vdd25 0 ib_pa pa_stage
 Rl s1 s2 100
 
 * KICK

@@ -1,14 +1,12 @@
 PA between xfmr80 and xfmr_out, S-parameters from 1 to 200 GHz
 .include ../circuits/pamquad.sp
 
-* SUPPLIES AND BIAS
-Vdd vdd 0 {vdd}
-Vcc vcc 0 {vdd25}
-Iib 0 ib 100u
+* SUPPLIES AND THE BANK
+.include pa_bias.sp
 
 * PA STAGE OF THE CHAIN, PORT 1 ON THE XFMR80 PRIMARY, PORT 2 ACROSS THE XFMR_OUT SECONDARY
-V1 p vdd dc 0 ac 1 portnum 1 z0=100
-Xstage p vdd in_p in_n out_p out_n s1 s2 vcc 0 ib pa_stage
+V1 p vdd_d80 dc 0 ac 1 portnum 1 z0=100
+Xstage p vdd_d80 in_p in_n out_p out_n s1 s2 vdd25 0 ib_pa pa_stage
 V2 s1 s2 dc 0 ac 0 portnum 2 z0=100
 
 .control

@@ -209,8 +209,8 @@ The sign-off command `signoff` is a tool the project needs; it must be on the PA
 | `chain` | the whole chain, 0 dBm at `fin`, 3 ns from the operating point, 0.2 ps steps | `pout_dbm`, `spur_dbc`, `vce_peak_v`, `vbc_fwd_v`, `pdc_mw` |
 | `chain_ratio` | the same deck (`benches/chain_setup.sp`) with the kit's rsil sheet set by the row's `rsil_sheet` | as `chain` |
 | `doubler` | the same chain, probing dbl80 (`signoff/dbl80.toml`) | `conversion`, `drive_ratio`, `vef_base_v`, `vpp_base_v`, `vpa_base_v`, `idd_ma`, `pout_dbm` |
-| `stab` | the PA stage (xfmr80, its tap, the PA, xfmr_out), S-parameters 1 to 200 GHz | `k_min`, `b1_min` |
-| `pa_cm` | the PA stage with a common-mode kick into its bases | `cm_ring_ratio` |
+| `stab` | the PA stage (xfmr80, its tap, the PA, xfmr_out) biased by the bank's PA branch, S-parameters 1 to 200 GHz | `k_min`, `b1_min` |
+| `pa_cm` | the PA stage biased by the bank's PA branch, with a common-mode kick into its bases | `cm_ring_ratio` |
 | `wake` | the chain with the sequencer in d_cosim, RF off | `settle_pct`, `current_err_pct`, `vce_peak_v`, `mos_peak_v` |
 | `pdown` | the chain and the routed sequencer, `en` low and `clk` running from 175 ns, rails rising from zero over 10 ns, 300 ns | `idd_ua`, `viref_v`, `vce_peak_v`, `mos_peak_v` |
 | `powerup` | the chain and the routed sequencer, `en` low, the 1.5 V and 2.5 V rails rising over 10 ns with `vdd12` at 0 V, `vdd12` rising at 250 ns and the reset released at 300 ns, 500 ns | `idd_absent_ua`, `idd_present_ua`, `idd_no12_ua`, `mos_peak_v` |
@@ -218,7 +218,7 @@ The sign-off command `signoff` is a tool the project needs; it must be on the PA
 | `flow` | the sequencer through the stock OpenROAD flow (`flow/run.sh`), once | `setup_slack_ns`, `hold_slack_ns`, `violations` |
 | `seq` | the sequencer and the chain model in Icarus (`benches/seq.sh`), then the sequencer alone through reset | `failures`, `unknown_outputs` |
 
-Each deck writes its waveforms, and `benches/figures.py` turns them into figures. The RF decks (`chain`, `chain_ratio`, `doubler` and the model's block runs) use ngspice's KLU solver, which ran a chain deck in 55 s against 97.5 s at slow_hot and in 160 s against 191 s at fast_cold on the default solver, with a 10 TOhm shunt on every node (`rshunt=1e13`). With KLU alone, or with other shunts, the operating point stopped on a NaN in the HBT temperature limiter at one corner, sample or fault or another after each change of the bank. With this shunt it converged in all 123 decks of the sign-off, the yield sets, the crossings and the planted faults, as the default solver did (the check is in `doc/failures.md`, and must be repeated with every change of the circuits). The other decks keep the default solver with 1 POhm shunts (`rshunt=1e15`). The `wake` deck starts every node at zero with its rails and skips the operating point (`uic`), which failed there at a crossing with the rails held up and at slow_cold from zero rails. The spectrum is taken over the last 16 whole input periods, so f/4, f/2, 3f/4 and f are bins of one FFT. `vce_peak_v` is taken at the terminals over the whole run, `vbc_fwd_v` from each device's own base-collector voltage, which counts the drop in its collector resistance. `conversion` is the 80 GHz collector current of the dbl80 pair in phase with its collector voltage over its mean current, and `drive_ratio` the push-push base amplitude over the follower base amplitude. `current_err_pct` holds each stage's rail current at the end of the wake run against its typical value times the corner's factor. `mos_peak_v` is the largest voltage between any two terminals of any lv MOS of the IP at any instant, from the flattened deck and every saved node. `idd_ua` is the time average over the last 100 ns of every rail of the IP, the bias rail carrying the reference source's output device and `vdd12` the logic. `idd_no12_ua` is the larger of the same sum over the 100 ns before `vdd12` starts to rise and over the last 100 ns of the powerup run. The rails of the pdown bench rise from zero, because with the rails held up the HBTs at zero current at -40 C stop every operating-point method once the logic is in the deck. Nodes that only leakage charges are still settling at 300 ns, so the figure reads high: 6.09 uA at fast_hot against 5.71 uA from a held-up start on the first bank (`signoff sim signoff/pamquad.toml pdown --corner fast_hot`, on commits 44691b5 and 61016f6), whose stacks leaked less than the present 14.7 uA. The stab and pa_cm benches instantiate the chain's own PA stage (`pa_stage` in `circuits/pamquad.sp`). Every deck that holds the bank takes its reference from `benches/reference.sp`, a cascoded PMOS source on the bias rail whose current is the deck parameter `iref` (100 uA unless a row sets it).
+Each deck writes its waveforms, and `benches/figures.py` turns them into figures. The RF decks (`chain`, `chain_ratio`, `doubler` and the model's block runs) use ngspice's KLU solver, which ran a chain deck in 55 s against 97.5 s at slow_hot and in 160 s against 191 s at fast_cold on the default solver, with a 10 TOhm shunt on every node (`rshunt=1e13`). With KLU alone, or with other shunts, the operating point stopped on a NaN in the HBT temperature limiter at one corner, sample or fault or another after each change of the bank. With this shunt it converged in all 123 decks of the sign-off, the yield sets, the crossings and the planted faults, as the default solver did (the check is in `doc/failures.md`, and must be repeated with every change of the circuits). The other decks keep the default solver with 1 POhm shunts (`rshunt=1e15`). The `wake` deck starts every node at zero with its rails and skips the operating point (`uic`), which failed there at a crossing with the rails held up and at slow_cold from zero rails. The spectrum is taken over the last 16 whole input periods, so f/4, f/2, 3f/4 and f are bins of one FFT. `vce_peak_v` is taken at the terminals over the whole run, `vbc_fwd_v` from each device's own base-collector voltage, which counts the drop in its collector resistance. `conversion` is the 80 GHz collector current of the dbl80 pair in phase with its collector voltage over its mean current, and `drive_ratio` the push-push base amplitude over the follower base amplitude. `current_err_pct` holds each stage's rail current at the end of the wake run against its typical value times the corner's factor. `mos_peak_v` is the largest voltage between any two terminals of any lv MOS of the IP at any instant, from the flattened deck and every saved node. `idd_ua` is the time average over the last 100 ns of every rail of the IP, the bias rail carrying the reference source's output device and `vdd12` the logic. `idd_no12_ua` is the larger of the same sum over the 100 ns before `vdd12` starts to rise and over the last 100 ns of the powerup run. The rails of the pdown bench rise from zero, because with the rails held up the HBTs at zero current at -40 C stop every operating-point method once the logic is in the deck. Nodes that only leakage charges are still settling at 300 ns, so the figure reads high: 6.09 uA at fast_hot against 5.71 uA from a held-up start on the first bank (`signoff sim signoff/pamquad.toml pdown --corner fast_hot`, on commits 44691b5 and 61016f6), whose stacks leaked less than the present 14.7 uA. The stab and pa_cm benches instantiate the chain's own PA stage (`pa_stage` in `circuits/pamquad.sp`), and bias it from the bank with its enables high (`benches/pa_bias.sp`), so that the PA runs at its own branch's current at each corner. Every deck that holds the bank takes its reference from `benches/reference.sp`, a cascoded PMOS source on the bias rail whose current is the deck parameter `iref` (100 uA unless a row sets it).
 
 The seq bench drives `en` through clean sequences and through sequences broken by `en` at five phases against the clock, including pulses shorter than a clock, and checks the final state 150 ns after each. The settled output is the model's output after every enable has been high for 1 us. Each of these counts as a failure:
 
