@@ -312,3 +312,9 @@ run that covers it. A run named as not built yet is on the list of open items in
      - Row ``stage_current_mismatch``, and the spread of every tail over 120 DC samples at tt,
        recorded in the README. dbl40's tail now spreads 1.84%, but dbl80's 2.21%, since its
        doubled footers (R39) leave more of the copy to its small top devices.
+   * - R41
+     - ``stab`` and ``pa_cm`` fed the PA 100 uA, a quarter of its branch current.
+     - moderate
+     - Both benches bias the PA from the bank's PA branch.
+     - ``pa_k``, ``pa_b1``, ``pa_cm_ring`` in the clean-clone run at 70d3552;
+       ``pa_tail_one_mim`` is caught.

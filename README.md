@@ -16,7 +16,7 @@ The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the ports, the operat
 
 ## Results
 
-The figures come from `.ci/run` on a clean clone at commit 500e8bd with an empty HOME (`signoff run signoff/pamquad.toml` and `signoff run signoff/dbl80.toml`), with dbl80 simulated from its extracted layout in every chain, doubler and model run and the other blocks from their schematics. It exited 0, and both configurations end SIGNOFF OPEN: the rows and the fault that are not met are listed in `signoff/pending` with their figures.
+The figures come from `.ci/run` on a clean clone at commit 70d3552 with an empty HOME (`signoff run signoff/pamquad.toml` and `signoff run signoff/dbl80.toml`), with dbl80 simulated from its extracted layout in every chain, doubler and model run and the other blocks from their schematics. It exited 0, and both configurations end SIGNOFF OPEN: the rows that are not met are listed in `signoff/pending` with their figures.
 
 | Row | Limit | Worst figure | Where | From | Status |
 |---|---|---|---|---|---|
@@ -32,9 +32,9 @@ The figures come from `.ci/run` on a clean clone at commit 500e8bd with an empty
 | Spurs at f/4, f/2 and 3f/4, every corner (`spur`) | at most -25 dBc | -57.2 dBc | fast_cold, 81 GHz | transistors, extracted dbl80 | met |
 | Spurs at 78.5 GHz, 16 mismatch samples (`spur_mismatch`) | at most -20 dBc | -44.7 dBc | tt, sample 11 | transistors, extracted dbl80 | met |
 | Peak VCE of every HBT, every corner (`vce`) | at most 1.55 V | 1.467 V | fast_cold, 76 GHz | transistors, extracted dbl80 | met |
-| PA Rollet K, 1 to 200 GHz (`pa_k`) | above 1 | 16.1 | fast_cold | schematic | met |
+| PA Rollet K, 1 to 200 GHz (`pa_k`) | above 1 | 9.82 | fast_cold | schematic | met |
 | PA B1, 1 to 200 GHz (`pa_b1`) | above 0 | 0.0126 | slow_cold | schematic | met |
-| PA common-mode ringing after a kick (`pa_cm_ring`, project row) | at most 0.1 | 0.0089 | slow_hot | schematic | met |
+| PA common-mode ringing after a kick (`pa_cm_ring`, project row) | at most 0.1 | 0.0075 | slow_hot | schematic | met |
 | Stage current error 100 ns after its enable (`settle`) | at most 5% | 1.51% | slow_cold | transistors, extracted dbl80 | met |
 | Stage currents at the end of the wake run against their design values (`stage_current`, project row) | at most 3% | 5.40% | slow_hot | transistors, extracted dbl80 | open |
 | Worst stage current against its design value, 16 mismatch samples at typical (`stage_current_mismatch`, project row) | at most 8% | 4.00% | tt, sample 12 | transistors, extracted dbl80 | met |
@@ -60,7 +60,7 @@ The figures come from `.ci/run` on a clean clone at commit 500e8bd with an empty
 
 | Planted fault | What it is | Caught by |
 |---|---|---|
-| `pa_tail_one_mim` | the PA tail bypass as one 1 pF MIM | not caught: with the cascode bases on 2 kOhm the pair no longer rings with it (0.0080 at worst), a listed miss |
+| `pa_tail_one_mim` | the PA tail bypass as one 1 pF MIM | `pa_cm_ring` (1.67 at fast_hot, 0.91 at fast_cold, 0.41 at tt) |
 | `reference_rppd_for_rsil` | the reference quad's emitter resistors drawn in rppd like the output resistors | `pout_iref_slow` (-3.80 dBm at 90 uA) |
 | `dbl40_on_d80_branch` | dbl40 wired to the dbl80 branch of the bank | `model_pout` at slow_hot (21.0 dB) |
 | `seq_pa_before_dbl` | `en_pa` set from the first synchroniser flop | `seq_bench` |
@@ -110,7 +110,7 @@ The DC deck of the chain over 120 mismatch samples at tt, outside CI (`signoff s
 
 Forward base-collector voltage counted inside the device reaches 0.91 V at fast_cold. A trial copy whose push-push and PA collector taps sit 0.3 V higher, which takes the junctions out of forward bias, gave 2.158 dBm at typical and -0.564 dBm at fast and cold at 78.5 GHz, against 2.164 and -0.544 dBm as built then (`signoff sim signoff/pamquad.toml chain --corner tt,fast_cold --samples 0 --at fin=19.625e9` on both, with the layout of commit 87b26ec), so forward bias cost under 0.05 dB. That trial has not been repeated at the raised fast_cold current of the new bank.
 
-The whole `.ci/run` at 500e8bd took 17 min 13 s on the 8 cores of this machine and 118 CPU minutes (user and system time of the run and every process under it, from `/usr/bin/time`), under the 30 minutes aimed at and the 200 CPU minutes allowed. On two cores that is about 60 minutes. A rerun on a clean clone at commit 9a13cb5, after changes to the documents and comments only, gave the same figures in 16 min 42 s and 114 CPU minutes, and so did one at c7717ca, after the benches' script and decks were tidied without a change of behaviour, in 16 min 44 s and 115 CPU minutes (cloned outside the workspace, so its lock check had no lock to compare). Passing runs at earlier commits of this change took 28 to 33 minutes and 204 to 242 CPU minutes, on the default solver or with other work beside them (`doc/failures.md`). The chain runs 3 ns from the operating point with a 0.2 ps maximum step. A 6 ns run at slow and hot at 81 GHz, the worst point, read 0.09 dB lower than the 3 ns run on the design of commit cd48858 (-1.55 against -1.45 dBm, with a copy of the chain deck), so the output of that corner is still settling by that much at 3 ns. A 0.4 ps maximum step read 0.16 to 0.34 dB lower at slow_hot and changed nothing at typical (`signoff sim` of a copy of the chain deck at 78.5 and 81 GHz, at commit 8e07bba), so the 0.2 ps step is kept.
+The whole `.ci/run` at 70d3552 took 21 min 05 s on the 8 cores of this machine and 144 CPU minutes (user and system time of the run and every process under it, from `/usr/bin/time`), under the 30 minutes aimed at and the 200 CPU minutes allowed. On two cores that is about 75 minutes. At 500e8bd, with the same circuits and decks but for the two PA benches, which run in seconds, it had taken 17 min 13 s and 118 CPU minutes; the difference was not traced. A rerun on a clean clone at commit 9a13cb5, after changes to the documents and comments only, gave the figures of 500e8bd in 16 min 42 s and 114 CPU minutes, and so did one at c7717ca, after the benches' script and decks were tidied without a change of behaviour, in 16 min 44 s and 115 CPU minutes (cloned outside the workspace, so its lock check had no lock to compare). Passing runs at earlier commits of this change took 28 to 33 minutes and 204 to 242 CPU minutes, on the default solver or with other work beside them (`doc/failures.md`). The chain runs 3 ns from the operating point with a 0.2 ps maximum step. A 6 ns run at slow and hot at 81 GHz, the worst point, read 0.09 dB lower than the 3 ns run on the design of commit cd48858 (-1.55 against -1.45 dBm, with a copy of the chain deck), so the output of that corner is still settling by that much at 3 ns. A 0.4 ps maximum step read 0.16 to 0.34 dB lower at slow_hot and changed nothing at typical (`signoff sim` of a copy of the chain deck at 78.5 and 81 GHz, at commit 8e07bba), so the 0.2 ps step is kept.
 
 ## Design
 

@@ -189,10 +189,10 @@ With the dbl80 diode as four 1 um stacks at 430 uA, the tail at 25 units and the
 Cause: as before, the wiring of the drawn emitter nodes.
 Fix: none; the row stays open with its figure.
 
-## PA tail fault no longer caught
+## PA tail fault not caught on the PA benches
 The planted fault `pa_tail_one_mim` (the PA tail bypass as one 1 pF MIM) left `pa_cm_ring` at 0.0081 at worst, against 0.0089 without it.
-Cause: the cascode bases now take their DC through 2 kOhm instead of 5 kOhm, which damps the common mode that the single MIM used to leave ringing.
-Fix: none to the design. The fault stays as a listed miss, and `reference_rppd_for_rsil` is the second circuit fault.
+Cause: the `pa_cm` and `stab` benches fed the PA an ideal 100 uA into `ib`, where the bank's PA branch gives 448 uA at typical (operating point of the `stab` deck at tt), so they ran the PA at about a quarter of its current.
+Fix: both benches bias the PA from the bank with its enables high (`benches/pa_bias.sp`). The fault reads 1.67 at fast_hot, 0.91 at fast_cold and 0.41 at tt, and is caught (`.ci/run` on a clean clone at 70d3552).
 
 ## Leg stack shorted to ib in the drawn core
 The first layout with four diode stacks failed LVS with the leg net merged into `ib`.
