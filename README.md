@@ -38,7 +38,7 @@ The figures come from `.ci/run` on a clean clone at commit 70d3552 with an empty
 | Stage current error 100 ns after its enable (`settle`) | at most 5% | 1.51% | slow_cold | transistors, extracted dbl80 | met |
 | Stage currents at the end of the wake run against their design values (`stage_current`, project row) | at most 3% | 5.40% | slow_hot | transistors, extracted dbl80 | open |
 | Worst stage current against its design value, 16 mismatch samples at typical (`stage_current_mismatch`, project row) | at most 8% | 4.00% | tt, sample 12 | transistors, extracted dbl80 | met |
-| Peak lv MOS terminal voltage through the wake-up (`mos_stress_wake`, project row) | at most 1.65 V | 1.593 V | fast_cold | transistors, extracted dbl80 | met |
+| Peak lv MOS terminal voltage through the wake-up, `iref` source running through power-down (`mos_stress_wake`, project row) | at most 1.65 V | 1.593 V | fast_cold | transistors, extracted dbl80 | met |
 | Peak lv MOS terminal voltage in power-down (`mos_stress_pdown`, project row) | at most 1.65 V | 1.582 V | fast_hot | transistors, extracted dbl80 | met |
 | Current of every rail with `vdd12` absent and after it rises, `en` low (`idd_no12`, project row) | at most 20 uA | 14.6 uA | fast_hot, after `vdd12` rises | transistors, extracted dbl80, routed sequencer | met |
 | Peak lv MOS terminal voltage through the power-up (`mos_stress_powerup`, project row) | at most 1.65 V | 1.587 V | fast_cold | transistors, extracted dbl80, routed sequencer | met |

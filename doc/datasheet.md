@@ -8,14 +8,14 @@ Pamquad multiplies a 19 to 20.25 GHz PLL tone by four and delivers at least -3 d
 |---|---|---|
 | `rf_in_p`, `rf_in_n` | input | PLL tone, AC-coupled on chip, 100 ohm differential termination |
 | `lo_out_p`, `lo_out_n` | output | LO drive from the xfmr_out secondary, centre tap to vss |
-| `iref` | input | 100 uA sourced into the pin by a PMOS source on `vdd_bias`, which must stop in power-down; the pin sits at one VBE and 84 mV, 0.73 to 0.91 V over the corners |
+| `iref` | input | 100 uA sourced into the pin by a PMOS source on `vdd_bias`, which runs continuously: in power-down the bank opens the reference leg, so the source runs out of headroom at `vdd_bias`. A source that stops in power-down and restarts with the enables fails the VCE row at fast_cold. The pin sits at one VBE and 84 mV, 0.73 to 0.91 V over the corners |
 | `en_bias`, `en_dbl`, `en_pa` | input | 1.2 V enables from the sequencer |
 | `vdd_buf`, `vdd_d40`, `vdd_d80`, `vdd_bias` | supply | 1.5 V, one a stage |
 | `vdd25` | supply | 2.5 V, PA cascode |
 | `vdd12` | supply | 1.2 V, sequencer, enable inverters and level shifters; the IP stays off while it is absent |
 | `vss` | ground | |
 
-The sequencer `pamquad_seq` has the ports `clk`, `rst_n` (asynchronous, active low), `en`, `en_bias`, `en_dbl`, `en_pa` and `ready`. With `en_bias` low the bank opens the emitters of its reference HBTs, so the `iref` source runs into its own rail and the pin never stands above `vdd_bias`.
+The sequencer `pamquad_seq` has the ports `clk`, `rst_n` (asynchronous, active low), `en`, `en_bias`, `en_dbl`, `en_pa` and `ready`. With `en_bias` low the bank opens the emitters of its reference HBTs, so the pin never stands above `vdd_bias`.
 
 ## Operating conditions
 
@@ -128,7 +128,7 @@ Over 16 fixed mismatch samples at typical the worst stage current lies 4.0% from
 
 ## Wake-up and power-down
 
-When `en` rises, the sequencer synchronises it in two flops and releases `en_bias`, `en_dbl` and `en_pa` one clock apart, so `en_pa` rises at most 50 ns after `en`. Each branch charges its generator gates from vss and settles within a few ns. Every stage current is within 5% of its settled value 100 ns after its own enable at every corner (`settle`), and the model's output is within 1 dB of its settled power 100 ns after `en` (`model_wake`).
+When `en` rises, the sequencer synchronises it in two flops and releases `en_bias`, `en_dbl` and `en_pa` one clock apart, so `en_pa` rises at most 50 ns after `en`. Each branch charges its generator gates from vss. Every stage current is within 5% of its settled value 100 ns after its own enable at every corner (`settle`), and the model's output is within 1 dB of its settled power 100 ns after `en` (`model_wake`). With the `iref` source running through power-down, every lv MOS stays under 1.65 V through the wake-up (`mos_stress_wake`).
 
 ![Stage currents after en](wake.png)
 
