@@ -26,7 +26,7 @@ The chain run carries inbuf, dbl40, dbl80 and the PA at 78.5 GHz, the wake and p
 
 ## Figures
 
-From `make crossings` at commit 500e8bd, the decks and circuits of the clean-clone run in the README, except the last three columns, which come from the `stab` and `pa_cm` lines of `make crossings` at commit 16d18c8, with the PA biased by the bank's PA branch.
+From `make crossings` at commit 500e8bd, whose circuits are those of the clean-clone run in the README, except the last three columns, which come from the `stab` and `pa_cm` lines of `make crossings` at commit 16d18c8, with the PA biased by the bank's PA branch.
 
 | Case | pout (dBm) | spur (dBc) | peak VCE (V) | pdc (mW) | settle (%) | stage current (%) | MOS peak, wake / power-up (V) | idd_no12 (uA) | K min | B1 min | CM ring |
 |---|---|---|---|---|---|---|---|---|---|---|---|
